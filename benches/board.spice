@@ -1,0 +1,31 @@
+* OFF-CHIP GATE COIL
+* Series L and R with Q 30 at 2.4 GHz.
+.subckt gate_coil A B l=9n
+L1 A M {l}
+R1 M B {2*3.14159265*2.4e9*l/30}
+.ends gate_coil
+
+* PAD ESTIMATE
+.subckt pad P VSS c=150f
+C1 P VSS {c}
+.ends pad
+
+* RF INPUT, PORT SIDE TO RFIN
+.subckt board_in PORT RFIN VSS lg=7.7n
+Xlg PORT RFIN gate_coil l={lg}
+Xpad RFIN VSS pad
+.ends board_in
+
+* MODE DRIVER
+* A kit inverter on its own copy of the supply, so that the LNA's supply current is the LNA's alone.
+.subckt board_mode SET MODE VSS
+Vsup SUP VSS {vdd}
+Xinv MODE SET SUP VSS sg13g2_inv_1
+.ends board_mode
+
+* REFERENCE CURRENT
+* 20 uA pushed into IREF from outside the LNA's supply, with 1 MOhm across the source.
+.subckt board_iref IREF VSS
+I1 VSS IREF 20u
+R1 IREF VSS 1meg
+.ends board_iref

@@ -1,0 +1,40 @@
+iip3_hg: two-tone intermodulation of the LNA in high-gain mode, tones at 2.440 and 2.460 GHz
+.include ../cells/lna.spice
+.include board.spice
+.param tone=6.3246e-3  ; EMF amplitude per tone for -40 dBm available from 50 ohm
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vset set 0 0
+Xmode set mode 0 board_mode
+Xiref iref 0 board_iref
+
+* TWO TONES FROM 50 OHM INTO 50 OHM
+Va src mid 0 sin(0 {tone} 2.44e9)
+Vb mid 0 0 sin(0 {tone} 2.46e9)
+Rs src p1 50
+Xin p1 rfin 0 board_in
+Xdut rfin out mode iref vdd 0 lna
+Xpo out 0 pad
+Rl out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save src out
+
+op
+let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
+wrdata sink.dat isink
+
+* Whole 50 ns window after 10 ns of settling, sampled every picosecond or finer
+tran 1p 60n 9n 1p
+wrdata tone_a.dat v(src) v(out)
+
+alterparam tone=3.5566e-3
+reset
+tran 1p 60n 9n 1p
+wrdata tone_b.dat v(src) v(out)
+.endc
+.end

@@ -1,0 +1,6 @@
+sp_lp: S-parameters of the LNA in low-power mode, 1 to 6 GHz
+.include ../cells/lna.spice
+.include board.spice
+.param set_level={vdd}  ; inverter input high, MODE low
+.include lna_ports.inc
+.end

@@ -1,0 +1,28 @@
+tran: 2.44 GHz tone through the LNA, high-gain mode, then low-power mode after MODE falls at 100 ns
+.include ../cells/lna.spice
+.include board.spice
+
+* SUPPLY, REFERENCE AND MODE
+* The kit inverter's input rises at 100 ns with a 100 ps edge, so MODE falls there.
+Vdd vdd 0 {vdd}
+Vset set 0 pwl(0 0 100n 0 100.1n {vdd})
+Xmode set mode 0 board_mode
+Xiref iref 0 board_iref
+
+* ONE TONE AT -40 DBM FROM 50 OHM INTO 50 OHM
+Va src 0 0 sin(0 6.3246e-3 2.44e9)
+Rs src p1 50
+Xin p1 rfin 0 board_in
+Xdut rfin out mode iref vdd 0 lna
+Xpo out 0 pad
+Rl out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save src out xdut.vb2 xdut.cg2 vdd vdd#branch
+tran 4p 500n 0 4p
+wrdata tran.dat v(src) v(out) v(xdut.vb2) v(xdut.cg2) v(vdd) vdd#branch
+.endc
+.end

@@ -1,0 +1,73 @@
+.include lna_core.spice
+.include lna_buffer.spice
+.include spiral.spice
+
+.subckt lna RFIN RFOUT MODE IREF VDD VSS
+
+* CORE AND BUFFER
+Xcore D G1 G2 S VB1 VB2 VBF CG2 IREF MODE VDD VSS lna_core
+Xbuf D OUTB VBF VDD VSS lna_buffer
+
+* INPUT NETWORK
+* Cin is 5 pF so that the RFIN pad stays a shunt ahead of the series resonance.
+XCin1 RFIN G1 cap_cmim w=29u l=29u
+XCin2 RFIN G1 cap_cmim w=29u l=29u
+XCin3 RFIN G1 cap_cmim w=29u l=29u
+XCin4 RFIN G1 cap_cmim w=29u l=29u
+XCc2 G1 G2 cap_cmim w=26u l=26u  ; 1 pF, 12 times Cgs of M2
+Xls S VSS spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
+
+* GATE BIAS
+* At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while
+* the kit's model lumps its capacitance at the ends. Each bias resistor is therefore written as ten
+* pieces of about 1 kOhm, 10 kOhm in all.
+XRb1_1  VB1   B1_1 VSS rsil w=0.5u l=70u
+XRb1_2  B1_1  B1_2 VSS rsil w=0.5u l=70u
+XRb1_3  B1_2  B1_3 VSS rsil w=0.5u l=70u
+XRb1_4  B1_3  B1_4 VSS rsil w=0.5u l=70u
+XRb1_5  B1_4  B1_5 VSS rsil w=0.5u l=70u
+XRb1_6  B1_5  B1_6 VSS rsil w=0.5u l=70u
+XRb1_7  B1_6  B1_7 VSS rsil w=0.5u l=70u
+XRb1_8  B1_7  B1_8 VSS rsil w=0.5u l=70u
+XRb1_9  B1_8  B1_9 VSS rsil w=0.5u l=70u
+XRb1_10 B1_9  G1   VSS rsil w=0.5u l=70u
+XRb2_1  VB2   B2_1 VSS rsil w=0.5u l=70u
+XRb2_2  B2_1  B2_2 VSS rsil w=0.5u l=70u
+XRb2_3  B2_2  B2_3 VSS rsil w=0.5u l=70u
+XRb2_4  B2_3  B2_4 VSS rsil w=0.5u l=70u
+XRb2_5  B2_4  B2_5 VSS rsil w=0.5u l=70u
+XRb2_6  B2_5  B2_6 VSS rsil w=0.5u l=70u
+XRb2_7  B2_6  B2_7 VSS rsil w=0.5u l=70u
+XRb2_8  B2_7  B2_8 VSS rsil w=0.5u l=70u
+XRb2_9  B2_8  B2_9 VSS rsil w=0.5u l=70u
+XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
+
+* DRAIN TANK
+Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
+XRd VDD D VSS rsil w=2u l=70u  ; 245 ohm, sets the gain and holds the tank Q near 1.2
+
+* OUTPUT
+* Cout is 6 pF, 11 ohm at 2.4 GHz.
+XCout1 OUTB RFOUT cap_cmim w=31.6u l=31.6u
+XCout2 OUTB RFOUT cap_cmim w=31.6u l=31.6u
+XCout3 OUTB RFOUT cap_cmim w=31.6u l=31.6u
+XCout4 OUTB RFOUT cap_cmim w=31.6u l=31.6u
+
+* BYPASS AND DECOUPLING
+XCcg1 CG2 VSS cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
+XCcg2 CG2 VSS cap_cmim w=26u l=26u
+XCdd1 VDD VSS cap_cmim w=36u l=36u
+XCdd2 VDD VSS cap_cmim w=36u l=36u
+XCdd3 VDD VSS cap_cmim w=36u l=36u
+XCdd4 VDD VSS cap_cmim w=36u l=36u
+XCdd5 VDD VSS cap_cmim w=36u l=36u
+XCdd6 VDD VSS cap_cmim w=36u l=36u
+
+* WIRE LOADS
+XCwg1 G1 VSS cparasitic c=20f
+XCwg2 G2 VSS cparasitic c=5f
+XCws S VSS cparasitic c=20f
+XCwd D VSS cparasitic c=30f
+XCwin RFIN VSS cparasitic c=10f
+XCwo RFOUT VSS cparasitic c=10f
+.ends lna

@@ -1,0 +1,95 @@
+.subckt lna_bias IREF EN2 VB1 VB2 VBF VDD VSS
+
+* REFERENCE AND TURN-AROUND
+* Long, narrow units keep VGS near the turn-around's VDS, so the 1:2 ratio holds without a cascode.
+XMR1 IREF IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; two units take the 20 uA of IREF
+XMR2 IREF IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+XMT PG IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one unit, 10 uA keeps the low-power budget
+
+* PMOS DISTRIBUTION
+* Every unit is w=8u l=1u ng=2 at 5 uA, low enough in overdrive to stay saturated above VB2 at ss_cold.
+XPD1 PG PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; diode, two units for 10 uA
+XPD2 PG PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA1 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; 22 units, 100 uA into M1r and 10 uA into the level shift
+XPA2 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA3 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA4 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA5 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA6 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA7 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA8 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA9 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA10 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA11 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA12 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA13 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA14 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA15 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA16 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA17 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA18 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA19 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA20 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA21 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPA22 T1 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB1 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; 15 units, 75 uA into M2r
+XPB2 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB3 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB4 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB5 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB6 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB7 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB8 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB9 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB10 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB11 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB12 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB13 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB14 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPB15 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF1 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; 20 units, 100 uA into M6r
+XPF2 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF3 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF4 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF5 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF6 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF7 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF8 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF9 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF10 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF11 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF12 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF13 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF14 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF15 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF16 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF17 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF18 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF19 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF20 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+
+* M2 LEG SWITCH
+* The switch sits on the drain side, so its drop costs headroom but never moves the mirrored current.
+XMSW SW2 EN2B VB2 VDD sg13_lv_pmos w=20u l=0.13u ng=4  ; about 25 mV at 75 uA
+XMIN EN2B EN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives only the switch gate
+XMIP EN2B EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* REPLICAS
+* M3R has its drain on T1, which sits 10 uA x 26 kOhm above VB1, so M3R stays saturated and M1R
+* sees the VDS of M1 (VDD less the cascode's VGS) at every supply. The rsil shift is small where
+* the drop is needed least (bcs at ss_cold) and large at ff_hot. M4R keeps its drain on VB2 and runs
+* in triode: M2 at its higher VGS sees nearly the VDS of its replica.
+XM3R T1 VDD X1 VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M3 at 1/20
+XM1R X1 VB1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20
+XM4R VB2 VDD X2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; M4 at 1/20
+XM2R X2 VB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; one 1.5 um finger of M2, 1/20
+XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35
+
+* LEVEL SHIFT FOR M1R
+XRS1 T1 S1 VSS rsil w=0.5u l=475u  ; four pieces, 26 kOhm in all
+XRS2 S1 S2 VSS rsil w=0.5u l=475u
+XRS3 S2 S3 VSS rsil w=0.5u l=475u
+XRS4 S3 VB1 VSS rsil w=0.5u l=475u
+XMS VB1 IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one reference unit, 10 uA through the shift
+
+.ends lna_bias

@@ -1,0 +1,21 @@
+.subckt lna_buffer IN OUT VBF VDD VSS
+
+* Both devices take the plain model. The RF model puts a fixed 40 ohm of gate resistance on each
+* instance whatever its ng, which would hide the follower's negative input resistance at 2.4 GHz.
+
+* FOLLOWER
+XM5 VDD IN OUT VSS sg13_lv_nmos w=160u l=0.13u ng=40  ; knee of gain against input capacitance at 3.5 mA
+
+* SINK
+XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=210u l=0.5u ng=35  ; 35 fingers of the M6 replica, 3.5 mA
+
+* BIAS FILTER
+* Without this filter the replica's and the distribution's noise would reach OUT 35 times over.
+XRF VBF SINK_GATE VSS rsil w=0.5u l=742u  ; 10 kohm
+XCF SINK_GATE VSS cap_cmim w=36.5u l=36.5u  ; 2 pF, pole below 13 MHz at ss_cold
+
+* WIRE LOADS
+XCW_IN IN VSS cparasitic c=20f
+XCW_OUT OUT VSS cparasitic c=20f
+
+.ends

@@ -1,0 +1,79 @@
+.subckt lna_pair D G1 G2 S CG2 VDD VSS
+
+* M1, WIDE BRANCH
+* 40 one-finger RF devices of 4 um, 160 um at 2.0 mA (12.5 uA/um, moderate inversion for noise).
+* Written finger by finger because the extraction simulates RF devices so, and the RF model puts
+* its fixed gate resistance in each instance.
+XM1_1  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_2  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_3  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_4  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_5  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_6  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_7  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_8  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_9  A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_10 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_11 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_12 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_13 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_14 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_15 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_16 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_17 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_18 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_19 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_20 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_21 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_22 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_23 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_24 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_25 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_26 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_27 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_28 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_29 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_30 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_31 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_32 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_33 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_34 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_35 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_36 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_37 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_38 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_39 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_40 A1 G1 S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+
+* M2, NARROW BRANCH
+* 20 one-finger RF devices of 1.5 um, 30 um at 1.5 mA (50 uA/um, strong inversion). Its gm3 is
+* negative where that of M1 is positive, and its small width keeps the match through the mode change.
+XM2_1  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_2  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_3  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_4  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_5  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_6  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_7  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_8  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_9  A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_10 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_11 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_12 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_13 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_14 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_15 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_16 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_17 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_18 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_19 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+XM2_20 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+
+* CASCODES
+XM3 D VDD A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
+XM4 D CG2 A2 VSS sg13_lv_nmos w=30u l=0.13u ng=20  ; as wide as M2, gate to 0 V cuts the branch off in low-power mode
+
+* WIRE LOADS
+XCA1 A1 VSS cparasitic c=10f  ; cascode node, M1 to M3
+XCA2 A2 VSS cparasitic c=5f
+.ends lna_pair

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the split-branch LNA was reviewed once before design work, by reading and hand
+calculation against the specification and its locked limits. No circuit was simulated in that
+review. Each finding below is a case that failed on paper, the fix that the plan took, and the
+bench or run that now covers it. A second reading of the plan added case 13. Case 14 was found
+while the first circuit was built, in the fix of case 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Two-tone test at ff_cold with tones at -30 dBm and 17 dB of gain: the output envelope peak
+       needs 2.8 mA from a 2.0 mA sink, the follower cuts off and IIP3 reads -13 to -14 dBm.
+       The plan's own linearity split also summed to -11.2 dBm.
+     - serious
+     - Follower at 3.5 mA. Tones at -40 dBm per tone, with the IM3 slope checked against a run at
+       -45 dBm. The sink current times 50 ohm is held at 1.5 times the output envelope peak or more.
+     - iip3_hg at every corner prints iip3_dbm, im3_slope and sink_margin.
+   * - 2
+     - NF at every corner: a 10 kOhm rsil of 0.5 um width is a distributed RC line at 2.4 GHz and
+       conducts like about 4.5 kOhm from the gate, while the kit's model lumps its capacitance, so
+       the bench would read about 0.3 dB too low.
+     - serious
+     - Rb1 and Rb2 are each a chain of ten rsil pieces of about 1 kOhm.
+     - noise_hg with the chained resistors. The run of one chain against one lumped resistor comes
+       with the corner work of the second stage (listed in signoff/pending).
+   * - 3
+     - NF at ss_hot: the sink M6 copies a small replica through an unfiltered VBF, so the replica's
+       and the distribution's noise reaches RFOUT many times over, and NF reaches 3.8 to 4.0 dB.
+     - serious
+     - Rf (rsil) and Cf (cap_cmim) low-pass on VBF at the gate of M6, pole at 20 MHz or lower.
+     - noise_hg at every corner. The printed contribution of the bias network comes with the
+       second stage (listed in signoff/pending).
+   * - 4
+     - NF and S11 after extraction: the RF model puts a fixed gate resistance in each instance and
+       the extraction is simulated finger by finger with up to 20 % more Cgs, so a pair written as
+       one multi-finger instance moves by about 1 dB of NF and from -30 to -11 dB of S11.
+     - serious
+     - M1 and M2 are written finger by finger (40 and 20 one-finger instances, rfmode 1). The input
+       match is centred with room for Cgs to grow.
+     - sp_hg, sp_lp and noise_hg on the schematic now. The same benches on the extracted core come
+       with the layout in the second stage (listed in signoff/pending).
+   * - 5
+     - The planted fault in a block that the model fits: the model refits the slipped block, so
+       model and transistors move together and the model's S21 agreement never catches it.
+     - serious
+     - The model's own sweep target checks its IIP3 and NF over mode, supply and temperature
+       against the specification's limits and fails plainly. The fault is a command fault on it.
+     - Model and fault come in the third stage (listed in signoff/pending).
+   * - 6
+     - The first corners paired slow transistors with high passives at 85 C and fast ones with low
+       passives at -20 C, so rsil's 3100 ppm/K nearly cancelled the passive corner and the extremes
+       of Rd and Rb were never simulated.
+     - serious
+     - The locked corners pair slow with low passives and fast with high at both temperatures, so
+       rsil runs from 0.73 (ss_cold) to 1.34 (ff_hot) of typical.
+     - The five locked corners. The crossings are run once outside CI in the second stage (listed
+       in signoff/pending).
+   * - 7
+     - Diode replicas of M1 and M2 sit at VDS = VGS (about 0.45 V) while M1 and M2 sit near 0.8 V
+       at 1.32 V, so the RF currents run high at the fast corners, where IIP3 is tightest.
+     - minor
+     - The replicas carry cascodes with their gates on VDD, and M1R's cascode has a level shift
+       (case 14).
+     - The operating point of the RF currents against their replicas at every corner is printed by
+       the dc bench, which comes with the corner work (listed in signoff/pending).
+   * - 8
+     - S21 at ss_hot with MIM low: a MIM-tuned drain tank at Q 4 moves to 2.53 GHz and loses
+       0.7 dB.
+     - minor
+     - The drain tank is tuned by the devices and wiring alone (no MIM in it) and runs at a Q near
+       1.5, so the MIM corners do not detune it.
+     - sp_hg at ss_hot and ss_cold.
+   * - 9
+     - S11 in low-power mode at ss_hot: the RFIN pad was counted inside the series resonance, but it
+       is a shunt ahead of Cin that lowers the real part.
+     - minor
+     - The pad is a bench part ahead of Cin, Cin is 5 pF, and the real part is centred so that
+       low-power mode reaches the limit at ss_hot.
+     - sp_lp at ss_hot and ss_cold.
+   * - 10
+     - A transient that settles for 1 us before the low-power window costs about 2600 RF cycles,
+       some 45 minutes a corner.
+     - minor
+     - MODE falls at 100 ns and the low-power window ends by 0.5 us. Each bench is timed once at
+       tt.
+     - tran at every corner, bench times in the README.
+   * - 11
+     - NF counted the 50 ohm load's noise, which the IEEE figure leaves out.
+     - minor
+     - Source and load resistors of the noise bench are noiseless, and the 4kT0Rs reference is
+       added in the measurement.
+     - noise_hg, and the noise-figure test on a matched attenuator at two temperatures.
+   * - 12
+     - IREF pushed into the pin needs an NMOS diode, and the PMOS distribution then needs a
+       turn-around leg that was not counted.
+     - minor
+     - lna_bias holds the NMOS diode and a 10 uA turn-around leg inside the 0.3 mA budget.
+     - tran's supply power at tt.
+   * - 13
+     - A slip in lna_mode that holds EN2 and CG2 high and leaves the VB2 pull-down off keeps M2
+       drawing 1.5 mA with MODE low. Every low-power row of the specification still passes,
+       so neither the rows nor a fault aimed at sp_lp would see it.
+     - serious
+     - tran also prints the supply-current drop at the mode change and the low-power levels of VB2
+       and CG2. Project rows hold the drop at 1.2 mA or more and both levels at 50 mV or less at
+       every corner.
+     - tran rows mode_current_drop, mode_vb2_lp and mode_cg2_lp. The planted mode-switch fault that
+       aims at them comes in the second stage (listed in signoff/pending).
+   * - 14
+     - The fix of case 7 as planned: with the gate of M3R on VDD and its drain at VB1 (the gate of
+       M1R), M3R runs in triode and M1R still sits at VDS near VGS. At ff_hot, M1 then carries
+       22 % more than 20 times its replica.
+     - minor
+     - M3R's drain sits 10 uA times 26 kOhm (rsil) above VB1, so M3R is saturated and M1R sees
+       VDD less the cascode's VGS, as M1 does. The rsil corner tracks the needed shift. M2 keeps the
+       plain cascoded replica, because at its higher VGS the error stays near 5 %.
+     - Scratch operating points of the bias block at every corner (ratio within 1 to 5 %). The
+       printed ratio comes with the dc bench (listed in signoff/pending).

@@ -1,0 +1,86 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import noise, sparams, transient, twotone
+from .reader import DataError
+
+
+def span(text):
+    try:
+        start, stop = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected START:STOP, got {text!r}") from None
+    if not start < stop:
+        raise argparse.ArgumentTypeError(f"{text!r} does not rise")
+    return start, stop
+
+
+def parse(argv):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR") or None,
+                        help="folder of the data files (default $SIGNOFF_DIR)")
+
+    parser = argparse.ArgumentParser(prog="rfmeas", description="Figures from the LNA benches' data files.")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+
+    sp = kinds.add_parser("sp", parents=[common], help="S21, S11, Rollett K and delta from sp.dat")
+    sp.add_argument("--freq", type=float, default=2.4e9)
+    sp.add_argument("--match-band", type=span, default=(2.4e9, 2.5e9))
+    sp.add_argument("--stability-band", type=span, default=(1e9, 6e9))
+
+    nf = kinds.add_parser("noise", parents=[common], help="noise figure from noise.dat")
+    nf.add_argument("--freq", type=float, default=2.4e9)
+    nf.add_argument("--t0", type=float, default=290.0)
+    nf.add_argument("--rs", type=float, default=50.0)
+
+    iip3 = kinds.add_parser("iip3", parents=[common], help="two-tone IIP3 from tone_a.dat, tone_b.dat, sink.dat")
+    iip3.add_argument("--window", type=span, default=(10e-9, 60e-9))
+    iip3.add_argument("--f1", type=float, default=2.44e9)
+    iip3.add_argument("--f2", type=float, default=2.46e9)
+    iip3.add_argument("--rs", type=float, default=50.0)
+    iip3.add_argument("--rl", type=float, default=50.0)
+
+    tran = kinds.add_parser("tran", parents=[common], help="gain, power and bias in both modes from tran.dat")
+    tran.add_argument("--freq", type=float, default=2.44e9)
+    tran.add_argument("--hg", type=span, default=(50e-9, 100e-9))
+    tran.add_argument("--lp", type=span, default=(450e-9, 500e-9))
+    tran.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
+    tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
+
+    args = parser.parse_args(argv)
+    if args.dir is None:
+        parser.error("no --dir and no SIGNOFF_DIR")
+    return args
+
+
+def measure(args):
+    if args.kind == "sp":
+        return sparams.measure(args.dir, args.freq, args.match_band, args.stability_band)
+    if args.kind == "noise":
+        return noise.measure(args.dir, args.freq, args.t0, args.rs)
+    if args.kind == "iip3":
+        return twotone.measure(args.dir, args.window, args.f1, args.f2, args.rs, args.rl)
+    return transient.measure(args.dir, args.freq, args.hg, args.lp, args.vb2_column, args.cg2_column)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        figures = measure(args)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise DataError(f"{name} came out as {value}")
+    except DataError as error:
+        print(f"rfmeas {args.kind}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+# bacoral LNA: 2.4 GHz split-branch cascode on IHP SG13G2
+
+This is the low-noise amplifier of the Bluetooth Low Energy receiver of a wearable patch chip, at
+transistor level on IHP SG13G2. It runs from the coin-cell-derived rail of 1.08 to 1.32 V over
+-20 to 85 C and gives 14 to 18 dB of gain at 2.4 GHz. A MODE pin trades gain and noise for supply
+current.
+
+The input stage is a cascode with inductive source degeneration whose common-source device is split
+in two. M1 is wide (160 um, 40 fingers) and runs at 12.5 uA/um for noise. M2 is narrow (30 um,
+20 fingers) and runs at 50 uA/um in strong inversion, so its third-order term opposes that of M1
+and it adds little input capacitance. This is the modified cascode with two common-source
+transistors of unequal width and gate-source voltage (Design of Low Noise Amplifier for IEEE
+standard 802.11b, section 2.2), here with a separate gate bias for each branch through rsil chains
+from its own replica, and a mode switch. In high-gain mode both branches conduct. In low-power mode
+the mode switch grounds VB2 and the cascode gate CG2 and stops the M2 replica, and the input match
+holds with the smaller gate capacitance. A source follower with a mirrored sink drives 50 ohm
+through a 6 pF MIM capacitor.
+
+```
+            VDD ──────┬─────────────┬───────────────────┐
+                      Ld 11.5 nH    Rd 245 ohm          M5 follower, drain on VDD
+                      └───── D ─────┴──────────── gate ─┤
+                     ┌───────┴───────┐                  ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
+           VDD ── M3 cascode    M4 cascode ── CG2       M6 sink, gate on VBF through Rf, Cf
+                     │               │
+             G1 ── M1 wide      M2 narrow ── G2
+                     └───── S ───────┘
+                            Ls 1.6 nH
+                            VSS
+
+ 50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 1 pF ── G2
+ VB1 ── Rb1 10 kOhm ── G1          VB2 ── Rb2 10 kOhm ── G2
+ IREF ──> lna_bias ──> VB1, VB2, VBF      MODE ──> lna_mode ──> EN2, VB2 pull-down, CG2
+```
+
+## Ports
+
+| Pin | Direction | Level |
+|---|---|---|
+| RFIN | input | RF from the off-chip gate coil, DC-blocked on chip by Cin |
+| RFOUT | output | RF into 50 ohm, DC-blocked by Cout |
+| MODE | input | CMOS, high (VDD) for high gain, low for low power |
+| IREF | input | 20 uA pushed into the pin, into an NMOS diode |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | substrate and the RF ground |
+
+## Results at typical
+
+Schematic transistors at tt (1.20 V, 27 C), from the `signoff run signoff/lna.toml` of 2026-12-24
+on this tree (signoff 1.6c, run folder build/signoff/lna). Every figure here is from the schematic.
+No part of the LNA is drawn yet, so the rows that the specification sets on extracted transistors
+are met on the schematic only, and stand open in signoff/pending until the core is extracted.
+
+| Figure | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| S21, high gain | 12 dB min | 16.1 dB | 14.1 dB (ss_cold) | schematic |
+| S21, low power | 8 dB min | 14.9 dB | 13.0 dB (ss_cold) | schematic |
+| NF, high gain | 4 dB max (3 dB stretch at tt) | 1.88 dB | 2.32 dB (ss_hot) | schematic |
+| S11 worst, 2.4 to 2.5 GHz, high gain | -7 dB max | -20.4 dB | -17.8 dB (ss_hot) | schematic |
+| S11 worst, 2.4 to 2.5 GHz, low power | -6 dB max | -15.7 dB | -14.1 dB (ss_hot) | schematic |
+| IIP3, high gain | -12 dBm min | -9.6 dBm | -10.4 dBm (ff_hot) | schematic |
+| Rollett K, 1 to 6 GHz, high gain / low power | above 1 | 39 / 53 | 21 / 28 (ff_hot) | schematic |
+| Rollett delta, 1 to 6 GHz, high gain / low power | below 1 | 0.46 / 0.47 | 0.47 / 0.48 (ff_cold) | schematic |
+| Supply power, high gain | 14 mW max | 8.34 mW | (tt only) | schematic |
+| Supply power, low power | 10 mW max | 6.70 mW | (tt only) | schematic |
+| Transient gain, high gain / low power | 12 / 8 dB min | 16.1 / 14.9 dB | TRANWORST | schematic |
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command. It runs the benches at every corner and holds each figure to
+  the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+  OPEN means that every failing item is listed in signoff/pending.
+- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2 0.3.0, models compiled for
+  ngspice).
+- Python 3 with NumPy (`python3 -m pip install -r requirements.txt`) and GNU make.
+
+## Use
+
+On a fresh machine, after the Python requirements are installed:
+
+```
+make tt      # every bench at typical, then each bench's table
+make test    # measurement tests, the open items, then signoff run on each configuration
+```
+
+`make test` is the project's test command, and .ci/run calls it. `signoff sim signoff/lna.toml
+BENCH --corner tt` runs one bench at one corner while designing.
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that includes cells/lna.spice and the bench parts
+in benches/board.spice (the off-chip gate coil with Q 30, the pads, the 20 uA reference with
+1 MOhm across it, and a kit inverter sg13g2_inv_1 on its own copy of VDD that drives MODE). The
+measurements are in rfmeas/, a Python package that reads the data files that each deck writes and
+prints the figures, with tests on a matched attenuator and synthetic signals in tests/.
+
+| Bench | Analysis | Figures | Time at tt |
+|---|---|---|---|
+| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | TSP |
+| noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | TNOISE |
+| iip3_hg | .tran, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | TIIP3 |
+| tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | TTRAN |
+
+Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
+on this machine. The model bench comes in the third stage and is listed in signoff/pending.
+
+## Documents
+
+- doc/design_review.rst holds the review of the plan: each failing case, its fix and the bench
+  that covers it.
+- doc/failures/ holds a short note for each design failure met on the way, with cause and fix.
