@@ -80,9 +80,13 @@ XMIP EN2B EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * the drop is needed least (bcs at ss_cold) and large at ff_hot. M4R keeps its drain on VB2 and runs
 * in triode: M2 at its higher VGS sees nearly the VDS of its replica.
 XM3R T1 VDD X1 VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M3 at 1/20
-XM1R X1 VB1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20
-XM4R VB2 VDD X2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; M4 at 1/20
-XM2R X2 VB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; one 1.5 um finger of M2, 1/20
+XM1R X1 VB1 Q1 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20
+XM4R VB2 VDD X2 VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; M4 at 1/20
+XM2R X2 VB2 Q2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; one 1.5 um finger of M2, 1/20
+* The pair's 3.5 mA drops about 8 mV in the DC resistance of Ls, which would take 10 % off M1 and
+* M2. Each replica gets a source rsil that drops the same 8 mV at its own current.
+XRQ1 Q1 VSS VSS rsil w=1u l=11u  ; 84 ohm at 100 uA
+XRQ2 Q2 VSS VSS rsil w=1u l=15u  ; 112 ohm at 75 uA
 XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35
 
 * LEVEL SHIFT FOR M1R

@@ -71,7 +71,7 @@ XM2_20 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 
 * CASCODES
 XM3 D VDD A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
-XM4 D CG2 A2 VSS sg13_lv_nmos w=30u l=0.13u ng=20  ; as wide as M2, gate to 0 V cuts the branch off in low-power mode
+XM4 D CG2 A2 VSS sg13_lv_nmos w=60u l=0.13u ng=20  ; twice the width of M2 for headroom at ss_cold, 0 V on CG2 cuts the branch off
 
 * WIRE LOADS
 XCA1 A1 VSS cparasitic c=10f  ; cascode node, M1 to M3

@@ -4,8 +4,8 @@ Design review
 The plan of the split-branch LNA was reviewed once before design work, by reading and hand
 calculation against the specification and its locked limits. No circuit was simulated in that
 review. Each finding below is a case that failed on paper, the fix that the plan took, and the
-bench or run that now covers it. A second reading of the plan added case 13. Case 14 was found
-while the first circuit was built, in the fix of case 7.
+bench or run that now covers it. A second reading of the plan added case 13. Cases 14 and 15 were
+found while the first circuit was built.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ while the first circuit was built, in the fix of case 7.
      - minor
      - The replicas carry cascodes with their gates on VDD, and M1R's cascode has a level shift
        (case 14).
-     - The operating point of the RF currents against their replicas at every corner is printed by
-       the dc bench, which comes with the corner work (listed in signoff/pending).
+     - dc at every corner prints ratio_m1, ratio_m2 and ratio_m6 (each RF current over its replica
+       times the ratio), and the row headroom holds every device of the stack 100 mV above VDSAT.
    * - 8
      - S21 at ss_hot with MIM low: a MIM-tuned drain tank at Q 4 moves to 2.53 GHz and loses
        0.7 dB.
@@ -123,5 +123,11 @@ while the first circuit was built, in the fix of case 7.
      - M3R's drain sits 10 uA times 26 kOhm (rsil) above VB1, so M3R is saturated and M1R sees
        VDD less the cascode's VGS, as M1 does. The rsil corner tracks the needed shift. M2 keeps the
        plain cascoded replica, because at its higher VGS the error stays near 5 %.
-     - Scratch operating points of the bias block at every corner (ratio within 1 to 5 %). The
-       printed ratio comes with the dc bench (listed in signoff/pending).
+     - dc at every corner (ratio_m1 and ratio_m2).
+   * - 15
+     - The DC resistance of Ls carries the 3.5 mA of the pair and lifts S by about 8 mV, while the
+       replicas sit with their sources on VSS. M1 and M2 then ran 8 to 10 % below 20 times their
+       replicas at every corner.
+     - minor
+     - Each replica of M1 and M2 has a source rsil that drops the same 8 mV at its own current.
+     - dc at every corner (ratio_m1 and ratio_m2).

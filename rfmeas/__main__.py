@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import noise, sparams, transient, twotone
+from . import noise, operating, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -50,6 +50,8 @@ def parse(argv):
     tran.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
     tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 
+    kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat")
+
     args = parser.parse_args(argv)
     if args.dir is None:
         parser.error("no --dir and no SIGNOFF_DIR")
@@ -61,6 +63,8 @@ def measure(args):
         return sparams.measure(args.dir, args.freq, args.match_band, args.stability_band)
     if args.kind == "noise":
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
+    if args.kind == "dc":
+        return operating.measure(args.dir)
     if args.kind == "iip3":
         return twotone.measure(args.dir, args.window, args.f1, args.f2, args.rs, args.rl)
     return transient.measure(args.dir, args.freq, args.hg, args.lp, args.vb2_column, args.cg2_column)

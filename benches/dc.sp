@@ -1,0 +1,48 @@
+dc: operating point of the LNA in high-gain mode
+.include ../cells/lna.spice
+.include board.spice
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vset set 0 0
+Xmode set mode 0 board_mode
+Xiref iref 0 board_iref
+
+* TERMINATIONS
+Rs p1 0 50
+Xin p1 rfin 0 board_in
+Xdut rfin out mode iref vdd 0 lna
+Rl out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* RF currents and their replicas
+* M3 and M4 carry the currents of M1 and M2 and are single instances.
+let i_m1 = @n.xdut.xcore.xpair.xm3.nsg13_lv_nmos[ids]
+let i_m1r = @n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_m2 = @n.xdut.xcore.xpair.xm4.nsg13_lv_nmos[ids]
+let i_m2r = @n.xdut.xcore.xbias.xm2r.nsg13_lv_nmos[ids]
+let i_m6 = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
+let i_m6r = @n.xdut.xcore.xbias.xm6r.nsg13_lv_nmos[ids]
+
+* Stack, follower and sink
+let vds_m1 = v(xdut.xcore.xpair.a1) - v(xdut.s)
+let vdsat_m1 = @n.xdut.xcore.xpair.xm1_1.nsg13_lv_nmos[vdss]
+let vds_m2 = v(xdut.xcore.xpair.a2) - v(xdut.s)
+let vdsat_m2 = @n.xdut.xcore.xpair.xm2_1.nsg13_lv_nmos[vdss]
+let vds_m3 = v(xdut.d) - v(xdut.xcore.xpair.a1)
+let vdsat_m3 = @n.xdut.xcore.xpair.xm3.nsg13_lv_nmos[vdss]
+let vds_m4 = v(xdut.d) - v(xdut.xcore.xpair.a2)
+let vdsat_m4 = @n.xdut.xcore.xpair.xm4.nsg13_lv_nmos[vdss]
+let vds_m5 = v(vdd) - v(xdut.outb)
+let vdsat_m5 = @n.xdut.xbuf.xm5.nsg13_lv_nmos[vdss]
+let vds_m6 = v(xdut.outb)
+let vdsat_m6 = @n.xdut.xbuf.xm6.nsg13_lv_nmos[vdss]
+
+wrdata dc.dat i_m1 i_m1r i_m2 i_m2r i_m6 i_m6r vds_m1 vdsat_m1 vds_m2 vdsat_m2 vds_m3 vdsat_m3 vds_m4 vdsat_m4 vds_m5 vdsat_m5 vds_m6 vdsat_m6
+.endc
+.end

@@ -65,6 +65,30 @@ are met on the schematic only, and stand open in signoff/pending until the core 
 | Supply power, low power | 10 mW max | 6.70 mW | (tt only) | schematic |
 | Transient gain, high gain / low power | 12 / 8 dB min | 16.1 / 14.9 dB | TRANWORST | schematic |
 
+The project adds its own rows to the specification's, at every corner: the supply current must
+fall by 1.2 mA or more at the mode change and VB2 and CG2 must sit within 50 mV of ground in
+low-power mode (a mode switch stuck in high gain passes every low-power row of the specification),
+the IM3 slope must lie between 2.7 and 3.3 and the sink current times 50 ohm must be 1.5 times the
+output envelope peak or more (else the IIP3 figure does not stand), and every device of the stack,
+the follower and the sink must keep 100 mV above VDSAT.
+
+## Design notes
+
+- The drain tank is tuned by the cascode drains, the follower's gate and wiring alone, with Ld of
+  11.5 nH. Rd (245 ohm) holds its Q near 1.2, so the MIM corners do not detune it and the gain
+  follows Rd. The rsil corners partly cancel the change of gm with temperature, which keeps S21
+  within 14 to 18 dB.
+- The input resonance needs no extra capacitor between G1 and S. Ls of 1.6 nH sets the real part
+  near 43 ohm in high-gain mode and 38 ohm in low-power mode, and Lg of 7.7 nH (off chip) centres
+  the band.
+- The follower reaches an OIP3 of +6 to +7.5 dBm at 3.5 mA, below its share of the linearity
+  budget (doc/failures/follower_oip3.rst). The whole LNA's IIP3 is measured directly and holds.
+- The spiral model's loss takes the top metal's 3900 ppm/K, so its Q of 10 at 27 C is 12 at -20 C
+  and 8 at 85 C.
+- The kit fills in junction areas and perimeters where a device gives none, and no cell gives any.
+  A scratch operating point showed the filled values (a 4 um finger of M1 gets 1.36 um2 of source
+  and drain).
+
 ## Tools
 
 The project needs these on the machine:
@@ -98,13 +122,15 @@ prints the figures, with tests on a matched attenuator and synthetic signals in 
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | TSP |
-| noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | TNOISE |
-| iip3_hg | .tran, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | TIIP3 |
-| tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | TTRAN |
+| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | 1.9 s, 2.1 s |
+| noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 1.5 s |
+| dc | operating point in high-gain mode | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv | 2.1 s |
+| iip3_hg | .tran, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 402 s |
+| tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 530 s |
 
 Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
-on this machine. The model bench comes in the third stage and is listed in signoff/pending.
+on this machine, on 2026-12-24, with iip3_hg and tran running side by side. A whole `signoff run`
+of the five corners and ten mismatch samples took 16 minutes on 8 cores. The model bench comes in the third stage and is listed in signoff/pending.
 
 ## Documents
 
