@@ -17,4 +17,5 @@ pending:
 	@cat signoff/pending
 
 tt:
-	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; done
+	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > /dev/null || exit 1; done
+	for bench in $(BENCHES); do echo; echo "$$bench at tt"; cat build/signoff/lna.sim.$$bench/spec/table.md; done

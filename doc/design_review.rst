@@ -77,7 +77,7 @@ found while the first circuit was built.
        0.7 dB.
      - minor
      - The drain tank is tuned by the devices and wiring alone (no MIM in it) and runs at a Q near
-       1.5, so the MIM corners do not detune it.
+       1.2, so the MIM corners do not detune it.
      - sp_hg at ss_hot and ss_cold.
    * - 9
      - S11 in low-power mode at ss_hot: the RFIN pad was counted inside the series resonance, but it

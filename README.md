@@ -2,7 +2,7 @@
 
 This is the low-noise amplifier of the Bluetooth Low Energy receiver of a wearable patch chip, at
 transistor level on IHP SG13G2. It runs from the coin-cell-derived rail of 1.08 to 1.32 V over
--20 to 85 C and gives 14 to 18 dB of gain at 2.4 GHz. A MODE pin trades gain and noise for supply
+-20 to 85 C and gives 14.5 to 18 dB of gain at 2.4 GHz. A MODE pin trades gain and noise for supply
 current.
 
 The input stage is a cascode with inductive source degeneration whose common-source device is split
@@ -46,24 +46,34 @@ through a 6 pF MIM capacitor.
 
 ## Results at typical
 
-Schematic transistors at tt (1.20 V, 27 C), from the `signoff run signoff/lna.toml` of 2026-12-24
-on this tree (signoff 1.6c, run folder build/signoff/lna). Every figure here is from the schematic.
-No part of the LNA is drawn yet, so the rows that the specification sets on extracted transistors
-are met on the schematic only, and stand open in signoff/pending until the core is extracted.
+Schematic transistors, from the `signoff run signoff/lna.toml` that `.ci/run` made on a clean clone
+of commit fb9b44e on 2026-12-24 (signoff 1.6c). Every figure here is from the schematic. No part
+of the LNA is drawn yet, so the rows that the specification sets on extracted transistors are met
+on the schematic only, and the layout and its extraction stand open in signoff/pending.
 
-| Figure | Limit | tt | Worst corner | Source |
+| Figure | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|
-| S21, high gain | 12 dB min | 16.1 dB | 14.1 dB (ss_cold) | schematic |
-| S21, low power | 8 dB min | 14.9 dB | 13.0 dB (ss_cold) | schematic |
-| NF, high gain | 4 dB max (3 dB stretch at tt) | 1.88 dB | 2.32 dB (ss_hot) | schematic |
-| S11 worst, 2.4 to 2.5 GHz, high gain | -7 dB max | -20.4 dB | -17.8 dB (ss_hot) | schematic |
-| S11 worst, 2.4 to 2.5 GHz, low power | -6 dB max | -15.7 dB | -14.1 dB (ss_hot) | schematic |
-| IIP3, high gain | -12 dBm min | -9.6 dBm | -10.4 dBm (ff_hot) | schematic |
-| Rollett K, 1 to 6 GHz, high gain / low power | above 1 | 39 / 53 | 21 / 28 (ff_hot) | schematic |
-| Rollett delta, 1 to 6 GHz, high gain / low power | below 1 | 0.46 / 0.47 | 0.47 / 0.48 (ff_cold) | schematic |
-| Supply power, high gain | 14 mW max | 8.34 mW | (tt only) | schematic |
-| Supply power, low power | 10 mW max | 6.70 mW | (tt only) | schematic |
-| Transient gain, high gain / low power | 12 / 8 dB min | 16.1 / 14.9 dB | TRANWORST | schematic |
+| S21, high gain | 12 dB min | 16.6 dB | 14.5 dB (ss_cold) | schematic |
+| S21, low power | 8 dB min | 15.4 dB | 13.4 dB (ss_cold) | schematic |
+| S21, high gain, 10 mismatch samples at tt | 12 dB min | 16.4 to 16.6 dB | | schematic |
+| NF, high gain | 4 dB max, 3 dB stretch at tt | 1.82 dB | 2.24 dB (ss_hot) | schematic |
+| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -20.8 dB | -18.1 dB (ss_hot) | schematic |
+| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -16.3 dB | -14.5 dB (ss_hot) | schematic |
+| IIP3, high gain | -12 dBm min | -10.1 dBm | -11.0 dBm (ff_hot) | schematic |
+| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 38 / 53 | 21 / 28 (ff_hot) | schematic |
+| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.46 / 0.46 | 0.47 / 0.48 (ss_cold, ff_cold) | schematic |
+| Supply power, high gain | 14 mW max | 8.66 mW | (set at tt only) | schematic |
+| Supply power, low power | 10 mW max | 6.93 mW | (set at tt only) | schematic |
+| Transient gain, high gain | 12 dB min | 16.5 dB | 14.4 dB (ss_cold) | schematic |
+| Transient gain, low power | 8 dB min | 15.3 dB | 13.3 dB (ss_cold) | schematic |
+| Supply current drop at the mode change | 1.2 mA min (project) | 1.45 mA | 1.35 mA (ss_hot) | schematic |
+| VB2 / CG2 in low-power mode | within 50 mV of ground (project) | 0.01 / 0.001 mV | 0.08 / 0.005 mV (ff_hot) | schematic |
+| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min (project) | 3.00 / 4.0 | 3.02 (ss_hot) / 3.6 (ff_hot) | schematic |
+| Least VDS - VDSAT of the stack, follower and sink | 100 mV min (project) | 286 mV | 128 mV (ss_hot) | schematic |
+
+The model row (model S21 against the transistors within 1 dB) has no bench yet and is open in
+signoff/pending. At the operating point, M1, M2 and M6 carry 0.99 to 1.07 times their replicas
+times the mirror ratios over the corners.
 
 The project adds its own rows to the specification's, at every corner: the supply current must
 fall by 1.2 mA or more at the mode change and VB2 and CG2 must sit within 50 mV of ground in
@@ -77,9 +87,9 @@ the follower and the sink must keep 100 mV above VDSAT.
 - The drain tank is tuned by the cascode drains, the follower's gate and wiring alone, with Ld of
   11.5 nH. Rd (245 ohm) holds its Q near 1.2, so the MIM corners do not detune it and the gain
   follows Rd. The rsil corners partly cancel the change of gm with temperature, which keeps S21
-  within 14 to 18 dB.
+  within 14.5 to 18.2 dB.
 - The input resonance needs no extra capacitor between G1 and S. Ls of 1.6 nH sets the real part
-  near 43 ohm in high-gain mode and 38 ohm in low-power mode, and Lg of 7.7 nH (off chip) centres
+  near 44 ohm in high-gain mode and 39 ohm in low-power mode, and Lg of 7.7 nH (off chip) centres
   the band.
 - The follower reaches an OIP3 of +6 to +7.5 dBm at 3.5 mA, below its share of the linearity
   budget (doc/failures/follower_oip3.rst). The whole LNA's IIP3 is measured directly and holds.
@@ -129,8 +139,8 @@ prints the figures, with tests on a matched attenuator and synthetic signals in 
 | tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 530 s |
 
 Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
-on this machine, on 2026-12-24, with iip3_hg and tran running side by side. A whole `signoff run`
-of the five corners and ten mismatch samples took 16 minutes on 8 cores. The model bench comes in the third stage and is listed in signoff/pending.
+on this machine, on 2026-12-24, with iip3_hg and tran running side by side. The whole `signoff run`
+of the CI run named above (five corners and ten mismatch samples) took 16 minutes on 8 cores. The model bench comes in the third stage and is listed in signoff/pending.
 
 ## Documents
 
