@@ -87,7 +87,9 @@ the follower and the sink must keep 100 mV above VDSAT.
 - The drain tank is tuned by the cascode drains, the follower's gate and wiring alone, with Ld of
   11.5 nH. Rd (245 ohm) holds its Q near 1.2, so the MIM corners do not detune it and the gain
   follows Rd. The rsil corners partly cancel the change of gm with temperature, which keeps S21
-  within 14.5 to 18.2 dB.
+  within 14.5 to 18.2 dB. The top of that range lies above the 17 dB that the plan allowed for
+  linearity, at ff_cold and ff_hot, and IIP3 there is -9.9 and -11.0 dBm against the limit of
+  -12 dBm. Narrowing the spread is work for the corner stage.
 - The input resonance needs no extra capacitor between G1 and S. Ls of 1.6 nH sets the real part
   near 44 ohm in high-gain mode and 39 ohm in low-power mode, and Lg of 7.7 nH (off chip) centres
   the band.
