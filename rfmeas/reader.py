@@ -27,6 +27,12 @@ class Table:
         found = ", ".join([self.scale_name, *self.columns])
         raise DataError(f"{self.path}: no column {' or '.join(names)} (found {found})")
 
+    def single(self, name):
+        values = self.column(name)
+        if len(values) != 1:
+            raise DataError(f"{self.path}: {len(values)} rows of {name}, expected one")
+        return float(values[0])
+
     def expect_scale(self, name):
         if self.scale_name != name:
             raise DataError(f"{self.path}: first column is {self.scale_name}, expected {name} "

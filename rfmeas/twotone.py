@@ -48,9 +48,7 @@ def measure(folder, window=(10e-9, 60e-9), f1=2.44e9, f2=2.46e9, rs=50.0, rl=50.
     run_b = read_run(folder, "tone_b.dat", window, frequencies)
 
     sink = read_table(folder / "sink.dat")
-    isink = sink.column("isink")
-    if len(isink) != 1:
-        raise DataError(f"{sink.path}: {len(isink)} rows of isink, expected one")
+    isink = sink.single("isink")
 
     a = sides(run_a, window, f1, f2, rs, rl)
     b = sides(run_b, window, f1, f2, rs, rl)
@@ -65,5 +63,5 @@ def measure(folder, window=(10e-9, 60e-9), f1=2.44e9, f2=2.46e9, rs=50.0, rl=50.
         "iip3_lower_dbm": iip3(a["lower"]),
         "iip3_upper_dbm": iip3(a["upper"]),
         "im3_slope": (a[worse]["im3"] - b[worse]["im3"]) / step,
-        "sink_margin": isink[0] * rl / envelope,
+        "sink_margin": isink * rl / envelope,
     }
