@@ -5,7 +5,7 @@
 .subckt lna RFIN RFOUT MODE IREF VDD VSS
 
 * CORE AND BUFFER
-Xcore D G1 G2 S VB1 VB2 VBF CG2 IREF MODE VDD VSS lna_core
+Xcore D G1 G2 S CG1 VB1 VB2 VBF CG2 IREF MODE VDD VSS lna_core
 Xbuf D OUTB VBF VDD VSS lna_buffer
 
 * INPUT NETWORK
@@ -53,15 +53,23 @@ XCout2 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 XCout3 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 XCout4 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 
-* BYPASS AND DECOUPLING
-XCcg1 CG2 VSS cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
-XCcg2 CG2 VSS cap_cmim w=26u l=26u
-XCdd1 VDD VSS cap_cmim w=36u l=36u
-XCdd2 VDD VSS cap_cmim w=36u l=36u
-XCdd3 VDD VSS cap_cmim w=36u l=36u
-XCdd4 VDD VSS cap_cmim w=36u l=36u
-XCdd5 VDD VSS cap_cmim w=36u l=36u
-XCdd6 VDD VSS cap_cmim w=36u l=36u
+* CASCODE GATES
+* M3's gate has its own node, low-passed from VDD, so the supply's bond-wire resonance never
+* reaches the cascode gate.
+XRcg1 VDD CG1 VSS rsil w=0.5u l=70u  ; 1 kOhm, pole near 40 MHz with 4 pF
+XCcg1_1 CG1 VSS cap_cmim w=36u l=36u
+XCcg1_2 CG1 VSS cap_cmim w=36u l=36u
+XCcg2_1 CG2 VSS cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
+XCcg2_2 CG2 VSS cap_cmim w=26u l=26u
+
+* DAMPED DECOUPLING
+XRdd VDD DEC VSS rsil w=10u l=13u  ; about 9 ohm, near sqrt(L/C) for 1 nH and 11.7 pF
+XCdd1 DEC VSS cap_cmim w=36u l=36u
+XCdd2 DEC VSS cap_cmim w=36u l=36u
+XCdd3 DEC VSS cap_cmim w=36u l=36u
+XCdd4 DEC VSS cap_cmim w=36u l=36u
+XCdd5 DEC VSS cap_cmim w=36u l=36u
+XCdd6 DEC VSS cap_cmim w=36u l=36u
 
 * WIRE LOADS
 XCwg1 G1 VSS cparasitic c=20f

@@ -2,8 +2,8 @@
 .include lna_bias.spice
 .include lna_mode.spice
 
-.subckt lna_core D G1 G2 S VB1 VB2 VBF CG2 IREF MODE VDD VSS
-Xpair D G1 G2 S CG2 VDD VSS lna_pair
+.subckt lna_core D G1 G2 S CG1 VB1 VB2 VBF CG2 IREF MODE VDD VSS
+Xpair D G1 G2 S CG1 CG2 VDD VSS lna_pair
 Xbias IREF EN2 VB1 VB2 VBF VDD VSS lna_bias
 Xmode MODE EN2 VB2 CG2 VDD VSS lna_mode
 .ends lna_core

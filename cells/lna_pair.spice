@@ -1,4 +1,4 @@
-.subckt lna_pair D G1 G2 S CG2 VDD VSS
+.subckt lna_pair D G1 G2 S CG1 CG2 VDD VSS
 
 * M1, WIDE BRANCH
 * 40 one-finger RF devices of 4 um, 160 um at 2.0 mA (12.5 uA/um, moderate inversion for noise).
@@ -70,10 +70,6 @@ XM2_19 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 XM2_20 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 
 * CASCODES
-XM3 D VDD A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
+XM3 D CG1 A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
 XM4 D CG2 A2 VSS sg13_lv_nmos w=60u l=0.13u ng=20  ; twice the width of M2 for headroom at ss_cold, 0 V on CG2 cuts the branch off
-
-* WIRE LOADS
-XCA1 A1 VSS cparasitic c=10f  ; cascode node, M1 to M3
-XCA2 A2 VSS cparasitic c=5f
 .ends lna_pair
