@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import noise, operating, sparams, transient, twotone
+from . import noise, noise_split, operating, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -36,6 +36,10 @@ def parse(argv):
     nf.add_argument("--t0", type=float, default=290.0)
     nf.add_argument("--rs", type=float, default=50.0)
 
+    split = kinds.add_parser("noise_split", parents=[common], help="noise figure and each group's share from contrib.txt")
+    split.add_argument("--t0", type=float, default=290.0)
+    split.add_argument("--rs", type=float, default=50.0)
+
     iip3 = kinds.add_parser("iip3", parents=[common], help="two-tone IIP3 from tone_a.dat, tone_b.dat, sink.dat")
     iip3.add_argument("--window", type=span, default=(10e-9, 60e-9))
     iip3.add_argument("--f1", type=float, default=2.44e9)
@@ -63,6 +67,8 @@ def measure(args):
         return sparams.measure(args.dir, args.freq, args.match_band, args.stability_band)
     if args.kind == "noise":
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
+    if args.kind == "noise_split":
+        return noise_split.measure(args.dir, args.t0, args.rs)
     if args.kind == "dc":
         return operating.measure(args.dir)
     if args.kind == "iip3":

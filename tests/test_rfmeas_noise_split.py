@@ -1,0 +1,73 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from test_rfmeas import FigureCase  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+# Output noise densities in V/sqrt(Hz), each device's total first and then its parts
+DEVICES = {
+    "n.xdut.xcore.xpair.xm1_1.nsg13_lv_nmos": 4e-10,
+    "n.xdut.xrb1_10.nr1": 2e-10,
+    "n.xdut.xcore.xbias.xpa1.nsg13_lv_pmos": 1e-10,
+    "r.xin.xlg.r1": 2e-10,
+}
+PARTS = {
+    "n.xdut.xcore.xpair.xm1_1.nsg13_lv_nmos": ["_idid", "_igig", "_flicker"],
+    "n.xdut.xrb1_10.nr1": ["_body thermal noise", "_end 1 resistance thermal noise"],
+    "n.xdut.xcore.xbias.xpa1.nsg13_lv_pmos": ["_idid"],
+    "r.xin.xlg.r1": ["_thermal", "_1overf"],
+}
+WHOLE = sum(value ** 2 for value in DEVICES.values())
+GAIN = 4.0
+
+
+class NoiseSplitTest(FigureCase):
+    def write(self, devices=DEVICES, output=None, extra=""):
+        output = math.sqrt(WHOLE) if output is None else output
+        lines = ["frequency = 2.4000000000e+09",
+                 f"inoise_spectrum = {output / GAIN:.10e}",
+                 f"onoise_spectrum = {output:.10e}"]
+        for name, value in devices.items():
+            lines.append(f"onoise_{name} = {value:.10e}")
+            # Parts carry a share of the total, so that summing them as devices would be caught
+            for part in PARTS[name]:
+                lines.append(f"onoise_{name}{part} = {value / 2:.10e}")
+        (self.folder / "contrib.txt").write_text("\n".join(lines) + "\n" + extra)
+
+    def test_known_shares(self):
+        self.write()
+        figures = self.measure("noise_split")
+        self.assertAlmostEqual(figures["pair_share_pct"], 100 * 16 / 25, places=3)
+        self.assertAlmostEqual(figures["gate_bias_share_pct"], 100 * 4 / 25, places=3)
+        self.assertAlmostEqual(figures["bias_generator_share_pct"], 100 * 1 / 25, places=3)
+        self.assertAlmostEqual(figures["gate_coil_share_pct"], 100 * 4 / 25, places=3)
+        self.assertAlmostEqual(figures["bias_share_pct"], 100 * 5 / 25, places=3)
+
+    def test_noise_figure_with_and_without_bias(self):
+        self.write()
+        figures = self.measure("noise_split")
+        added = WHOLE / GAIN ** 2 / (4 * BOLTZMANN * 290 * 50)
+        self.assertAlmostEqual(figures["nf_db"], 10 * math.log10(1 + added), places=4)
+        self.assertAlmostEqual(figures["nf_without_bias_db"], 10 * math.log10(1 + added * 0.8), places=4)
+
+    def test_missing_source_fails(self):
+        devices = dict(DEVICES)
+        del devices["n.xdut.xrb1_10.nr1"]
+        self.write(devices=devices, output=math.sqrt(WHOLE))
+        self.assertFails("noise_split")
+
+    def test_garbled_line_fails(self):
+        self.write(extra="onoise_r.xdut.xrd = not-a-number\n")
+        self.assertFails("noise_split")
+
+    def test_missing_file_fails(self):
+        self.assertFails("noise_split")
+
+
+if __name__ == "__main__":
+    unittest.main()
