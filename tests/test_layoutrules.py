@@ -193,6 +193,18 @@ class InputTest(RuleCase):
                 write_gds(path, [item for item in BASE if item[0] != layer])
                 self.assertFails(path, "--cell", "lna_core")
 
+    def test_netlist_names_the_cell(self):
+        path = self.folder / "core.gds"
+        write_gds(path, BASE)
+        netlist = self.folder / "cells.spice"
+        netlist.write_text(".subckt lna_core D G1 VDD VSS\n.ends\n")
+        result = self.run_rules(path, "--cell", "lna_core", "--netlist", str(netlist))
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+        netlist.write_text(".subckt lna_core_old D G1 VDD VSS\n.ends\n")
+        self.assertFails(path, "--cell", "lna_core", "--netlist", str(netlist))
+        self.assertFails(path, "--cell", "lna_core", "--netlist", str(self.folder / "absent.spice"))
+
     def test_base_passes(self):
         figures = self.measure([])
         self.assertEqual(figures["lub_violations"], 0)
