@@ -149,10 +149,18 @@ class SpacingTest(RuleCase):
         u_shape = [(METAL2, (0, 0, 5, 0.5)), (METAL2, (0, 0.7, 5, 1.2)), (METAL2, (4, 0, 5, 1.2))]
         self.assertEqual(self.counts(u_shape), self.expect("spacing_mx_wide", 1))
 
-    def test_neighbour_beside_line_end_not_run(self):
-        # end to end, no parallel run
+    def test_line_ends_under_the_run(self):
+        # the ends face each other over 0.5 um only
         shapes = [(METAL1, (0, 0, 5, 0.5)), (METAL1, (5.1, 0, 10, 0.5))]
         self.assertEqual(self.counts(shapes), self.expect("spacing_m1_wide", 0))
+
+    def test_corner_to_corner_not_run(self):
+        shapes = [(METAL2, (0, 0, 5, 5)), (METAL2, (5.1, 5.1, 10, 10))]
+        self.assertEqual(self.counts(shapes), self.expect("spacing_mx_wide", 0))
+
+    def test_wide_line_ends_face_over_the_run(self):
+        shapes = [(METAL2, (0, 0, 5, 5)), (METAL2, (5.1, 0, 10, 5))]
+        self.assertEqual(self.counts(shapes), self.expect("spacing_mx_wide", 1))
 
 
 class InputTest(RuleCase):

@@ -110,7 +110,8 @@ The project needs these on the machine:
   OPEN means that every failing item is listed in signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2 0.3.0, models compiled for
   ngspice).
-- Python 3 with NumPy (`python3 -m pip install -r requirements.txt`) and GNU make.
+- Python 3 with NumPy and KLayout's Python module (`python3 -m pip install -r requirements.txt`)
+  and GNU make.
 
 ## Use
 
@@ -143,6 +144,38 @@ prints the figures, with tests on a matched attenuator and synthetic signals in 
 Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
 on this machine, on 2026-12-24, with iip3_hg and tran running side by side. The whole `signoff run`
 of the CI run named above (five corners and ten mismatch samples) took 16 minutes on 8 cores. The model bench comes in the third stage and is listed in signoff/pending.
+
+### Layout rules
+
+Beside the kit's DRC, our own script measures two rules on the drawn core.
+`python3 -m layoutrules build/layout/lna_core.gds --cell lna_core` reads the GDS with KLayout's
+Python module and prints the figures below. The bench layout_rules in signoff/lna_core.toml runs it
+once, since no corner changes the layout, and holds max_tie_distance_um to 20 um and
+spacing_violations to zero. signoff requires a command bench with a cell to read
+`$SIGNOFF_NETLIST`, so the script is given it and stops when it defines no subcircuit of the
+measured cell.
+
+| Figure | Rule |
+|---|---|
+| max_tie_distance_um | largest distance from N+ active outside an N-well to a contacted substrate tie (LU.b) |
+| lub_violations | N+ areas with any part more than 20 um from a tie |
+| spacing_m1_wide | 0.22 um on Metal1 beside a line wider than 0.3 um, parallel run above 1 um |
+| spacing_mx_wide | 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, parallel run above 1 um |
+| spacing_m1_10um, spacing_mx_10um | 0.6 um where width and parallel run pass 10 um (Metal1, Metal2 to Metal5) |
+| spacing_tm2_wide | 5 um on TopMetal2 beside a line wider than 5 um, parallel run above 50 um |
+| spacing_violations | sum of the five spacing counts |
+
+N+ is Activ without pSD or nSD.block, and a tie is Activ with pSD that holds a contact. Both leave
+out NWell and PWell.block. The ties are grown by a 128-sided polygon that lies inside the circle of
+the radius, and the radius that covers every N+ area is bisected on a 0.01 um grid. The printed
+distance is therefore never below the true one and at most 0.02 um above it.
+
+The wide part of a metal layer is what survives shrinking and regrowing it by half the width. From
+each outer edge of a wide part, a band as deep as the rule's space is searched for metal, and every
+neighbour whose run along the edge exceeds the rule's run is a violation. The gap between two
+facing wide lines counts once. Shapes that face each other only corner to corner have no parallel
+run and are not counted. The tests in tests/test_layoutrules.py draw their own shapes with a known answer for each
+rule, on both sides of each limit.
 
 ## Documents
 
