@@ -150,7 +150,7 @@ of the CI run named above (five corners and ten mismatch samples) took 16 minute
 Beside the kit's DRC, our own script measures two rules on the drawn core.
 `python3 -m layoutrules build/layout/lna_core.gds --cell lna_core` reads the GDS with KLayout's
 Python module and prints the figures below. The bench layout_rules in signoff/lna_core.toml runs it
-once, since no corner changes the layout, and holds max_tie_distance_um to 20 um and
+with no_corners, since no corner changes the layout, and holds max_tie_distance_um to 20 um and
 spacing_violations to zero. signoff requires a command bench with a cell to read
 `$SIGNOFF_NETLIST`, so the script is given it and stops when it defines no subcircuit of the
 measured cell.
