@@ -1,5 +1,3 @@
-import math
-
 import klayout.db as db
 
 from .layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2
