@@ -3,7 +3,7 @@ BENCHES := sp_hg sp_lp noise_hg dc iip3_hg tran
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending layout
+.PHONY: test check signoff tt pending layout plot
 
 test: check pending signoff
 
@@ -16,6 +16,9 @@ layout:
 	rm -f build/layout/lna_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 signoff: layout
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
