@@ -71,6 +71,13 @@ proc nmos {name cx cy w l nf} {
     set ::dev($name) [list $cx $cy $w $l $nf]
 }
 
+# RF devices get no Metal2 along their columns: each column takes one via at the end that
+# faces its bus, so source and drain Metal2 never run side by side over the channel.
+proc rfnmos {name cx cy w nf} {
+    dev $name sg13_lv_nmos $cx $cy [list w $w l 0.13 nf $nf viasrc 0 viadrn 0 viagate 0]
+    set ::dev($name) [list $cx $cy $w 0.13 $nf]
+}
+
 proc pmos {name cx cy w l nf} {
     dev $name sg13_lv_pmos $cx $cy [list w $w l $l nf $nf topc 1 botc 1 viasrc 100 viadrn 100 viagate 0]
     set ::dev($name) [list $cx $cy $w $l $nf]
@@ -97,6 +104,13 @@ proc mid {name} {lassign $::dev($name) cx cy; return $cy}
 # Metal2 from the middle of column i to y
 proc drain {name i y {width 0.2}} {
     vwire metal2 [col $name $i] [mid $name] $y $width
+}
+
+proc rfdrain {name i y} {
+    set x [col $name $i]
+    if {$y > [mid $name]} {set yv [expr {[top $name] - 0.22}]} else {set yv [expr {[bottom $name] + 0.22}]}
+    via 1 $x $yv
+    vwire metal2 $x $yv $y 0.2
 }
 
 # Metal1 along the gate contacts of fingers j1..j2, at the top or the bottom, from x1 to x2
@@ -148,10 +162,10 @@ proc spine {x ys} {
 # INPUT PAIR AND CASCODES
 # M1 and M2 share the source bus below them. Drains rise to the A1 and A2 buses, where the
 # cascodes' sources come down, and the cascodes' drains rise to the D bus.
-nmos xm1 12.0 8.0 4 0.13 40
-nmos xm2 29.1 6.75 1.5 0.13 20
-nmos xm3 12.0 14.2 4 0.13 20
-nmos xm4 29.1 13.7 3 0.13 20
+rfnmos xm1 12.0 8.0 4 40
+rfnmos xm2 29.1 6.75 1.5 20
+rfnmos xm3 12.0 14.2 4 20
+rfnmos xm4 29.1 13.7 3 20
 
 rect metal2 1.6 2.4 34.4 5.4 ;# S
 rect metal2 1.6 10.6 22.2 11.6 ;# A1
@@ -159,12 +173,12 @@ rect metal2 23.9 10.6 34.3 11.6 ;# A2
 rect metal2 7.2 16.8 33.9 18.8 ;# D
 
 for {set i 0} {$i <= 40} {incr i} {
-    if {$i % 2 == 0} {drain xm1 $i 5.0} else {drain xm1 $i 11.0}
+    if {$i % 2 == 0} {rfdrain xm1 $i 5.0} else {rfdrain xm1 $i 11.0}
 }
 for {set i 0} {$i <= 20} {incr i} {
-    if {$i % 2 == 0} {drain xm2 $i 5.0} else {drain xm2 $i 11.0}
-    if {$i % 2 == 0} {drain xm3 $i 11.0} else {drain xm3 $i 17.5}
-    if {$i % 2 == 0} {drain xm4 $i 11.0} else {drain xm4 $i 17.5}
+    if {$i % 2 == 0} {rfdrain xm2 $i 5.0} else {rfdrain xm2 $i 11.0}
+    if {$i % 2 == 0} {rfdrain xm3 $i 11.0} else {rfdrain xm3 $i 17.5}
+    if {$i % 2 == 0} {rfdrain xm4 $i 11.0} else {rfdrain xm4 $i 17.5}
 }
 
 # Gates are fed from both ends: rows of contacts above and below, joined by straps at both sides.
