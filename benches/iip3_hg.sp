@@ -28,13 +28,13 @@ op
 let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
 wrdata sink.dat isink
 
-* Whole 50 ns window after 10 ns of settling, sampled every picosecond or finer
-tran 1p 60n 9n 1p
+* Whole 50 ns window after 10 ns of settling. 8 ps moves IIP3 by 0.03 dB against 4 ps (README, bench times).
+tran 8p 60n 9n 8p
 wrdata tone_a.dat v(src) v(out)
 
 alterparam tone=3.5566e-3
 reset
-tran 1p 60n 9n 1p
+tran 8p 60n 9n 8p
 wrdata tone_b.dat v(src) v(out)
 .endc
 .end
