@@ -10,10 +10,11 @@ test: check pending signoff
 check:
 	PDK=ihp-sg13g2 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# Magic goes on after a failed command, so the GDS is removed first and must be there at the end.
+# Magic goes on after a failed command, so the GDS must be there at the end. The folder is
+# emptied first because Magic loads a lna_core.mag left there and paints over it.
 layout:
+	rm -rf build/layout
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
 
