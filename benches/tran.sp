@@ -22,7 +22,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save src out xdut.vb2 xdut.cg2 vdd vdd#branch
-tran 4p 500n 0 4p
+* 16 ps moves the gains by 0.01 dB against 8 ps (README, bench times)
+tran 16p 500n 0 16p
 wrdata tran.dat v(src) v(out) v(xdut.vb2) v(xdut.cg2) v(vdd) vdd#branch
 .endc
 .end
