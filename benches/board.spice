@@ -29,3 +29,10 @@ Xinv MODE SET SUP VSS sg13g2_inv_1
 I1 VSS IREF 20u
 R1 IREF VSS 1meg
 .ends board_iref
+
+* SUPPLY BOND WIRE
+* The board's rail is taken as ideal. Bond wire and package are a series L and 0.1 ohm.
+.subckt board_supply RAIL VDD l=0.5n
+L1 RAIL M {l}
+R1 M VDD 0.1
+.ends board_supply
