@@ -1,24 +1,14 @@
-dc: operating point of the LNA in high-gain mode
+dc: operating point of the LNA in high-gain mode, schematic of lna_core
 .include ../cells/lna.spice
 .include board.spice
-
-* SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {vdd}
-Vset set 0 0
-Xmode set mode 0 board_mode
-Xiref iref 0 board_iref
-
-* TERMINATIONS
-Rs p1 0 50
-Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd 0 lna
-Rl out 0 50
+.include dc_circuit.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+wrdata ports.dat v(xdut.g1) v(xdut.g2) v(xdut.s) v(xdut.d) v(xdut.cg1) v(xdut.cg2) v(xdut.vb1) v(xdut.vb2) v(xdut.vbf) vdd#branch
 
 * RF currents and their replicas
 * M3 and M4 carry the currents of M1 and M2 and are single instances.

@@ -51,6 +51,8 @@ def parse(argv):
     tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 
     kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat")
+    kinds.add_parser("ports", parents=[common],
+                     help="largest shift of the core's port voltages and supply current, ports.dat against ports_netlist.dat")
 
     args = parser.parse_args(argv)
     if args.dir is None:
@@ -65,6 +67,8 @@ def measure(args):
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
     if args.kind == "dc":
         return operating.measure(args.dir)
+    if args.kind == "ports":
+        return operating.compare(args.dir)
     if args.kind == "iip3":
         return twotone.measure(args.dir, args.window, args.f1, args.f2, args.rs, args.rl)
     return transient.measure(args.dir, args.freq, args.hg, args.lp, args.vb2_column, args.cg2_column)

@@ -17,3 +17,18 @@ def measure(folder, ratios=REPLICA_RATIOS):
     margins = [table.single(f"vds_{device}") - table.single(f"vdsat_{device}") for device in STACK]
     figures["headroom_mv"] = 1e3 * min(margins)
     return figures
+
+
+def compare(folder, first="ports.dat", second="ports_netlist.dat"):
+    reference = read_table(folder / first)
+    other = read_table(folder / second)
+    if set(reference.columns) != set(other.columns):
+        raise DataError(f"{other.path}: columns {sorted(other.columns)} differ from {sorted(reference.columns)}")
+    voltages = [name for name in reference.columns if name.startswith("v(")]
+    currents = [name for name in reference.columns if name not in voltages]
+    if not voltages or not currents:
+        raise DataError(f"{reference.path}: needs node voltages and the supply current")
+    return {
+        "op_shift_mv": 1e3 * max(abs(reference.single(name) - other.single(name)) for name in voltages),
+        "idd_shift_ua": 1e6 * max(abs(reference.single(name) - other.single(name)) for name in currents),
+    }

@@ -1,0 +1,11 @@
+* SUPPLY, REFERENCE AND MODE
+* MODE is held at VDD directly, because the operating point needs no kit inverter.
+Vdd vdd 0 {vdd}
+Vmode mode 0 {vdd}
+Xiref iref 0 board_iref
+
+* TERMINATIONS
+Rs p1 0 50
+Xin p1 rfin 0 board_in
+Xdut rfin out mode iref vdd 0 lna
+Rl out 0 50
