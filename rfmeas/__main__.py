@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import noise, operating, sparams, transient, twotone
+from . import modechange, noise, operating, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -50,6 +50,13 @@ def parse(argv):
     tran.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
     tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 
+    mode = kinds.add_parser("mode", parents=[common],
+                            help="supply current in each mode, VB2 and CG2 in low power, settling after each MODE edge, from mode.dat")
+    mode.add_argument("--final", type=float, default=100e-9, help="window before the next edge that gives the final value (s)")
+    mode.add_argument("--tolerance", type=float, default=0.02, help="band around the final supply current, as a fraction")
+    mode.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
+    mode.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
+
     kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat")
     kinds.add_parser("ports", parents=[common],
                      help="largest shift of the core's port voltages and supply current, ports.dat against ports_netlist.dat")
@@ -67,6 +74,8 @@ def measure(args):
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
     if args.kind == "dc":
         return operating.measure(args.dir)
+    if args.kind == "mode":
+        return modechange.measure(args.dir, args.final, args.tolerance, args.vb2_column, args.cg2_column)
     if args.kind == "ports":
         return operating.compare(args.dir)
     if args.kind == "iip3":
