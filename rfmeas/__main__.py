@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import modechange, noise, operating, sparams, transient, twotone
+from . import biasstep, modechange, noise, operating, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -57,6 +57,15 @@ def parse(argv):
     mode.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
     mode.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 
+    bias = kinds.add_parser("bias", parents=[common],
+                            help="start-up and IREF step of VB1, VB2 and VBF, from bias.dat and bias_op.dat")
+    bias.add_argument("--final", type=float, default=100e-9, help="window before the step and before the end (s)")
+    bias.add_argument("--start-tolerance", type=float, default=0.01,
+                      help="start-up band around the operating point, as a fraction of it")
+    bias.add_argument("--step-tolerance", type=float, default=0.01,
+                      help="settling band around the final value, as a fraction of the step")
+    bias.add_argument("--column", default="v(xdut.{node})", help="column of each node, {node} is vb1, vb2 or vbf")
+
     kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat")
     kinds.add_parser("ports", parents=[common],
                      help="largest shift of the core's port voltages and supply current, ports.dat against ports_netlist.dat")
@@ -74,6 +83,8 @@ def measure(args):
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
     if args.kind == "dc":
         return operating.measure(args.dir)
+    if args.kind == "bias":
+        return biasstep.measure(args.dir, args.final, args.start_tolerance, args.step_tolerance, args.column)
     if args.kind == "mode":
         return modechange.measure(args.dir, args.final, args.tolerance, args.vb2_column, args.cg2_column)
     if args.kind == "ports":

@@ -15,10 +15,9 @@ def crossings(time, values, level):
     return found
 
 
-def settling(time, values, edge, end, final, tolerance):
+def settling(time, values, edge, end, final, band):
     # Time from the edge until the value last leaves the band. A value still outside the band at
     # the end of the interval gives the whole interval, which no row can take for settled.
-    band = tolerance * abs(final)
     inside = (time > edge) & (time <= end)
     t, v = time[inside], values[inside]
     if len(t) < 2:
@@ -66,6 +65,6 @@ def measure(folder, final=100e-9, tolerance=0.02, vb2_column="v(vb2)", cg2_colum
         "idd_drop_ma": 1e3 * (idd_hg - idd_lp),
         "vb2_lp_mv": 1e3 * time_mean(time, vb2, low_window),
         "cg2_lp_mv": 1e3 * time_mean(time, cg2, low_window),
-        "settle_fall_ns": 1e9 * settling(time, idd, fall, rise, idd_lp, tolerance),
-        "settle_rise_ns": 1e9 * settling(time, idd, rise, end, idd_hg, tolerance),
+        "settle_fall_ns": 1e9 * settling(time, idd, fall, rise, idd_lp, tolerance * abs(idd_lp)),
+        "settle_rise_ns": 1e9 * settling(time, idd, rise, end, idd_hg, tolerance * abs(idd_hg)),
     }
