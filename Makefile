@@ -1,5 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp noise_hg dc iip3_hg tran
+BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg dc mode bias iip3_hg tran
 PYTHON ?= python3
 
 .PHONY: test check signoff tt pending

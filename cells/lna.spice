@@ -14,7 +14,7 @@ XCin1 RFIN G1 cap_cmim w=29u l=29u
 XCin2 RFIN G1 cap_cmim w=29u l=29u
 XCin3 RFIN G1 cap_cmim w=29u l=29u
 XCin4 RFIN G1 cap_cmim w=29u l=29u
-XCc2 G1 G2 cap_cmim w=26u l=26u  ; 1 pF, 12 times Cgs of M2
+XCc2 G1 G2 cap_cmim w=15.2u l=15.2u  ; 0.35 pF, 4 times Cgs of M2, so the VB2 step kicks G1 half as hard as 1 pF did
 Xls S VSS spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
 
 * GATE BIAS

@@ -28,7 +28,7 @@ through a 6 pF MIM capacitor.
                             Ls 1.6 nH
                             VSS
 
- 50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 1 pF ── G2
+ 50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
  VB1 ── Rb1 10 kOhm ── G1          VB2 ── Rb2 10 kOhm ── G2
  IREF ──> lna_bias ──> VB1, VB2, VBF      MODE ──> lna_mode ──> EN2, VB2 pull-down, CG2
 ```
@@ -126,9 +126,10 @@ BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes cells/lna.spice and the bench parts
-in benches/board.spice (the off-chip gate coil with Q 30, the pads, the 20 uA reference with
-1 MOhm across it, and a kit inverter sg13g2_inv_1 on its own copy of VDD that drives MODE). The
+Every bench but dc is a plain ngspice deck in benches/ that includes cells/lna.spice and the bench
+parts in benches/board.spice (the off-chip gate coil with Q 30, the pads, the 20 uA reference with
+1 MOhm across it, a kit inverter sg13g2_inv_1 on its own copy of VDD that drives MODE, and the
+supply's bond wire). The
 measurements are in rfmeas/, a Python package that reads the data files that each deck writes and
 prints the figures, with tests on a matched attenuator and synthetic signals in tests/.
 
@@ -136,9 +137,18 @@ prints the figures, with tests on a matched attenuator and synthetic signals in 
 |---|---|---|---|
 | sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | 1.9 s, 2.1 s |
 | noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 1.5 s |
-| dc | operating point in high-gain mode | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv | 2.1 s |
+| sp_supply_hg, sp_supply_lp | .sp as sp_hg and sp_lp, VDD from the board through a bond wire of 0.25, 0.5, 1 and 2 nH with 0.1 ohm | the same, at each inductance | 8.5 s, 8.0 s for the four |
+| dc | command: operating point in high-gain mode on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv, all from the schematic; op_shift_mv and idd_shift_ua between the two | 3.2 s |
+| mode | .tran of 1.65 us without RF, MODE falls at 50 ns and rises at 850 ns | idd_hg_ma, idd_lp_ma, idd_drop_ma, vb2_lp_mv, cg2_lp_mv, settle_fall_ns, settle_rise_ns | 8.4 s |
+| bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 16 s |
 | iip3_hg | .tran, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 402 s |
 | tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 530 s |
+
+dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
+(benches/run_deck.py) that simulates the schematic of lna_core on purpose, with the corner's models
+from signoff. Its replica ratios and headroom are the schematic's, also once the core is drawn, and
+its output says so. The extraction adds only capacitance, and the same operating point run on the
+bench's netlist of lna_core must agree within 5 mV at the core's ports (row dc_netlist_shift).
 
 Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
 on this machine, on 2026-12-24, with iip3_hg and tran running side by side. The whole `signoff run`
