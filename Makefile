@@ -3,7 +3,7 @@ BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg dc mode bias iip3_hg t
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending layout plot
+.PHONY: test check signoff tt pending layout plot crossings
 
 test: check pending signoff
 
@@ -31,3 +31,22 @@ pending:
 tt:
 	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	for bench in $(BENCHES); do echo; echo "$$bench at tt"; cat build/signoff/lna.sim.$$bench/spec/table.md; done
+
+# Crossings of the specification's ranges that its corners leave out, run once outside CI. Each
+# bench's line of figures, and every row that it misses, goes to build/crossings.txt.
+CROSSING_BENCHES := sp_hg sp_lp noise_hg dc mode bias iip3_hg
+CROSSINGS := lna_crossings:ss_wcs_cold lna_crossings:ss_wcs_hot lna_crossings:ff_bcs_cold \
+	lna_crossings:ff_bcs_hot lna:ff_hot:vdd=1.08 lna:tt:vdd=1.08 lna:tt:vdd=1.32
+
+crossings: layout
+	rm -f build/crossings.txt
+	for case in $(CROSSINGS); do \
+	  config=$$(echo $$case | cut -d: -f1); corner=$$(echo $$case | cut -d: -f2); at=$$(echo $$case | cut -d: -f3); \
+	  path=signoff/$$config.toml; test $$config = lna || path=signoff/crossings/$$config.toml; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $$path $$bench --corner $$corner $${at:+--at $$at} --samples 0 > build/crossing.out 2>&1 \
+	      || echo "$$bench $$case: signoff sim ended non-zero" >> build/crossings.txt; \
+	    grep -E "^$$bench |missed|not measured" build/crossing.out >> build/crossings.txt; \
+	  done; \
+	done
+	cat build/crossings.txt
