@@ -29,4 +29,5 @@ to follow it.
 Fix: Cc2 is 0.35 pF (15.2 x 15.2 um), about 4 times the gate capacitance of M2, which halves the
 dip. Settling is now 129 to 219 ns after MODE falls and 114 to 192 ns after it rises over the five
 corners. IIP3 at ff_hot moved from -10.9 to -10.8 dBm, NF by 0.01 dB and S11 at ss_hot from -18.1
-to -16.8 dB. Below 0.35 pF the settling gains little, because the time constant stays.
+to -16.8 dB. In tran at ss_cold the output now dips to 8.2 mV rms after MODE falls (5.0 mV with
+1 pF) and is within 0.5 dB of its low-power level about 190 ns later. Below 0.35 pF the settling gains little, because the time constant stays.
