@@ -28,6 +28,14 @@ to follow it.
 
 Fix: Cc2 is 0.35 pF (15.2 x 15.2 um), about 4 times the gate capacitance of M2, which halves the
 dip. Settling is now 129 to 219 ns after MODE falls and 114 to 192 ns after it rises over the five
-corners. IIP3 at ff_hot moved from -10.9 to -10.8 dBm, NF by 0.01 dB and S11 at ss_hot from -18.1
-to -16.8 dB. In tran at ss_cold the output now dips to 8.2 mV rms after MODE falls (5.0 mV with
-1 pF) and is within 0.5 dB of its low-power level about 190 ns later. Below 0.35 pF the settling gains little, because the time constant stays.
+corners. Below 0.35 pF the settling gains little, because the time constant stays.
+
+The cost, on the schematic:
+
+- S11 in high gain at tt went from -21.4 dB (1 pF) to -19.2 dB, and to -16.8 dB at ss_hot.
+- NF rose by 0.01 dB at every corner.
+- IIP3 read -10.89 dBm at ff_hot with 0.5 pF and -10.85 dBm with 0.35 pF, and -9.75 dBm at
+  ff_cold with 0.35 pF. No IIP3 run was made with 1 pF since CG1 got its own node.
+
+In tran at ss_cold the output now dips to 8.2 mV rms after MODE falls (5.0 mV with 1 pF in the
+CI run) and is within 0.5 dB of its low-power level about 190 ns later.
