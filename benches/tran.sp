@@ -17,6 +17,8 @@ Xdut rfin out mode iref vdd 0 lna
 Xpo out 0 pad
 Rl out 0 50
 
+* Gear integration, because the extracted core stopped at the first step with the trapezoidal rule
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -44,7 +44,7 @@ XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
 
 * DRAIN TANK
 Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
-XRd VDD D VSS rsil w=2u l=57u  ; 200 ohm, sets the gain for IIP3 at ff_hot on the extracted core, tank Q near 1
+XRd VDD D VSS rsil w=2u l=54u  ; 190 ohm, sets the gain for IIP3 at ff_hot on the extracted core, tank Q near 1
 
 * OUTPUT
 * Cout is 6 pF, 11 ohm at 2.4 GHz.
