@@ -11,6 +11,8 @@ GROUPS = [
     ("bias_generator", r"xdut\.xcore\.x(bias|mode)\.|xiref\."),
     ("cascode_gates", r"xdut\.(xrcg1|xccg)"),
     ("pair", r"xdut\.xcore\.xpair\."),
+    # The extraction flattens the core and renumbers its devices, so pair and bias generator merge
+    ("core_extracted", r"xdut\.xcore\."),
     ("follower", r"xdut\.xbuf\."),
     ("tank", r"xdut\.(xrd\.|xld\.)"),
     ("source_coil", r"xdut\.xls\."),

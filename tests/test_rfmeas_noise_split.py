@@ -35,7 +35,7 @@ class NoiseSplitTest(FigureCase):
         for name, value in devices.items():
             lines.append(f"onoise_{name} = {value:.10e}")
             # Parts carry a share of the total, so that summing them as devices would be caught
-            for part in PARTS[name]:
+            for part in PARTS.get(name, ["_idid"]):
                 lines.append(f"onoise_{name}{part} = {value / 2:.10e}")
         (self.folder / "contrib.txt").write_text("\n".join(lines) + "\n" + extra)
 
@@ -54,6 +54,15 @@ class NoiseSplitTest(FigureCase):
         added = WHOLE / GAIN ** 2 / (4 * BOLTZMANN * 290 * 50)
         self.assertAlmostEqual(figures["nf_db"], 10 * math.log10(1 + added), places=4)
         self.assertAlmostEqual(figures["nf_without_bias_db"], 10 * math.log10(1 + added * 0.8), places=4)
+
+    def test_extracted_core_devices_grouped_apart(self):
+        devices = {"n.xdut.xcore.x17.nsg13_lv_nmos" if name.startswith("n.xdut.xcore.xpair") else name: value
+                   for name, value in DEVICES.items()}
+        self.write(devices=devices)
+        figures = self.measure("noise_split")
+        self.assertAlmostEqual(figures["core_extracted_share_pct"], 100 * 16 / 25, places=3)
+        self.assertEqual(figures["pair_share_pct"], 0)
+        self.assertEqual(figures["other_share_pct"], 0)
 
     def test_missing_source_fails(self):
         devices = dict(DEVICES)
