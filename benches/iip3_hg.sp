@@ -18,6 +18,9 @@ Xdut rfin out mode iref vdd 0 lna
 Xpo out 0 pad
 Rl out 0 50
 
+* 1 TOhm from every node to ground, as in tran, whose first step failed on the extracted core
+* after a singular matrix in the Rb2 chain.
+.option rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,8 +17,9 @@ Xdut rfin out mode iref vdd 0 lna
 Xpo out 0 pad
 Rl out 0 50
 
-* Gear integration, because the extracted core stopped at the first step with the trapezoidal rule
-.option method=gear
+* 1 TOhm from every node to ground. Without it the operating point of the extracted core met a
+* singular matrix in the Rb2 chain and the first transient step failed.
+.option rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -5,7 +5,8 @@ The plan of the split-branch LNA was reviewed once before design work, by readin
 calculation against the specification and its locked limits. No circuit was simulated in that
 review. Each finding below is a case that failed on paper, the fix that the plan took, and the
 bench or run that now covers it. A second reading of the plan added case 13. Cases 14 and 15 were
-found while the first circuit was built.
+found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
+cases 22 to 25 were found while the core was drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +132,79 @@ found while the first circuit was built.
      - minor
      - Each replica of M1 and M2 has a source rsil that drops the same 8 mV at its own current.
      - dc at every corner (ratio_m1 and ratio_m2).
+   * - 16
+     - Supply impedance. Fed through a bond wire of 0.5 nH and 0.2 ohm instead of an ideal source,
+       K fell to 0.20 at 2.26 GHz in high gain and to -0.04 in low power at ff_hot, because the
+       gate of M3 sat on VDD and 11.7 pF of undamped MIM decoupling resonated with the wire.
+     - serious
+     - M3 has its own gate node CG1, fed from VDD through 1 kOhm of rsil with 3.9 pF of MIM. The
+       decoupling has a 9 ohm rsil in series, near the square root of L over C for 1 nH.
+     - sp_supply_hg and sp_supply_lp with VDD through 0.25, 0.5, 1 and 2 nH with 0.1 ohm, with K,
+       delta, S11 and S21 held at every corner (rows supply_*).
+   * - 17
+     - dc read devices by name, which the extraction renumbers, so dc and the headroom row would
+       fail at every corner once lna_core had its layout.
+     - serious
+     - dc is a command bench that simulates the schematic of lna_core on purpose and says so. It
+       also runs the same operating point on the extracted core and compares the core's port
+       voltages, since the extraction should add capacitance only.
+     - dc at every corner, rows headroom and dc_netlist_shift (5 mV at most).
+   * - 18
+     - The bias is not an open chain. M1R's gate is driven from T1 through the 26 kOhm shift, a
+       loop with two poles, and M2R with M4R is a cascoded diode. No bench showed their step
+       response or start-up.
+     - serious
+     - bias bench: VDD ramps from zero with no operating point, then IREF steps by 10 % with a
+       1 ns edge. The step showed no ringing (largest overshoot 0.3 %), so T1 got no capacitor.
+     - bias at every corner, rows bias_overshoot_*, bias_settle_* and bias_startup.
+   * - 19
+     - The mode rows sat on tran only, about 530 s a corner, and a fault reruns its row at every
+       corner.
+     - minor
+     - mode bench of 1.65 us without RF, MODE falling and then rising, with rows at the tran rows'
+       limits. The tran rows stay.
+     - mode at every corner, rows modebench_*. Fault A (VB2 pull-down's gate on MODE) aims at
+       modebench_current_drop.
+   * - 20
+     - Mode-change recovery. At ss_cold the output fell from 11.8 to 5.0 mV rms after MODE fell,
+       because VB2's step coupled through Cc2 into G1, whose bias recovers through 10 kOhm.
+     - serious
+     - Cc2 from 1 pF to 0.35 pF, which halves G1's dip. The notes on mode settling give the values
+       tried.
+     - mode at every corner, rows mode_settle_fall and mode_settle_rise (300 ns at most).
+   * - 21
+     - CI time. The first cut took 59 CPU-minutes, mostly iip3_hg and tran at 1 and 4 ps, and the
+       extraction slows the transients further.
+     - minor
+     - iip3_hg at 8 ps and tran at 16 ps, each shown by a run at half the step whose figures move
+       by less than 0.1 dB. The README gives each bench's time.
+     - The README's table of bench times and the CI run's wall and CPU time.
+   * - 22
+     - Once drawn, a slip in the core's schematic alone would be seen only by LVS, since every row
+       simulates the extraction.
+     - minor
+     - Fault A patches lna_mode's schematic and the layout script alike, and its build remakes the
+       GDS. Fault C leaves a via out of the layout script.
+     - Faults mode_slip (signoff/lna.toml) and layout_slip (signoff/lna_core.toml).
+   * - 23
+     - The layout was rebuilt over the lna_core.mag that Magic had left in build/layout, so a
+       shape removed from the script stayed in the GDS, and fault C went uncaught at first.
+     - serious
+     - `make layout` empties build/layout before Magic runs.
+     - Fault layout_slip, caught by LVS.
+   * - 24
+     - On the extracted core S21 rose by about 1.1 dB and IIP3 at ff_hot fell to -12.24 dBm, below
+       the specification's -12 dBm. The extraction gives every device pre_layout=0, which drops
+       the kit's estimated gate fringe (about 25 fF on each of Cgs and Cgd of M1), and Magic
+       extracts none in its place.
+     - serious
+     - Rd from 245 to 190 ohm, and the off-chip gate coil from 7.7 to 8.9 nH to centre the match
+       on the extraction.
+     - iip3_hg, sp_hg and sp_lp at every corner on the extracted core.
+   * - 25
+     - The transient benches stopped at their first step on the extracted core with the
+       trapezoidal rule, after a singular matrix in the Rb2 chain during the operating point.
+     - minor
+     - mode, bias and tran integrate with Gear.
+     - mode, bias and tran at every corner on the extracted core.
+
