@@ -205,6 +205,7 @@ cases 22 to 25 were found while the core was drawn and extracted.
      - The transient benches stopped at their first step on the extracted core with the
        trapezoidal rule, after a singular matrix in the Rb2 chain during the operating point.
      - minor
-     - mode, bias and tran integrate with Gear.
-     - mode, bias and tran at every corner on the extracted core.
+     - mode integrates with Gear. tran and iip3_hg keep the trapezoidal rule, with 1 TOhm from
+       every node to ground, because Gear read tran's gain 0.15 dB low at 16 ps.
+     - mode, tran and iip3_hg at every corner on the extracted core.
 
