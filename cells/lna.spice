@@ -20,17 +20,18 @@ Xls S VSS spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while
 * the kit's model lumps its capacitance at the ends. Each bias resistor is therefore written as ten
-* pieces of about 1 kOhm, 10 kOhm in all.
-XRb1_1  VB1   B1_1 VSS rsil w=0.5u l=70u
-XRb1_2  B1_1  B1_2 VSS rsil w=0.5u l=70u
-XRb1_3  B1_2  B1_3 VSS rsil w=0.5u l=70u
-XRb1_4  B1_3  B1_4 VSS rsil w=0.5u l=70u
-XRb1_5  B1_4  B1_5 VSS rsil w=0.5u l=70u
-XRb1_6  B1_5  B1_6 VSS rsil w=0.5u l=70u
-XRb1_7  B1_6  B1_7 VSS rsil w=0.5u l=70u
-XRb1_8  B1_7  B1_8 VSS rsil w=0.5u l=70u
-XRb1_9  B1_8  B1_9 VSS rsil w=0.5u l=70u
-XRb1_10 B1_9  G1   VSS rsil w=0.5u l=70u
+* pieces: 700 ohm each for Rb1 and 1 kOhm each for Rb2. Rb1 is 7 kOhm because G1's 6 pF loads VB1
+* through it, and with 10 kOhm VB1 took 500 ns to settle at ss with high rsil and MIM.
+XRb1_1  VB1   B1_1 VSS rsil w=0.5u l=50u
+XRb1_2  B1_1  B1_2 VSS rsil w=0.5u l=50u
+XRb1_3  B1_2  B1_3 VSS rsil w=0.5u l=50u
+XRb1_4  B1_3  B1_4 VSS rsil w=0.5u l=50u
+XRb1_5  B1_4  B1_5 VSS rsil w=0.5u l=50u
+XRb1_6  B1_5  B1_6 VSS rsil w=0.5u l=50u
+XRb1_7  B1_6  B1_7 VSS rsil w=0.5u l=50u
+XRb1_8  B1_7  B1_8 VSS rsil w=0.5u l=50u
+XRb1_9  B1_8  B1_9 VSS rsil w=0.5u l=50u
+XRb1_10 B1_9  G1   VSS rsil w=0.5u l=50u
 XRb2_1  VB2   B2_1 VSS rsil w=0.5u l=70u
 XRb2_2  B2_1  B2_2 VSS rsil w=0.5u l=70u
 XRb2_3  B2_2  B2_3 VSS rsil w=0.5u l=70u
