@@ -1,6 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg dc mode bias iip3_hg tran
+BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg noise_split dc mode bias iip3_hg tran
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: test check signoff tt pending layout plot crossings
@@ -28,7 +29,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-tt:
+tt: layout
 	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	for bench in $(BENCHES); do echo; echo "$$bench at tt"; cat build/signoff/lna.sim.$$bench/spec/table.md; done
 
