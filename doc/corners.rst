@@ -144,8 +144,9 @@ tt         1.85 dB           1.53 dB
 ss_hot     2.25 dB           1.90 dB
 =========  ================  ======================
 
-The lumped model reads 0.32 to 0.35 dB low, because the kit's rsil puts its capacitance at the
-ends and so lets the whole resistor's noise reach the gate at 2.4 GHz as a plain resistor. The
+The lumped model reads 0.32 to 0.35 dB low, close to the 0.3 dB that the design review expected.
+One rsil with its capacitance at the ends looks like the whole 10 kOhm from the gate, while the
+distributed line conducts like a smaller resistor at 2.4 GHz and injects more noise current. The
 chain is kept.
 
 Share of the bias network at ss_hot, at commit c7c883e with Rb1 and Rb2 at 10 kOhm,
