@@ -18,7 +18,11 @@ The first drawing had Metal2 on every column of M1 and M3, source beside drain, 
 S and A1 and 26 fF between D and A1. Each RF column now has one via at the end facing its bus,
 which halved both (25 and 13 fF).
 
-Open: the match should be retuned on the extracted core (Cin, or the gate coil on the board), since
-the extraction and not the schematic is signed off. The runs were `signoff sim signoff/lna.toml
-sp_hg --corner tt --samples 0` and the same for sp_lp and noise_hg, and ngspice on the run folder's
-deck with the netlist edited as described.
+Fix: the off-chip gate coil went from 7.7 to 8.9 nH, which centres the match on the extraction, and
+Rd from 245 to 190 ohm, which gives back the gain that the extraction added (see the note on IIP3 at
+ff_hot on the extracted core). The gate coil was stepped on the extracted core at tt on copies of
+commit fd5074e (Rd 200 ohm): 7.3 nH gave S11 of -8.6 dB in high gain, 7.7 nH -9.9 dB, 8.1 nH -11.6 dB, 8.5 nH
+-13.7 dB, 8.9 nH -16.6 dB and 9.3 nH -20.7 dB. 8.9 nH keeps the spread over the corners centred
+(S11 from -14.7 to -17.0 dB in high gain, Rd at 190 ohm). The runs were `signoff sim
+signoff/lna.toml sp_hg --corner tt --samples 0` and the same for sp_lp and noise_hg, and ngspice on
+the run folder's deck with the netlist edited as described.
