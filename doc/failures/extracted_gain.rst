@@ -33,4 +33,9 @@ again, keeping S21 at ss_cold above 13 dB. Each line is one `signoff sim signoff
      - 12.69 dB
      - 1.93 dB
 
-Fix: Rd is 200 ohm. The tank Q falls from 1.2 to about 1.0, which the input match does not see.
+Rd went to 200 ohm first. When the gate coil was then raised to 8.9 nH to centre the match on the
+extraction, S21 rose by 0.3 dB, so Rd went on to 190 ohm (l = 54 um). On a copy of commit fd5074e
+with both changes, IIP3 at ff_hot read -10.66 dBm and S21 in high gain 13.67 dB at ss_cold and
+17.85 dB at ff_hot.
+
+Fix: Rd is 190 ohm. The tank Q falls from 1.2 to about 1.0, which the input match does not see.
