@@ -129,7 +129,8 @@ What the crossings found
 Noise of the gate bias
 ----------------------
 
-Both runs below use the bench noise_split, which CI runs at every corner. It reads ngspice's noise
+Both runs below use the bench noise_split. No row holds its figures, so `signoff run` and CI skip
+it, and `make tt` or `signoff sim` runs it. It reads ngspice's noise
 summary at 2.4 GHz, which gives each device's output noise density, and sums the squares by group.
 The parts must add up to the printed output noise within 1 %, or the measurement fails.
 

@@ -2,7 +2,7 @@
 
 This is the low-noise amplifier of the Bluetooth Low Energy receiver of a wearable patch chip, at
 transistor level on IHP SG13G2. It runs from the coin-cell-derived rail of 1.08 to 1.32 V over
--20 to 85 C and gives 14.5 to 18 dB of gain at 2.4 GHz. A MODE pin trades gain and noise for supply
+-20 to 85 C and gives 13.7 to 17.9 dB of gain at 2.4 GHz on its extracted core. A MODE pin trades gain and noise for supply
 current.
 
 The input stage is a cascode with inductive source degeneration whose common-source device is split
@@ -18,18 +18,19 @@ through a 6 pF MIM capacitor.
 
 ```
             VDD ──────┬─────────────┬───────────────────┐
-                      Ld 11.5 nH    Rd 245 ohm          M5 follower, drain on VDD
+                      Ld 11.5 nH    Rd 190 ohm          M5 follower, drain on VDD
                       └───── D ─────┴──────────── gate ─┤
                      ┌───────┴───────┐                  ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-           VDD ── M3 cascode    M4 cascode ── CG2       M6 sink, gate on VBF through Rf, Cf
+           CG1 ── M3 cascode    M4 cascode ── CG2       M6 sink, gate on VBF through Rf, Cf
                      │               │
              G1 ── M1 wide      M2 narrow ── G2
                      └───── S ───────┘
                             Ls 1.6 nH
                             VSS
 
- 50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
- VB1 ── Rb1 10 kOhm ── G1          VB2 ── Rb2 10 kOhm ── G2
+ 50 ohm ── Lg 8.9 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
+ VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
+ VDD ── 1 kOhm ── CG1, 3.9 pF to VSS      VDD ── 9 ohm ── 11.7 pF to VSS (damped decoupling)
  IREF ──> lna_bias ──> VB1, VB2, VBF      MODE ──> lna_mode ──> EN2, VB2 pull-down, CG2
 ```
 
@@ -44,62 +45,146 @@ through a 6 pF MIM capacitor.
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and the RF ground |
 
-## Results at typical
+## Results
 
-Schematic transistors, from the `signoff run signoff/lna.toml` that `.ci/run` made on a clean clone
-of commit fb9b44e on 2026-12-24 (signoff 1.6c). Every figure here is from the schematic. No part
-of the LNA is drawn yet, so the rows that the specification sets on extracted transistors are met
-on the schematic only, and the layout and its extraction stand open in signoff/pending.
+Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 0c3897a
+on 2026-12-24 (signoff 1.6c), unless a row names another run. lna_core (the pair, the bias and the
+mode switch) is simulated from its extracted layout. lna_buffer, the coils, the top level's rsil
+and MIM and the bench parts stay schematic, as the plan has it, so signoff's own table calls every
+row "met on the schematic": it says so whenever a listed block has no layout. Both configurations
+ended as expected: signoff/lna.toml SIGNOFF OPEN with only model_s21 open, and
+signoff/lna_core.toml SIGNOFF PASS.
 
-| Figure | Limit | tt | Worst of five corners | Source |
-|---|---|---|---|---|
-| S21, high gain | 12 dB min | 16.6 dB | 14.5 dB (ss_cold) | schematic |
-| S21, low power | 8 dB min | 15.4 dB | 13.4 dB (ss_cold) | schematic |
-| S21, high gain, 10 mismatch samples at tt | 12 dB min | 16.4 to 16.6 dB | | schematic |
-| NF, high gain | 4 dB max, 3 dB stretch at tt | 1.82 dB | 2.24 dB (ss_hot) | schematic |
-| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -20.8 dB | -18.1 dB (ss_hot) | schematic |
-| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -16.3 dB | -14.5 dB (ss_hot) | schematic |
-| IIP3, high gain | -12 dBm min | -10.1 dBm | -11.0 dBm (ff_hot) | schematic |
-| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 38 / 53 | 21 / 28 (ff_hot) | schematic |
-| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.46 / 0.46 | 0.47 / 0.48 (ss_cold, ff_cold) | schematic |
-| Supply power, high gain | 14 mW max | 8.66 mW | (set at tt only) | schematic |
-| Supply power, low power | 10 mW max | 6.93 mW | (set at tt only) | schematic |
-| Transient gain, high gain | 12 dB min | 16.5 dB | 14.4 dB (ss_cold) | schematic |
-| Transient gain, low power | 8 dB min | 15.3 dB | 13.3 dB (ss_cold) | schematic |
-| Supply current drop at the mode change | 1.2 mA min (project) | 1.45 mA | 1.35 mA (ss_hot) | schematic |
-| VB2 / CG2 in low-power mode | within 50 mV of ground (project) | 0.01 / 0.001 mV | 0.08 / 0.005 mV (ff_hot) | schematic |
-| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min (project) | 3.00 / 4.0 | 3.02 (ss_hot) / 3.6 (ff_hot) | schematic |
-| Least VDS - VDSAT of the stack, follower and sink | 100 mV min (project) | 286 mV | 128 mV (ss_hot) | schematic |
+| Figure | Limit | tt | Worst of five corners | Margin | Source |
+|---|---|---|---|---|---|
+| S21, high gain | 12 dB min | 15.94 dB | 13.65 dB (ss_cold) | 1.65 dB | extracted core |
+| S21, low power | 8 dB min | 14.86 dB | 12.64 dB (ss_cold) | 4.6 dB | extracted core |
+| S21, high gain, 10 mismatch samples at tt | 12 dB min | 15.77 to 16.02 dB | | 3.8 dB | extracted core |
+| NF, high gain | 4 dB max, 3 dB stretch at tt | 1.85 dB | 2.25 dB (ss_hot) | 1.75 dB | extracted core |
+| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -16.5 dB | -14.6 dB (ss_hot) | 7.6 dB | extracted core |
+| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.2 dB | -13.3 dB (ss_hot) | 7.3 dB | extracted core |
+| IIP3, high gain | -12 dBm min | -9.59 dBm | -10.66 dBm (ff_hot) | 1.34 dB | extracted core |
+| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 55 / 58 | 30 / 32 (ff_hot) | | extracted core |
+| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.46 / 0.47 | 0.48 / 0.49 (ff_cold) | | extracted core |
+| Supply power, high gain | 14 mW max | 8.66 mW | (set at tt only) | | extracted core |
+| Supply power, low power | 10 mW max | 6.94 mW | (set at tt only) | | extracted core |
+| Transient gain, high gain | 12 dB min | 15.90 dB | 13.59 dB (ss_cold) | 1.59 dB | extracted core |
+| Transient gain, low power | 8 dB min | 14.83 dB | 12.58 dB (ss_cold) | 4.6 dB | extracted core |
 
-The model row (model S21 against the transistors within 1 dB) has no bench yet and is open in
-signoff/pending. At the operating point, M1, M2 and M6 carry 0.99 to 1.07 times their replicas
-times the mirror ratios over the corners.
+The project's own rows, at every corner:
 
-The project adds its own rows to the specification's, at every corner: the supply current must
-fall by 1.2 mA or more at the mode change and VB2 and CG2 must sit within 50 mV of ground in
-low-power mode (a mode switch stuck in high gain passes every low-power row of the specification),
-the IM3 slope must lie between 2.7 and 3.3 and the sink current times 50 ohm must be 1.5 times the
-output envelope peak or more (else the IIP3 figure does not stand), and every device of the stack,
-the follower and the sink must keep 100 mV above VDSAT.
+| Figure | Limit | Worst of five corners | Source |
+|---|---|---|---|
+| Supply current drop at the mode change (tran / mode bench) | 1.2 mA min | 1.34 / 1.34 mA (ss_hot) | extracted core |
+| VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.05 / 0.005 mV (ff_hot) | extracted core |
+| Settling of the supply current to 2 % after MODE falls / rises | 300 ns max | 183 / 160 ns (ff_hot) | extracted core |
+| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 216 / 136 / 159 ns | extracted core |
+| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.42 % (VB2, ff_hot) | extracted core |
+| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 340 ns (ss_hot) | extracted core |
+| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 3.005 to 3.009 / 3.79 (ff_hot) | extracted core |
+| Least VDS - VDSAT of the stack, follower and sink | 100 mV min | 130 mV (ss_hot) | schematic (dc) |
+| Core port voltages, netlist against schematic | 5 mV max | 0.22 mV (ff_hot) | both |
+| K / delta with VDD through 0.25 to 2 nH, high gain | above 1 / below 1 | 14.0 (ss_cold, 2 nH) / 0.46 | extracted core |
+| K / delta with VDD through 0.25 to 2 nH, low power | above 1 / below 1 | 21.7 (ss_cold, 2 nH) / 0.47 | extracted core |
+| S11 with VDD through 0.25 to 2 nH, high gain / low power | -7 / -6 dB max | -14.3 / -13.1 dB (ss_hot, 2 nH) | extracted core |
+| S21 with VDD through 0.25 to 2 nH, high gain / low power | 12 / 8 dB min | 12.80 / 11.76 dB (ss_cold, 2 nH) | extracted core |
+| Largest distance from N+ to a substrate tie (own rule script) | 20 um max | 12.04 um | layout |
+| Wide-line spacing violations (own rule script) | 0 | 0 | layout |
+
+signoff/lna_core.toml gave zero DRC errors, an LVS match (146 devices and 13 ports), 712 fF of
+extracted wiring, and S21 of 13.65 to 17.85 dB around the extracted core. Both planted faults were
+caught: mode_slip by modebench_current_drop (0.069 mA at ff_hot against 1.2 mA), and layout_slip by
+LVS (26 nets in the layout against 25). The model row (model S21 within 1 dB of the transistors)
+has no bench yet and is open in signoff/pending.
+
+### Margins
+
+Every row of the specification keeps 1 dB of margin or more at every corner on the extracted core.
+The least are IIP3 at ff_hot (1.34 dB), transient gain at ss_cold (1.59 dB) and S21 at ss_cold
+(1.65 dB). Two cases outside the corners have less, and both still meet their rows:
+
+- The bond wire lowers S21, because the follower's drain current returns through the damped
+  decoupling. With 2 nH, S21 in high gain at ss_cold is 12.80 dB (0.8 dB of margin). At tt it falls
+  from 15.94 dB with 0.25 nH to 14.85 dB with 2 nH.
+- IIP3 at the crossing of slow transistors with high rsil and MIM at 85 C is -11.74 dBm (0.26 dB of
+  margin). The note Corners and crossings, section Results, holds that run and the others.
+
+### Extracted against schematic
+
+At tt, from `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` with and without
+`--schematic`, at commit c7577aa (the circuit of the CI run):
+
+| Figure | Schematic | Extracted core | Difference |
+|---|---|---|---|
+| S21, high gain | 14.57 dB | 15.94 dB | +1.37 dB |
+| S11, high gain | -13.6 dB | -16.5 dB | -2.8 dB |
+| K, high gain | 53 | 55 | |
+| S21, low power | 13.56 dB | 14.86 dB | +1.30 dB |
+| S11, low power | -12.5 dB | -15.2 dB | -2.7 dB |
+| K, low power | 72 | 58 | |
+| NF, high gain | 2.07 dB | 1.85 dB | -0.23 dB |
+
+The extraction gives every transistor pre_layout=0, with which the kit's model drops the gate
+fringe that it estimates for a device without a layout, about 25 fF on each of Cgs and Cgd of M1.
+Magic extracts no fringe in its place, and the 712 fF of extracted wiring does not make up for it
+at the gates. The input pair then reaches a higher transconductance per unit of gate capacitance,
+which raises S21 by 1.3 dB and lowers NF. With pre_layout=1 put back on the fingers of M1 and M2 in
+an earlier extracted netlist, S21 and S11 came within 0.15 dB of the schematic (the failure note on
+the input match after extraction). Since the extraction is what the specification signs off, the
+off-chip gate coil was retuned to 8.9 nH on it and Rd was lowered to 190 ohm to give back the gain,
+so S11 is centred on the extraction and sits 2.7 to 2.8 dB higher on the schematic.
 
 ## Design notes
 
 - The drain tank is tuned by the cascode drains, the follower's gate and wiring alone, with Ld of
-  11.5 nH. Rd (245 ohm) holds its Q near 1.2, so the MIM corners do not detune it and the gain
+  11.5 nH. Rd (190 ohm) holds its Q near 1.0, so the MIM corners do not detune it and the gain
   follows Rd. The rsil corners partly cancel the change of gm with temperature, which keeps S21
-  within 14.5 to 18.2 dB. The top of that range lies above the 17 dB that the plan allowed for
-  linearity, at ff_cold and ff_hot, and IIP3 there is -9.9 and -11.0 dBm against the limit of
-  -12 dBm. Narrowing the spread is work for the corner stage.
+  within 13.7 to 17.9 dB on the extracted core. Rd was set for IIP3 at ff_hot, which the highest
+  gain makes the linearity corner.
 - The input resonance needs no extra capacitor between G1 and S. Ls of 1.6 nH sets the real part
-  near 44 ohm in high-gain mode and 39 ohm in low-power mode, and Lg of 7.7 nH (off chip) centres
-  the band.
+  near 44 ohm in high-gain mode and 39 ohm in low-power mode, and Lg of 8.9 nH (off chip) centres
+  the band on the extracted core.
 - The follower reaches an OIP3 of +6 to +7.5 dBm at 3.5 mA, below its share of the linearity
-  budget (doc/failures/follower_oip3.rst). The whole LNA's IIP3 is measured directly and holds.
+  budget (see the failure note on the follower's OIP3). The whole LNA's IIP3 is measured directly and holds.
 - The spiral model's loss takes the top metal's 3900 ppm/K, so its Q of 10 at 27 C is 12 at -20 C
   and 8 at 85 C.
 - The kit fills in junction areas and perimeters where a device gives none, and no cell gives any.
   A scratch operating point showed the filled values (a 4 um finger of M1 gets 1.36 um2 of source
   and drain).
+- M3's gate CG1 is low-passed from VDD (1 kOhm, 3.9 pF) and the on-chip decoupling is damped by
+  9 ohm, so a bond wire on VDD leaves K at 14 or more. The cascode gate used to sit on VDD, where
+  the wire's resonance with undamped MIM took K below 1.
+- Cc2 is 0.35 pF, four times the gate capacitance of M2, so the step of VB2 at the mode change
+  kicks G1 half as hard as 1 pF did, and the supply current settles within 183 ns.
+- Rb1 is 7 kOhm and Rb2 10 kOhm, each as ten rsil pieces. G1's 6 pF loads VB1 through Rb1, and with
+  10 kOhm VB1 took 500 ns to settle at ss with high rsil and MIM.
+- The bias loops (M1R driven from T1 through the 26 kOhm shift, and the cascoded diode M2R with
+  M4R) overshoot by 0.42 % at most after a step of IREF, so T1 needs no compensation capacitor.
+- The Rb chains carry a quarter of the added noise (the note Corners and crossings has the split at ss_hot), and
+  one lumped rsil would read NF 0.3 dB low.
+
+## Layout
+
+The core is drawn by layout/lna_core.tcl, a Magic script that places the kit's device generators
+and wires them by hand-set rectangles. `make layout` builds build/layout/lna_core.gds from an empty
+folder, and CI builds it before signoff runs. No GDS is committed.
+
+![lna_core](doc/lna_core_layout.png)
+
+- The cell is 106 x 101 um (10818 um2). M1 (40 fingers of 4 um) and M2 (20 of 1.5 um) share one
+  3 um wide Metal2 source bus beneath them, and each RF column has a single via at its bus end so
+  that source and drain Metal2 never run side by side.
+- The replicas M1R, M3R, M2R and M4R sit beside their RF devices with the same finger width and
+  vertical fingers. M6R sits with the reference row, because M6 is in lna_buffer, which is not
+  drawn.
+- The PMOS distribution is three rows of 20, 20 and 19 units in one n-well, with the four groups
+  spread along the rows and a dummy finger at each row end, every terminal on VDD. LVS drops the
+  dummies as shorted devices.
+- The gates of M1 to M4 are contacted at both ends. The PMOS gates are fed from the top row only.
+- The level shift is 40 straight rsil pieces of 47.5 um in series (a bent rsil extracts wrongly).
+- Substrate ties run under the pair, under the reference row and above the mode switch. Our rule
+  script measured 12.04 um as the largest distance from N+ to a tie.
+- Not drawn: common-centroid placement of the pair, a guard ring round it, or a shield under G1.
 
 ## Tools
 
@@ -110,6 +195,8 @@ The project needs these on the machine:
   OPEN means that every failing item is listed in signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2 0.3.0, models compiled for
   ngspice).
+- Magic with the kit's tech files and device generators (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`),
+  which draws the core.
 - Python 3 with NumPy and KLayout's Python module (`python3 -m pip install -r requirements.txt`)
   and GNU make.
 
@@ -118,12 +205,16 @@ The project needs these on the machine:
 On a fresh machine, after the Python requirements are installed:
 
 ```
-make tt      # every bench at typical, then each bench's table
-make test    # measurement tests, the open items, then signoff run on each configuration
+make layout      # draws lna_core with Magic into build/layout/lna_core.gds
+make tt          # every bench at typical on the drawn core, then each bench's table
+make test        # tests, the open items, the layout, then signoff run on each configuration
+make crossings   # once, outside CI: the short benches at the crossings
+make plot        # redraws doc/lna_core_layout.png
 ```
 
 `make test` is the project's test command, and .ci/run calls it. `signoff sim signoff/lna.toml
-BENCH --corner tt` runs one bench at one corner while designing.
+BENCH --corner tt` runs one bench at one corner while designing, on the drawn core once
+`make layout` has run, and `--schematic` runs it on the schematic.
 
 ## Benches
 
@@ -134,26 +225,49 @@ supply's bond wire). The
 measurements are in rfmeas/, a Python package that reads the data files that each deck writes and
 prints the figures, with tests on a matched attenuator and synthetic signals in tests/.
 
-| Bench | Analysis | Figures | Time at tt |
+| Bench | Analysis | Figures | CPU at tt |
 |---|---|---|---|
-| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | 1.9 s, 2.1 s |
-| noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 1.5 s |
-| sp_supply_hg, sp_supply_lp | .sp as sp_hg and sp_lp, VDD from the board through a bond wire of 0.25, 0.5, 1 and 2 nH with 0.1 ohm | the same, at each inductance | 8.5 s, 8.0 s for the four |
-| dc | command: operating point in high-gain mode on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv, all from the schematic; op_shift_mv and idd_shift_ua between the two | 3.2 s |
-| mode | .tran of 1.65 us without RF, MODE falls at 50 ns and rises at 850 ns | idd_hg_ma, idd_lp_ma, idd_drop_ma, vb2_lp_mv, cg2_lp_mv, settle_fall_ns, settle_rise_ns | 8.4 s |
-| bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 16 s |
-| iip3_hg | .tran, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 402 s |
-| tran | .tran of 500 ns, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 530 s |
+| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, k_min, delta_max | 3.4 s, 3.2 s |
+| sp_supply_hg, sp_supply_lp | .sp as sp_hg and sp_lp, VDD from the board through a bond wire of 0.25, 0.5, 1 and 2 nH with 0.1 ohm | the same, at each inductance | 7.7 s, 16 s for the four |
+| noise_hg | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 3.4 s |
+| noise_split | .noise at 2.4 GHz with a summary, as noise_hg | nf_db, each group's share of the added noise, nf_without_bias_db | 4.0 s |
+| dc | command: operating point in high-gain mode on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv, all from the schematic; op_shift_mv and idd_shift_ua between the two | 4.8 s |
+| mode | .tran of 1.65 us without RF, MODE falls at 50 ns and rises at 850 ns, Gear integration | idd_hg_ma, idd_lp_ma, idd_drop_ma, vb2_lp_mv, cg2_lp_mv, settle_fall_ns, settle_rise_ns | 13 s |
+| bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 22 s |
+| iip3_hg | .tran at 8 ps, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 98 s |
+| tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 235 s |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
 (benches/run_deck.py) that simulates the schematic of lna_core on purpose, with the corner's models
 from signoff. Its replica ratios and headroom are the schematic's, also once the core is drawn, and
 its output says so. The extraction adds only capacitance, and the same operating point run on the
 bench's netlist of lna_core must agree within 5 mV at the core's ports (row dc_netlist_shift).
+signoff refuses a command bench that never reads the netlist it is given, which is why dc runs both.
 
-Times are wall-clock for one run of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`
-on this machine, on 2026-12-24, with iip3_hg and tran running side by side. The whole `signoff run`
-of the CI run named above (five corners and ten mismatch samples) took 16 minutes on 8 cores. The model bench comes in the third stage and is listed in signoff/pending.
+noise_split holds no row, so `signoff run` skips it ("not run, as no row uses them") and CI does
+not run it. `make tt` and `signoff sim` run it, and the note Corners and crossings, section Noise of the gate bias, gives its figures at ss_hot.
+
+### CI time
+
+The CI run named above took 376 s of wall time and 2101 s of user CPU (35 minutes) on 8 cores,
+from the installs to the last verdict, with the extracted core. The first cut took 11.5 minutes and
+59 CPU-minutes on the schematic. The CPU times in the table are one run of `signoff sim
+signoff/lna.toml BENCH --corner tt --samples 0` each, one after the other, on the extracted core at
+commit 1448fbe, including the extraction that each run makes. CI runs every bench at five corners,
+sp_hg ten more times for mismatch, the sp_supply benches at four inductances, and each fault's row
+at five corners.
+
+The transients use the longest step whose figures hold, shown by a run at half the step:
+
+| Bench | Step | Half-step run | Moved by |
+|---|---|---|---|
+| iip3_hg | 8 ps | 4 ps, schematic of commit 2abde08 (Rd 245 ohm, Cc2 1 pF), tt and ff_hot | 0.025 and 0.026 dB of IIP3 |
+| tran | 16 ps | 8 ps, extracted core of commit 14e6e29, tt | 0.028 dB of both gains |
+
+The extracted core stopped tran at its first step with the trapezoidal rule, after a singular
+matrix in the Rb2 chain during the operating point. Gear integration ran, but read the gain
+0.15 dB low at 16 ps, so tran and iip3_hg keep the trapezoidal rule with 1 TOhm from every node to
+ground. mode, which measures no RF, uses Gear.
 
 ### Layout rules
 
@@ -184,11 +298,12 @@ The wide part of a metal layer is what survives shrinking and regrowing it by ha
 each outer edge of a wide part, a band as deep as the rule's space is searched for metal, and every
 neighbour whose run along the edge exceeds the rule's run is a violation. The gap between two
 facing wide lines counts once. Shapes that face each other only corner to corner have no parallel
-run and are not counted. The tests in tests/test_layoutrules.py draw their own shapes with a known answer for each
-rule, on both sides of each limit.
+run and are not counted. The tests in tests/test_layoutrules.py draw their own shapes with a
+known answer for each rule, on both sides of each limit.
 
 ## Documents
 
-- doc/design_review.rst holds the review of the plan: each failing case, its fix and the bench
-  that covers it.
+- Design review (doc/design_review.rst) holds the review of the plan and of the first cut: each failing case, its
+  fix and the bench that covers it.
 - doc/failures/ holds a short note for each design failure met on the way, with cause and fix.
+- Corners and crossings (doc/corners.rst) holds the crossings run outside CI and the noise runs of the gate bias.
