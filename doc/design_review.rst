@@ -6,7 +6,7 @@ calculation against the specification and its locked limits. No circuit was simu
 review. Each finding below is a case that failed on paper, the fix that the plan took, and the
 bench or run that now covers it. A second reading of the plan added case 13. Cases 14 and 15 were
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
-cases 22 to 25 were found while the core was drawn and extracted.
+cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +208,11 @@ cases 22 to 25 were found while the core was drawn and extracted.
      - mode integrates with Gear. tran and iip3_hg keep the trapezoidal rule, with 1 TOhm from
        every node to ground, because Gear read tran's gain 0.15 dB low at 16 ps.
      - mode, tran and iip3_hg at every corner on the extracted core.
+   * - 26
+     - At the crossing of slow transistors with high rsil and MIM at 85 C, VB1 took 500.2 ns to
+       settle within 1 % after the step of IREF, against the project's 500 ns. G1's 6 pF loads VB1
+       through Rb1.
+     - minor
+     - Rb1 from 10 to 7 kOhm (442 ns there). Capacitors across the shift or on VB1 did not help.
+     - bias at every corner, and `make crossings` once outside CI (the note Corners and crossings).
 

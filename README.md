@@ -145,7 +145,8 @@ so S11 is centred on the extraction and sits 2.7 to 2.8 dB higher on the schemat
   near 44 ohm in high-gain mode and 39 ohm in low-power mode, and Lg of 8.9 nH (off chip) centres
   the band on the extracted core.
 - The follower reaches an OIP3 of +6 to +7.5 dBm at 3.5 mA, below its share of the linearity
-  budget (see the failure note on the follower's OIP3). The whole LNA's IIP3 is measured directly and holds.
+  budget (see the failure note on the follower's OIP3). The whole LNA's IIP3 is measured
+  directly and holds.
 - The spiral model's loss takes the top metal's 3900 ppm/K, so its Q of 10 at 27 C is 12 at -20 C
   and 8 at 85 C.
 - The kit fills in junction areas and perimeters where a device gives none, and no cell gives any.
@@ -160,8 +161,8 @@ so S11 is centred on the extraction and sits 2.7 to 2.8 dB higher on the schemat
   10 kOhm VB1 took 500 ns to settle at ss with high rsil and MIM.
 - The bias loops (M1R driven from T1 through the 26 kOhm shift, and the cascoded diode M2R with
   M4R) overshoot by 0.42 % at most after a step of IREF, so T1 needs no compensation capacitor.
-- The Rb chains carry a quarter of the added noise (the note Corners and crossings has the split at ss_hot), and
-  one lumped rsil would read NF 0.3 dB low.
+- The Rb chains carry a quarter of the added noise (the note Corners and crossings has the split
+  at ss_hot), and one lumped rsil would read NF 0.3 dB low.
 
 ## Layout
 
