@@ -56,11 +56,13 @@ def markers(metal, width, run, space):
 
 
 def measure(cell):
+    # each metal is read and merged once, though two rules look at it
+    metals = {layer: cell.region(layer) for _, layers, *_ in RULES for layer in layers}
     figures = {}
     for figure, layers, width, run, space in RULES:
         count = 0
         for layer in layers:
-            metal = cell.region(layer)
+            metal = metals[layer]
             if not metal.is_empty():
                 count += markers(metal, cell.units(width), cell.units(run), cell.units(space)).count()
         figures[figure] = count
