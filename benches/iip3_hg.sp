@@ -31,7 +31,7 @@ op
 let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
 wrdata sink.dat isink
 
-* Whole 50 ns window after 10 ns of settling. 8 ps moves IIP3 by 0.03 dB against 4 ps (README, bench times).
+* Whole 50 ns window after 10 ns of settling. 8 ps moves IIP3 by 0.03 dB against 4 ps (README, CI time).
 tran 8p 60n 9n 8p
 wrdata tone_a.dat v(src) v(out)
 

@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save src out xdut.vb2 xdut.cg2 vdd vdd#branch
-* 16 ps moves the gains by 0.03 dB against 8 ps on the extracted core (README, bench times)
+* 16 ps moves the gains by 0.03 dB against 8 ps on the extracted core (README, CI time)
 tran 16p 500n 0 16p
 wrdata tran.dat v(src) v(out) v(xdut.vb2) v(xdut.cg2) v(vdd) vdd#branch
 .endc
