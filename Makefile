@@ -1,10 +1,10 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg noise_split dc mode bias iip3_hg tran
+BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp noise_hg noise_lp noise_split dc mode bias model iip3_hg tran
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending layout plot crossings
+.PHONY: test check signoff tt pending layout plots crossings sweeps
 
 test: check pending signoff
 
@@ -19,7 +19,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
 
-plot: layout
+plots: layout
+	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
 
 signoff: layout
@@ -51,3 +52,8 @@ crossings: layout
 	  done; \
 	done
 	cat build/crossings.txt
+
+# The model over mode, supply and temperature at each process, fitted at nine points of each
+# through the model bench, with every point held to the specification's limits.
+sweeps: layout
+	$(PYTHON) -m model sweeps --output build/sweeps.json | tee build/sweeps.txt

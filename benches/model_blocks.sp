@@ -1,0 +1,56 @@
+model_blocks: lna_core and lna_buffer between bias tees, S-parameters at G1, G2, S, D, IN and OUT
+.include board.spice
+.include ../cells/spiral.spice
+* MODE is driven straight from a source, because the kit inverter is no block of this bench.
+.param mode_level={vdd}
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vmode mode 0 {mode_level}
+Xiref iref 0 board_iref
+
+* BLOCKS
+Xcore d g1 g2 s cg1 vb1 vb2 vbf cg2 iref mode vdd 0 lna_core
+Xbuf in out vbf vdd 0 lna_buffer
+
+* CASCODE GATES AT AC GROUND
+Rcg1 vdd cg1 1k
+Ccg1 cg1 0 1u
+Ccg2 cg2 0 1u
+
+* BIAS TEES
+* The feeds carry the DC drops of the coils and of Rd, so every port sits at its operating point
+* in the LNA. The buffer's input takes the drain's DC level through its own choke.
+Lg1 vb1 g1 1u
+Lg2 vb2 g2 1u
+Xls s sdc spiral l=1.6n
+Lsdc sdc 0 1u
+Xld vdd ddc spiral l=11.5n
+XRd vdd ddc 0 rsil w=2u l=54u
+Lddc ddc d 1u
+Lin d in 1u
+Cb1 p1 g1 1u
+Cb2 p2 g2 1u
+Cb3 p3 s 1u
+Cb4 p4 d 1u
+Cb5 p5 in 1u
+Cb6 p6 out 1u
+
+* PORTS
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+V3 p3 0 dc 0 ac 0 portnum 3 z0 50
+V4 p4 0 dc 0 ac 0 portnum 4 z0 50
+V5 p5 0 dc 0 ac 0 portnum 5 z0 50
+V6 p6 0 dc 0 ac 0 portnum 6 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata operating.dat v(g1) v(g2) v(s) v(d) v(out) v(vb1) v(vb2)
+sp lin 41 1e9 5e9
+wrdata blocks.dat s_1_1 s_1_2 s_1_3 s_1_4 s_1_5 s_1_6 s_2_1 s_2_2 s_2_3 s_2_4 s_2_5 s_2_6 s_3_1 s_3_2 s_3_3 s_3_4 s_3_5 s_3_6 s_4_1 s_4_2 s_4_3 s_4_4 s_4_5 s_4_6 s_5_1 s_5_2 s_5_3 s_5_4 s_5_5 s_5_6 s_6_1 s_6_2 s_6_3 s_6_4 s_6_5 s_6_6
+.endc
+.end

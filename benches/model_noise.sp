@@ -1,0 +1,58 @@
+model_noise: short-circuit noise current of lna_core at D and of lna_buffer at OUT
+.include board.spice
+.include ../cells/spiral.spice
+* MODE is driven straight from a source, because the kit inverter is no block of this bench.
+.param mode_level={vdd}
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vmode mode 0 {mode_level}
+Xiref iref 0 board_iref
+
+* BLOCKS
+Xcore d g1 g2 s cg1 vb1 vb2 vbf cg2 iref mode vdd 0 lna_core
+Xbuf in out vbf vdd 0 lna_buffer
+
+* CASCODE GATES AT AC GROUND
+Rcg1 vdd cg1 1k
+Ccg1 cg1 0 1u
+Ccg2 cg2 0 1u
+
+* BIAS TEES, AS IN THE BLOCK BENCH
+Lg1 vb1 g1 1u
+Lg2 vb2 g2 1u
+Xls s sdc spiral l=1.6n
+Lsdc sdc 0 1u
+Xld vdd ddc spiral l=11.5n
+XRd vdd ddc 0 rsil w=2u l=54u
+Lddc ddc d 1u
+Lin d in 1u
+
+* SHORTS
+* G1, G2, S and IN go to ground through 1 uF. D and OUT go to ground through noiseless sense
+* resistors far below their own impedance, so each sense voltage is the short-circuit current.
+Cg1 g1 0 1u
+Cg2 g2 0 1u
+Cs s 0 1u
+Cin in 0 1u
+Cd d dsense 1u
+Rdsense dsense 0 0.1 noisy=0
+Cout out osense 1u
+Rosense osense 0 0.1 noisy=0
+
+* A DRIVE THAT .NOISE NEEDS AS ITS INPUT
+Vdrive drive 0 dc 0 ac 1
+Rdrive drive 0 1k noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(dsense) vdrive lin 41 1e9 5e9
+setplot noise1
+wrdata drain_noise.dat onoise_spectrum
+noise v(osense) vdrive lin 41 1e9 5e9
+setplot noise3
+wrdata follower_noise.dat onoise_spectrum
+.endc
+.end

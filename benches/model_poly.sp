@@ -1,0 +1,44 @@
+model_poly: drain current of lna_core against each gate, and of lna_buffer's follower against its input, at DC
+.include board.spice
+* MODE is driven straight from a source, because the kit inverter is no block of this bench.
+.param mode_level={vdd} vs0=0 vd0=1.14 vout0=0.5
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vmode mode 0 {mode_level}
+Xiref iref 0 board_iref
+
+* BLOCKS
+Xcore d g1 g2 s cg1 vb1 vb2 vbf cg2 iref mode vdd 0 lna_core
+Xbuf in out vbf vdd 0 lna_buffer
+Rcg1 vdd cg1 1k
+
+* HELD NODES
+* S and D are held at their levels in the LNA, so each sweep moves one gate against a fixed
+* source. The gates follow their bias nodes plus a swept offset.
+Vs s 0 {vs0}
+Vd d 0 {vd0}
+Vx1 g1 vb1 0
+Vx2 g2 vb2 0
+
+* FOLLOWER
+* Input and output are held at their levels plus an offset each, and both offsets are swept, so
+* the follower's current is known against its gate-source voltage and against the voltage of its
+* source, which the body, M5's drain and the sink see.
+Vin in0 0 {vd0}
+Vxin in in0 0
+Vout out0 0 {vout0}
+Vxout out out0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vx1 -0.1 0.1 0.005
+wrdata branch1.dat i(vd)
+dc vx2 -0.1 0.1 0.005
+wrdata branch2.dat i(vd)
+dc vxin -0.15 0.15 0.015 vxout -0.15 0.15 0.015
+wrdata follower.dat v(in) v(out) i(vout)
+.endc
+.end

@@ -1,0 +1,29 @@
+noise_sweep_hg: noise figure of the LNA in high-gain mode, 1.5 to 3.5 GHz
+.include ../cells/lna.spice
+.include board.spice
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vset set 0 0
+Xmode set mode 0 board_mode
+Xiref iref 0 board_iref
+
+* NOISELESS 50 OHM SOURCE AND LOAD
+* The IEEE figure refers the added noise to a source at 290 K whatever the corner's temperature,
+* so both terminations are kept silent and the measurement adds 4kT0Rs itself.
+Vs src 0 dc 0 ac 1
+Rs src p1 50 noisy=0
+Xin p1 rfin 0 board_in
+Xdut rfin rfout mode iref vdd 0 lna
+Xpo rfout 0 pad
+Rl rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+noise v(rfout) vs lin 101 1.5e9 3.5e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end

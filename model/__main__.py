@@ -1,0 +1,86 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from rfmeas import noise, sparams
+from rfmeas.reader import DataError
+
+from . import fit, lna, sweeps
+from .simulate import BENCHES, Setting, SimulationError, run
+
+MODES = {"hg": "{vdd}", "lp": 0}
+
+
+def fit_mode(setting, mode, passives, temp):
+    """Block simulations of the core and the buffer in one mode, and the model fitted to them."""
+    level = MODES[mode]
+    blocks = fit.read_blocks(run(BENCHES / "model_blocks.sp", "blocks.dat", setting, f"blocks_{mode}", mode_level=level))
+    operating = fit.read_operating(setting.folder / "operating.dat")
+    run(BENCHES / "model_poly.sp", "follower.dat", setting, f"poly_{mode}", mode_level=level,
+        vs0=operating.source, vd0=operating.drain, vout0=operating.output)
+    branch1 = fit.read_drain_polynomial(setting.folder / "branch1.dat")
+    branch2 = fit.read_drain_polynomial(setting.folder / "branch2.dat")
+    follower = fit.read_follower_surface(setting.folder / "follower.dat", operating)
+    run(BENCHES / "model_noise.sp", "follower_noise.dat", setting, f"noise_{mode}", mode_level=level)
+    return lna.Model(blocks, passives, branch1, branch2, follower,
+                     fit.read_noise_current(setting.folder / "drain_noise.dat"),
+                     fit.read_noise_current(setting.folder / "follower_noise.dat"), temp)
+
+
+def transistors(setting, mode):
+    """S21 and NF of the whole LNA on the same netlist, from the benches' own decks."""
+    folder = Setting(setting.header, setting.netlist, setting.folder / f"transistors_{mode}")
+    run(BENCHES / f"sp_{mode}.sp", "sp.dat", folder)
+    run(BENCHES / f"noise_{mode}.sp", "noise.dat", folder)
+    return sparams.measure(folder.folder)["s21_db"], noise.measure(folder.folder)["nf_db"]
+
+
+def bench(args):
+    setting = Setting.from_environment()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if temp != temp:
+        raise SimulationError("SIGNOFF_TEMP not set")
+    passives = fit.read_passives(run(BENCHES / "model_passives.sp", "passives.dat", setting))
+
+    figures, record = {}, {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": os.environ.get("SIGNOFF_VDD", ""),
+                           "temp": temp, "passives": fit.flatten(passives)}
+    errors = []
+    for mode in MODES:
+        model = fit_mode(setting, mode, passives, temp)
+        s21 = float(lna.db(lna.response(lna.F0, model.blocks, passives, temp).s21[0]))
+        nf = float(lna.noise_figure(lna.F0, model))
+        s21_transistors, nf_transistors = transistors(setting, mode)
+        errors.append(abs(s21 - s21_transistors))
+        figures |= {f"s21_{mode}_db": s21, f"transistor_s21_{mode}_db": s21_transistors,
+                    f"nf_{mode}_db": nf, f"transistor_nf_{mode}_db": nf_transistors,
+                    f"nf_{mode}_error_db": nf - nf_transistors}
+        if mode == "hg":
+            figures["iip3_dbm"] = lna.iip3_dbm(model)
+        record[mode] = {"blocks": fit.flatten(model.blocks),
+                        **{name: fit.flatten(getattr(model, name)) for name in ("branch1", "branch2", "follower")},
+                        **{name: fit.flatten(getattr(model, name)) for name in ("drain_noise", "follower_noise")}}
+    figures["s21_error_db"] = max(errors)
+
+    (setting.folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model", description="The LNA's model: fit, check and sweeps.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="signoff command bench: block simulations, fit, model against the transistors")
+    sweep = commands.add_parser("sweeps", help="the model over mode, supply and temperature at each process, against the limits")
+    sweep.add_argument("--output", type=Path, default=Path("build/sweeps.json"))
+    args = parser.parse_args(argv)
+    try:
+        {"bench": bench, "sweeps": lambda args: sweeps.run(args.output.resolve())}[args.command](args)
+    except (SimulationError, DataError, OSError, ValueError, KeyError, FloatingPointError, ArithmeticError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
