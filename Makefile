@@ -19,7 +19,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
 
-plots: layout
+plots: sweeps
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
 

@@ -1,4 +1,5 @@
 import argparse
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +19,8 @@ from rfmeas.reader import DataError, read_table  # noqa: E402
 from rfmeas.sweep import db  # noqa: E402
 
 CONFIG = "signoff/lna.toml"
-PLOTS = ["sparameters", "noise", "mode"]
+PLOTS = ["sparameters", "noise", "mode", "model"]
+SWEEPS = ROOT / "build" / "sweeps.json"
 MODES = {"hg": ("high gain", "-"), "lp": ("low power", "-.")}
 DPI = 100
 
@@ -170,6 +172,43 @@ def plot_mode(corner, source):
     save(figure, "plot_mode.png", source)
 
 
+# MODEL OVER SUPPLY AND TEMPERATURE
+def plot_model():
+    try:
+        sweeps = json.loads(SWEEPS.read_text())
+        points = [point for point in sweeps["points"] if point["mode"] == "hg"]
+    except (OSError, ValueError, KeyError) as error:
+        raise PlotError(f"{SWEEPS.relative_to(ROOT)} cannot be read ({error}); run make sweeps first") from None
+    if not points:
+        raise PlotError(f"{SWEEPS.relative_to(ROOT)} holds no high-gain point")
+
+    figure, (linearity, noise) = plt.subplots(1, 2, figsize=(9, 4))
+    colours = dict(zip(sorted({point["process"] for point in points}), plt.get_cmap("tab10").colors))
+    supplies = sorted({point["vdd"] for point in points})
+    styles = {supplies[0]: ":", supplies[len(supplies) // 2]: "-", supplies[-1]: "--"}
+    for process, colour in colours.items():
+        for vdd, style in styles.items():
+            chosen = sorted((point for point in points if point["process"] == process and point["vdd"] == vdd),
+                            key=lambda point: point["temp"])
+            temps = [point["temp"] for point in chosen]
+            linearity.plot(temps, [point["iip3_dbm"] for point in chosen], style, color=colour, label=f"{process}, {vdd:.2f} V")
+            noise.plot(temps, [point["nf_db"] for point in chosen], style, color=colour)
+
+    linearity.axhline(-12, ls="--", color="k", lw=1, label="limit")
+    noise.axhline(4, ls="--", color="k", lw=1)
+    linearity.set_title("Model IIP3, high gain, tones at 2.44 and 2.46 GHz", fontsize=9)
+    noise.set_title("Model NF at 2.4 GHz, high gain", fontsize=9)
+    linearity.set_ylabel("IIP3 (dBm)")
+    noise.set_ylabel("Noise figure (dB)")
+    noise.set_ylim(bottom=0)
+    for axes in (linearity, noise):
+        axes.set_xlabel("Temperature (C)")
+        axes.grid(alpha=0.3)
+    figure.legend(loc="lower center", bbox_to_anchor=(0.5, 0.03), ncol=5, fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.15, 1, 1))
+    save(figure, "plot_model.png", f"doc/plots.py from build/sweeps.json, python3 -m model sweeps, {sweeps.get('source', 'run not named')}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draws the datasheet's plots into doc/ from signoff sim runs.")
     parser.add_argument("--corners", default="tt,ss_hot,ff_cold",
@@ -195,6 +234,8 @@ def main():
             plot_noise(corners, colours, source)
         if "mode" in plots:
             plot_mode(args.mode_corner, source)
+        if "model" in plots:
+            plot_model()
     except (PlotError, DataError) as error:
         sys.exit(f"plots: {error}")
 
