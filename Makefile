@@ -8,7 +8,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 test: check pending signoff
 
-check:
+# PYTHON REQUIREMENTS
+# Installed once for the Python that runs the tests and the benches' scripts, and again when
+# requirements.txt changes.
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build
+	touch $@
+
+check: build/requirements.stamp
 	PDK=ihp-sg13g2 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # Magic goes on after a failed command, so the GDS must be there at the end. The folder is
@@ -23,14 +31,14 @@ plots: sweeps
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
 
-signoff: layout
+signoff: build/requirements.stamp layout
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-tt: layout
+tt: build/requirements.stamp layout
 	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	for bench in $(BENCHES); do echo; echo "$$bench at tt"; cat build/signoff/lna.sim.$$bench/spec/table.md; done
 
@@ -55,5 +63,5 @@ crossings: layout
 
 # The model over mode, supply and temperature at each process, fitted at nine points of each
 # through the model bench, with every point held to the specification's limits.
-sweeps: layout
+sweeps: build/requirements.stamp layout
 	$(PYTHON) -m model sweeps --output build/sweeps.json | tee build/sweeps.txt
