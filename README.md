@@ -16,6 +16,11 @@ the mode switch grounds VB2 and the cascode gate CG2 and stops the M2 replica, a
 holds with the smaller gate capacitance. A source follower with a mirrored sink drives 50 ohm
 through a 6 pF MIM capacitor.
 
+The datasheet (doc/datasheet.rst) gives every figure with its limit, its source (model, schematic
+or extracted layout) and the run that made it, with the supply current in each mode, the mode
+change, the noise in low-power mode, the model, its sweeps over supply and temperature, and the
+plots.
+
 ```
             VDD ──────┬─────────────┬───────────────────┐
                       Ld 11.5 nH    Rd 190 ohm          M5 follower, drain on VDD
@@ -94,8 +99,20 @@ The project's own rows, at every corner:
 signoff/lna_core.toml gave zero DRC errors, an LVS match (146 devices and 13 ports), 712 fF of
 extracted wiring, and S21 of 13.65 to 17.85 dB around the extracted core. Both planted faults were
 caught: mode_slip by modebench_current_drop (0.069 mA at ff_hot against 1.2 mA), and layout_slip by
-LVS (26 nets in the layout against 25). The model row (model S21 within 1 dB of the transistors)
-has no bench yet and is open in signoff/pending.
+LVS (26 nets in the layout against 25). The model had no bench in that run.
+
+The model and its bench came after that run, with no change to the circuit. From `signoff sim
+signoff/lna.toml model --samples 0` at commit b1b5c04, at the five corners:
+
+| Figure | Limit | tt | Worst of five corners | Source |
+|---|---|---|---|---|
+| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.12 dB | 0.12 dB (ss_hot) | model against extracted core |
+| Model NF less the transistors', high gain | | +0.10 dB | +0.13 dB (ff_hot) | model against extracted core |
+| Model IIP3 less the two-tone transient's | | -0.45 dB | -0.52 dB (ff_hot) | model against extracted core |
+
+The planted slip in the follower's width (fault follower_slip) takes S21 in high gain below 12 dB
+at every corner (3.68 dB at ss_cold to 11.64 dB at ff_hot), and the model, fitted from the slipped
+buffer, follows it from 16.06 to 9.05 dB at tt.
 
 ### Margins
 
@@ -198,19 +215,25 @@ The project needs these on the machine:
   ngspice).
 - Magic with the kit's tech files and device generators (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`),
   which draws the core.
-- Python 3 with NumPy and KLayout's Python module (`python3 -m pip install -r requirements.txt`)
-  and GNU make.
+- Python 3 and GNU make. NumPy, KLayout's Python module and Matplotlib are in requirements.txt,
+  which `make tt`, `make test` and `make sweeps` install with pip when it is new or has changed.
 
 ## Use
 
-On a fresh machine, after the Python requirements are installed:
+On a fresh machine these two commands do all the set-up, the Python requirements included:
+
+```
+make tt          # every bench at typical on the drawn core, then each bench's table
+make test        # tests, the open items, the layout, then signoff run on each configuration
+```
+
+Outside CI:
 
 ```
 make layout      # draws lna_core with Magic into build/layout/lna_core.gds
-make tt          # every bench at typical on the drawn core, then each bench's table
-make test        # tests, the open items, the layout, then signoff run on each configuration
-make crossings   # once, outside CI: the short benches at the crossings
-make plot        # redraws doc/lna_core_layout.png
+make sweeps      # the model over mode, supply and temperature at each process, about 4 minutes
+make plots       # the sweeps, then the datasheet's plots into doc/ and the layout picture
+make crossings   # the short benches at the crossings
 ```
 
 `make test` is the project's test command, and .ci/run calls it. `signoff sim signoff/lna.toml
@@ -237,6 +260,9 @@ prints the figures, with tests on a matched attenuator and synthetic signals in 
 | bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 22 s |
 | iip3_hg | .tran at 8 ps, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 98 s |
 | tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 235 s |
+| model | command: the model's block benches on the extracted core and the buffer in both modes, the fit, then sp_hg, sp_lp, noise_hg and noise_lp on the same netlist | s21_error_db, the model's and the transistors' S21 and NF in each mode, the model's IIP3 | 44 s |
+| noise_lp | .noise at 2.4 GHz in low-power mode, as noise_hg | nf_db | 4.3 s |
+| noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | 3.7 s, 4.6 s |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
 (benches/run_deck.py) that simulates the schematic of lna_core on purpose, with the corner's models
@@ -245,8 +271,14 @@ its output says so. The extraction adds only capacitance, and the same operating
 bench's netlist of lna_core must agree within 5 mV at the core's ports (row dc_netlist_shift).
 signoff refuses a command bench that never reads the netlist it is given, which is why dc runs both.
 
-noise_split holds no row, so `signoff run` skips it ("not run, as no row uses them") and CI does
-not run it. `make tt` and `signoff sim` run it, and the note Corners and crossings, section Noise of the gate bias, gives its figures at ss_hot.
+The model bench is python3 -m model bench (model/). Its decks are benches/model_*.sp, and it
+includes the kit's standard cells for the MODE driver of the whole-LNA decks, which signoff's
+netlist of a command bench does not hold.
+
+noise_split, noise_lp and the noise sweeps hold no row, so `signoff run` skips them ("not run, as
+no row uses them") and CI does not run them. `make tt` runs noise_split and noise_lp, `make plots`
+runs the sweeps, and the note Corners and crossings, section Noise of the gate bias, gives
+noise_split's figures at ss_hot.
 
 ### CI time
 
@@ -254,7 +286,10 @@ The CI run named above took 376 s of wall time and 2101 s of user CPU (35 minute
 from the installs to the last verdict, with the extracted core. The first cut took 11.5 minutes and
 59 CPU-minutes on the schematic. The CPU times in the table are one run of `signoff sim
 signoff/lna.toml BENCH --corner tt --samples 0` each, one after the other, on the extracted core at
-commit 1448fbe, including the extraction that each run makes. CI runs every bench at five corners,
+commit 1448fbe, including the extraction that each run makes. The model's time is from commit
+d5e6f6d, and those of noise_lp and the noise sweeps from the working tree of commit 5e65c1b with
+their decks added. The CI run above had no model bench, which adds about 44 s of CPU at each of the
+five corners, and no fault follower_slip, which reruns sp_hg at five corners. CI runs every bench at five corners,
 sp_hg ten more times for mismatch, the sp_supply benches at four inductances, and each fault's row
 at five corners.
 
@@ -308,3 +343,5 @@ known answer for each rule, on both sides of each limit.
   fix and the bench that covers it.
 - doc/failures/ holds a short note for each design failure met on the way, with cause and fix.
 - Corners and crossings (doc/corners.rst) holds the crossings run outside CI and the noise runs of the gate bias.
+- The datasheet (doc/datasheet.rst) holds every figure with its source and run, the model's
+  agreement with the transistors, the sweeps and the plots, which doc/plots.py draws.
