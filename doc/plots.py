@@ -13,6 +13,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.simulate import SimulationError  # noqa: E402
+from model.sweeps import source as commit_state  # noqa: E402
 from rfmeas.modechange import crossings  # noqa: E402
 from rfmeas.noise import BOLTZMANN  # noqa: E402
 from rfmeas.reader import DataError, read_table  # noqa: E402
@@ -59,13 +61,9 @@ def sweep(table, low, high):
 
 def source_line():
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise PlotError("git cannot name the commit of the plotted runs") from None
-    state = f"commit {commit}" + (" with local changes" if changed else "")
+        state = commit_state()
+    except SimulationError as error:
+        raise PlotError(str(error)) from None
     return f"doc/plots.py, signoff sim --samples 0, extracted lna_core, {state}"
 
 

@@ -39,9 +39,9 @@ def transistors(setting, mode):
 
 def bench(args):
     setting = Setting.from_environment()
-    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if temp != temp:
+    if not os.environ.get("SIGNOFF_TEMP"):
         raise SimulationError("SIGNOFF_TEMP not set")
+    temp = float(os.environ["SIGNOFF_TEMP"])
     passives = fit.read_passives(run(BENCHES / "model_passives.sp", "passives.dat", setting))
 
     figures, record = {}, {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": os.environ.get("SIGNOFF_VDD", ""),
@@ -58,9 +58,8 @@ def bench(args):
                     f"nf_{mode}_error_db": nf - nf_transistors}
         if mode == "hg":
             figures["iip3_dbm"] = lna.iip3_dbm(model)
-        record[mode] = {"blocks": fit.flatten(model.blocks),
-                        **{name: fit.flatten(getattr(model, name)) for name in ("branch1", "branch2", "follower")},
-                        **{name: fit.flatten(getattr(model, name)) for name in ("drain_noise", "follower_noise")}}
+        record[mode] = {name: fit.flatten(getattr(model, name))
+                        for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise")}
     figures["s21_error_db"] = max(errors)
 
     (setting.folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")

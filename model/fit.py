@@ -223,7 +223,7 @@ def read_operating(path):
 
 def flatten(value):
     """A fitted object as nested dicts of numbers, for JSON and for interpolation."""
-    if isinstance(value, (Admittance, Polynomial, Operating)):
+    if isinstance(value, (Admittance, Polynomial)):
         return {field.name: float(getattr(value, field.name)) for field in fields(value)}
     if isinstance(value, NoiseCurrent):
         return {"frequency": value.frequency.tolist(), "density": value.density.tolist()}

@@ -24,9 +24,8 @@ def coil(omega, inductance, q, temp=TNOM, tc=0.0):
 @dataclass
 class Model:
     """The LNA at one corner, mode, supply and temperature: the fitted blocks, the passives, the
-    Taylor coefficients of M1's and M2's drain currents and of the follower's current against its
-    gate-source voltage, and the short-circuit
-    noise currents of the core's drain and of the follower's output."""
+    Taylor coefficients of M1's and M2's drain currents and of the follower's current, and the
+    short-circuit noise currents of the core's drain and of the follower's output."""
     blocks: object
     passives: object
     branch1: object
@@ -47,10 +46,6 @@ class Response:
     gm_effective: np.ndarray   # drain current per volt of the open source
     tank: np.ndarray           # impedance at D
     follower_gain: np.ndarray  # v(RFOUT) / v(D)
-
-    def at(self, name, frequency=F0):
-        values = getattr(self, name)
-        return np.interp(frequency, self.frequency, values.real) + 1j * np.interp(frequency, self.frequency, values.imag)
 
 
 # NODES OF THE NODAL MATRIX
@@ -211,7 +206,7 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     def phasor(signal, index):
         return 2 * np.fft.rfft(signal)[index] / samples
 
-    def response(currents_in_time, indices):
+    def at_bins(currents_in_time, indices):
         """Node voltages at each bin for the sources' currents in time."""
         return {index: node_voltages(index, [phasor(current, index) for current in currents_in_time]) for index in indices}
 
@@ -219,7 +214,7 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     controls1 = waveforms(first)
     second_currents = [order(2, *controls) for (order, *_), controls in zip(sources, controls1)]
     products = [bins["f2"] - bins["f1"], 2 * bins["f1"], bins["f1"] + bins["f2"], 2 * bins["f2"]]
-    controls2 = waveforms(response(second_currents, products))
+    controls2 = waveforms(at_bins(second_currents, products))
 
     # Third order: the cubic of the tones, and the square's cross term of tones and products
     third_currents = []
@@ -227,7 +222,7 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
         both = [a + b for a, b in zip(tones, mixed)]
         third_currents.append(order(3, *tones) + order(2, *both) - order(2, *tones) - order(2, *mixed))
     intermodulation = 2 * bins["f1"] - bins["f2"]
-    product = response(third_currents, [intermodulation])[intermodulation][OUTB]
+    product = at_bins(third_currents, [intermodulation])[intermodulation][OUTB]
     fundamental = first[bins["f1"]][OUTB]
     to_rfout = [output(2 * np.pi * index * step, passives)[1] for index in (bins["f1"], intermodulation)]
     intercept = amplitude**2 * abs(fundamental * to_rfout[0]) / abs(product * to_rfout[1])

@@ -96,13 +96,13 @@ def judge(value, bounds):
 
 
 def source():
-    """The commit whose circuit the sweeps fitted."""
+    """The commit of the working tree, and whether it has local changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                                  text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
-        raise SimulationError("git cannot name the commit of the sweeps") from None
+        raise SimulationError("git cannot name the commit of the runs") from None
     return f"commit {commit.stdout.strip()}" + (" with local changes" if changed.stdout.strip() else "")
 
 
@@ -117,8 +117,9 @@ def run(output):
             point["missed"] = [row for figure, row, row_mode in CHECKS
                                if row_mode == mode and not judge(point[figure], bounds[row])]
             points.append(point)
+    commit = source()
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(json.dumps({"source": source(), "points": points}, indent=1) + "\n")
+    output.write_text(json.dumps({"source": commit, "points": points}, indent=1) + "\n")
 
     print(f"{len(points)} points, {len(SUPPLIES)} supplies from {SUPPLIES[0]} to {SUPPLIES[-1]} V, "
           f"{len(TEMPS)} temperatures from {TEMPS[0]:g} to {TEMPS[-1]:g} C, both modes, processes {', '.join(PROCESSES)}")
@@ -131,4 +132,4 @@ def run(output):
               f"limit {'min ' + str(low) if low is not None else 'max ' + str(high)}, {len(failed)} of {len(chosen)} points miss")
         for point in failed:
             print(f"  missed {row}: {point[figure]:.2f} at {point['process']} {point['vdd']:.2f} V {point['temp']:g} C")
-    print(f"written {output.relative_to(ROOT)}, {source()}")
+    print(f"written {output.relative_to(ROOT)}, {commit}")
