@@ -26,6 +26,9 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
+	rm -rf build/extracted build/signedoff
+	signoff extract signoff/extract/lna_core.toml lna_core
+	$(PYTHON) layout/signed_off.py build/extracted/lna_core.spice build/signedoff/lna_core.spice
 
 plots: sweeps
 	$(PYTHON) doc/plots.py

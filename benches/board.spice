@@ -30,9 +30,21 @@ I1 VSS IREF 20u
 R1 IREF VSS 1meg
 .ends board_iref
 
-* SUPPLY BOND WIRE
-* The board's rail is taken as ideal. Bond wire and package are a series L and 0.1 ohm.
-.subckt board_supply RAIL VDD l=0.5n
-L1 RAIL M {l}
-R1 M VDD 0.1
-.ends board_supply
+* BOND WIRES
+* The board's rail and ground are taken as ideal. Each bond wire with its package lead is a
+* series L and 0.1 ohm.
+.subckt bond_wire A B l=0.5n
+L1 A M {l}
+R1 M B 0.1
+.ends bond_wire
+
+* SUPPLY AND GROUNDS
+* VDD, VSS and GNDRF each reach the die on a wire of their own. GNDRF is Ls's own down-bond, whose
+* inductance adds to Ls. Every bench carries the package's nominal wires below, and the supply and
+* ground rows sweep them.
+.param lsup=0.5n lgnd=0.25n
+.subckt board_power RAIL BOARD VDD VSS GNDRF
+Xsup RAIL VDD bond_wire l={lsup}
+Xvss VSS BOARD bond_wire l={lgnd}
+Xgndrf GNDRF BOARD bond_wire l={lgnd}
+.ends board_power

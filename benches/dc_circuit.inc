@@ -1,11 +1,12 @@
 * SUPPLY, REFERENCE AND MODE
 * MODE is held at VDD directly, because the operating point needs no kit inverter.
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vmode mode 0 {vdd}
 Xiref iref 0 board_iref
 
 * TERMINATIONS
 Rs p1 0 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd 0 lna
+Xdut rfin out mode iref vdd vss gndrf lna
 Rl out 0 50

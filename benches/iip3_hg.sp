@@ -4,7 +4,8 @@ iip3_hg: two-tone intermodulation of the LNA in high-gain mode, tones at 2.440 a
 .param tone=6.3246e-3  ; EMF amplitude per tone for -40 dBm available from 50 ohm
 
 * SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 0
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -14,7 +15,7 @@ Va src mid 0 sin(0 {tone} 2.44e9)
 Vb mid 0 0 sin(0 {tone} 2.46e9)
 Rs src p1 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd 0 lna
+Xdut rfin out mode iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

@@ -1,5 +1,6 @@
-* SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {vdd}
+* SUPPLY AND GROUNDS THROUGH THEIR WIRES, REFERENCE AND MODE
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 {set_level}
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -7,7 +8,7 @@ Xiref iref 0 board_iref
 * LNA BETWEEN TWO 50 OHM PORTS
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xin p1 rfin 0 board_in
-Xdut rfin rfout mode iref vdd 0 lna
+Xdut rfin rfout mode iref vdd vss gndrf lna
 Xpo rfout 0 pad
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -4,7 +4,8 @@ mode: supply current and mode bias without RF, MODE falls at 50 ns and rises at 
 
 * SUPPLY, REFERENCE AND MODE
 * The kit inverter's input rises at 50 ns and falls at 850 ns, so MODE falls and then rises.
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 pwl(0 0 50n 0 50.1n {vdd} 850n {vdd} 850.1n 0)
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -12,7 +13,7 @@ Xiref iref 0 board_iref
 * 50 OHM SOURCE AND LOAD, NO TONE
 Rs p1 0 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd 0 lna
+Xdut rfin out mode iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

@@ -3,7 +3,8 @@ noise_split: share of each noise source in the LNA's added noise, high-gain mode
 .include board.spice
 
 * SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 0
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -12,7 +13,7 @@ Xiref iref 0 board_iref
 Vs src 0 dc 0 ac 1
 Rs src p1 50 noisy=0
 Xin p1 rfin 0 board_in
-Xdut rfin rfout mode iref vdd 0 lna
+Xdut rfin rfout mode iref vdd vss gndrf lna
 Xpo rfout 0 pad
 Rl rfout 0 50 noisy=0
 

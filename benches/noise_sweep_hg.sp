@@ -3,7 +3,8 @@ noise_sweep_hg: noise figure of the LNA in high-gain mode, 1.5 to 3.5 GHz
 .include board.spice
 
 * SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 0
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -14,7 +15,7 @@ Xiref iref 0 board_iref
 Vs src 0 dc 0 ac 1
 Rs src p1 50 noisy=0
 Xin p1 rfin 0 board_in
-Xdut rfin rfout mode iref vdd 0 lna
+Xdut rfin rfout mode iref vdd vss gndrf lna
 Xpo rfout 0 pad
 Rl rfout 0 50 noisy=0
 

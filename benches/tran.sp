@@ -4,7 +4,8 @@ tran: 2.44 GHz tone through the LNA, high-gain mode, then low-power mode after M
 
 * SUPPLY, REFERENCE AND MODE
 * The kit inverter's input rises at 100 ns with a 100 ps edge, so MODE falls there.
-Vdd vdd 0 {vdd}
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 pwl(0 0 100n 0 100.1n {vdd})
 Xmode set mode 0 board_mode
 Xiref iref 0 board_iref
@@ -13,7 +14,7 @@ Xiref iref 0 board_iref
 Va src 0 0 sin(0 6.3246e-3 2.44e9)
 Rs src p1 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd 0 lna
+Xdut rfin out mode iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

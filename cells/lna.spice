@@ -2,7 +2,7 @@
 .include lna_buffer.spice
 .include spiral.spice
 
-.subckt lna RFIN RFOUT MODE IREF VDD VSS
+.subckt lna RFIN RFOUT MODE IREF VDD VSS GNDRF
 
 * CORE AND BUFFER
 Xcore D G1 G2 S CG1 VB1 VB2 VBF CG2 IREF MODE VDD VSS lna_core
@@ -15,7 +15,7 @@ XCin2 RFIN G1 cap_cmim w=29u l=29u
 XCin3 RFIN G1 cap_cmim w=29u l=29u
 XCin4 RFIN G1 cap_cmim w=29u l=29u
 XCc2 G1 G2 cap_cmim w=15.2u l=15.2u  ; 0.35 pF, 4 times Cgs of M2, so the VB2 step kicks G1 half as hard as 1 pF did
-Xls S VSS spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
+Xls S GNDRF spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
 
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while

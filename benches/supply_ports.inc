@@ -1,21 +1,0 @@
-* SUPPLY THROUGH THE BOND WIRE, REFERENCE AND MODE
-Vdd rail 0 {vdd}
-Xsup rail vdd board_supply l={lsup}
-Vset set 0 {set_level}
-Xmode set mode 0 board_mode
-Xiref iref 0 board_iref
-
-* LNA BETWEEN TWO 50 OHM PORTS
-V1 p1 0 dc 0 ac 1 portnum 1 z0 50
-Xin p1 rfin 0 board_in
-Xdut rfin rfout mode iref vdd 0 lna
-Xpo rfout 0 pad
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-
-.control
-set num_threads=1
-sp lin 501 1e9 6e9
-set wr_singlescale
-set wr_vecnames
-wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
-.endc
