@@ -44,6 +44,16 @@ XRb2_8  b2_7 b2_8 0 rsil w=0.5u l=70u
 XRb2_9  b2_8 b2_9 0 rsil w=0.5u l=70u
 XRb2_10 b2_9 g2   0 rsil w=0.5u l=70u
 
+* DAMPED DECOUPLING, FROM VDD
+Vdec dec 0 dc 0 ac 1
+XRdd dec dec1 0 rsil w=10u l=13u
+XCdd1 dec1 0 cap_cmim w=36u l=36u
+XCdd2 dec1 0 cap_cmim w=36u l=36u
+XCdd3 dec1 0 cap_cmim w=36u l=36u
+XCdd4 dec1 0 cap_cmim w=36u l=36u
+XCdd5 dec1 0 cap_cmim w=36u l=36u
+XCdd6 dec1 0 cap_cmim w=36u l=36u
+
 * WIRE LOAD OF 100 FF
 Vwire wire 0 dc 0 ac 1
 XCwire wire 0 cparasitic c=100f
@@ -53,6 +63,6 @@ set num_threads=1
 ac lin 41 1e9 5e9
 set wr_singlescale
 set wr_vecnames
-wrdata passives.dat i(vcin) i(vcc2) i(vcout) i(vrd) i(vrb1) i(vrb2) i(vwire)
+wrdata passives.dat i(vcin) i(vcc2) i(vcout) i(vrd) i(vrb1) i(vrb2) i(vdec) i(vwire)
 .endc
 .end

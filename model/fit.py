@@ -25,6 +25,31 @@ class Admittance:
         return self.g + omega**2 * self.h + 1j * omega * self.c
 
 
+@dataclass
+class Series:
+    """A resistance in series with a capacitance, as the damped decoupling is. Its admittance turns
+    from capacitive to resistive within the band, which g + jwc + w^2 h does not follow."""
+    r: float
+    c: float
+
+    def __call__(self, omega):
+        return 1.0 / (self.r + 1.0 / (1j * omega * self.c))
+
+
+def fit_series(frequency, y):
+    """Least-squares r of the real part of the impedance, and c of its imaginary part."""
+    chosen = in_band(frequency)
+    omega, y = 2 * np.pi * frequency[chosen], y[chosen]
+    if not np.all(np.isfinite(y)) or np.any(y == 0):
+        raise DataError("admittance is not finite or is zero in the band")
+    z = 1.0 / y
+    inverse = -1.0 / omega
+    elastance = np.sum(inverse * z.imag) / np.sum(inverse**2)
+    if elastance <= 0:
+        raise DataError("the group is not capacitive")
+    return Series(float(np.mean(z.real)), float(1.0 / elastance))
+
+
 # Entries of the six-port admittance that the model uses: the core's four-port and the
 # follower's two-port. The core and the follower meet only through the tank.
 ENTRIES = {
@@ -55,6 +80,7 @@ class Passives:
     rd: Admittance
     rb1: Admittance
     rb2: Admittance
+    decoupling: Series
     wire_scale: float  # the kit's wire load against its nominal value
 
 
@@ -124,8 +150,9 @@ def read_passives(path):
         return fit_admittance(frequency, -table.column(f"i({name})", complex_valued=True))
 
     wire = group("vwire")
+    decoupling = fit_series(frequency, -table.column("i(vdec)", complex_valued=True))
     return Passives(cin=group("vcin"), cc2=group("vcc2"), cout=group("vcout"), rd=group("vrd"),
-                    rb1=group("vrb1"), rb2=group("vrb2"), wire_scale=wire.c / 100e-15)
+                    rb1=group("vrb1"), rb2=group("vrb2"), decoupling=decoupling, wire_scale=wire.c / 100e-15)
 
 
 @dataclass
@@ -223,7 +250,7 @@ def read_operating(path):
 
 def flatten(value):
     """A fitted object as nested dicts of numbers, for JSON and for interpolation."""
-    if isinstance(value, (Admittance, Polynomial)):
+    if isinstance(value, (Admittance, Polynomial, Series)):
         return {field.name: float(getattr(value, field.name)) for field in fields(value)}
     if isinstance(value, NoiseCurrent):
         return {"frequency": value.frequency.tolist(), "density": value.density.tolist()}
@@ -246,7 +273,8 @@ def blocks_from(data):
 
 
 def passives_from(data):
-    return Passives(**{field.name: data[field.name] if field.name == "wire_scale" else Admittance(**data[field.name])
+    kinds = {"wire_scale": float, "decoupling": lambda values: Series(**values)}
+    return Passives(**{field.name: kinds.get(field.name, lambda values: Admittance(**values))(data[field.name])
                        for field in fields(Passives)})
 
 

@@ -16,6 +16,11 @@ CPAD = 150e-15
 # WIRE LOADS, NOMINAL
 CW_RFIN, CW_G1, CW_G2, CW_S, CW_D, CW_RFOUT = 10e-15, 20e-15, 5e-15, 20e-15, 30e-15, 10e-15
 
+# BOND WIRES, NOMINAL
+# The package's wires that every bench carries. GNDRF's adds to Ls. VDD's makes the die's supply a
+# node of its own, which the tank and the follower's drain share with the decoupling.
+LSUP, LGND, RWIRE = 0.5e-9, 0.25e-9, 0.1
+
 
 def coil(omega, inductance, q, temp=TNOM, tc=0.0):
     return 1j * omega * inductance + 2 * np.pi * F0 * inductance / q * (1 + tc * (temp - TNOM))
@@ -49,7 +54,7 @@ class Response:
 
 
 # NODES OF THE NODAL MATRIX
-RFIN, G1, G2, S, D, OUTB = range(6)
+RFIN, G1, G2, S, D, OUTB, VDD = range(7)
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
@@ -66,25 +71,32 @@ def output(omega, passives):
 
 
 def nodes(omega, blocks, passives, temp):
-    """Node admittance of RFIN, G1, G2, S, D and OUTB, one row per node, with the source's Norton
-    admittance on RFIN, the drain tank on D and the output on OUTB."""
+    """Node admittance of RFIN, G1, G2, S, D, OUTB and the die's VDD, one row per node, with the
+    source's Norton admittance on RFIN, the drain tank from D to VDD, the output on OUTB, and the
+    decoupling and the bond wire on VDD. The follower's drain current, its transconductance times
+    its gate-source voltage, is drawn from VDD."""
     y = {name: entry(omega) for name, entry in blocks.y.items()}
     wire = passives.wire_scale
     y_source = 1.0 / (RS + coil(omega, LG, QG))
     y_cin, y_cc2 = passives.cin(omega), passives.cc2(omega)
-    y_ls = 1.0 / coil(omega, LS, QSPIRAL, temp, TC_SPIRAL)
-    y_tank = 1.0 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL) + passives.rd(omega) + 1j * omega * wire * CW_D
+    y_ls = 1.0 / (coil(omega, LS, QSPIRAL, temp, TC_SPIRAL) + 1j * omega * LGND + RWIRE)
+    y_tank = 1.0 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL) + passives.rd(omega)
     y_load, _ = output(omega, passives)
 
-    rfin = [y_source + 1j * omega * (CPAD + wire * CW_RFIN) + y_cin, -y_cin, 0, 0, 0, 0]
+    y_vdd = passives.decoupling(omega) + 1.0 / (1j * omega * LSUP + RWIRE)
+    g5 = -y["out_in"].real
+
+    rfin = [y_source + 1j * omega * (CPAD + wire * CW_RFIN) + y_cin, -y_cin, 0, 0, 0, 0, 0]
     g1 = [-y_cin, y_cin + y_cc2 + passives.rb1(omega) + 1j * omega * wire * CW_G1 + y["g1_g1"],
-          y["g1_g2"] - y_cc2, y["g1_s"], y["g1_d"], 0]
+          y["g1_g2"] - y_cc2, y["g1_s"], y["g1_d"], 0, 0]
     g2 = [0, y["g2_g1"] - y_cc2, y_cc2 + passives.rb2(omega) + 1j * omega * wire * CW_G2 + y["g2_g2"],
-          y["g2_s"], y["g2_d"], 0]
-    s = [0, y["s_g1"], y["s_g2"], y_ls + 1j * omega * wire * CW_S + y["s_s"], y["s_d"], 0]
-    d = [0, y["d_g1"], y["d_g2"], y["d_s"], y["d_d"] + y_tank + y["in_in"], y["in_out"]]
-    outb = [0, 0, 0, 0, y["out_in"], y["out_out"] + y_load]
-    return np.array([rfin, g1, g2, s, d, outb], dtype=complex), y_source, y_tank
+          y["g2_s"], y["g2_d"], 0, 0]
+    s = [0, y["s_g1"], y["s_g2"], y_ls + 1j * omega * wire * CW_S + y["s_s"], y["s_d"], 0, 0]
+    d = [0, y["d_g1"], y["d_g2"], y["d_s"], y["d_d"] + y_tank + 1j * omega * wire * CW_D + y["in_in"],
+         y["in_out"], -y_tank]
+    outb = [0, 0, 0, 0, y["out_in"], y["out_out"] + y_load, 0]
+    vdd = [0, 0, 0, 0, g5 - y_tank, -g5, y_tank + y_vdd]
+    return np.array([rfin, g1, g2, s, d, outb, vdd], dtype=complex), y_source, y_tank
 
 
 def response(frequency, blocks, passives, temp):
@@ -97,15 +109,17 @@ def response(frequency, blocks, passives, temp):
         _, to_rfout = output(omega, passives)
 
         # Driven by 1 V behind the source and the gate coil
-        v_rfin, v_g1, v_g2, v_s, v_d, v_outb = np.linalg.solve(matrix, np.eye(6)[RFIN] * y_source)
+        unit = np.eye(len(matrix))
+        v_rfin, v_g1, v_g2, v_s, v_d, v_outb, v_vdd = np.linalg.solve(matrix, unit[RFIN] * y_source)
         v_rfout = v_outb * to_rfout
 
         # Input impedance at RFIN with the source taken away, then the gate coil
         matrix[RFIN, RFIN] -= y_source
-        zin = np.linalg.solve(matrix, np.eye(6)[RFIN])[RFIN] + coil(omega, LG, QG)
+        zin = np.linalg.solve(matrix, unit[RFIN])[RFIN] + coil(omega, LG, QG)
 
         # The tank as the core sees it, with the follower's input in it
-        tank = 1.0 / (y_tank + blocks["in_in"](omega) + blocks["in_out"](omega) * v_outb / v_d)
+        tank = 1.0 / (y_tank * (1 - v_vdd / v_d) + 1j * omega * passives.wire_scale * CW_D
+                      + blocks["in_in"](omega) + blocks["in_out"](omega) * v_outb / v_d)
         for name, value in (("s21", 2 * v_rfout), ("s11", (zin - RS) / (zin + RS)), ("zin", zin),
                             ("gate_gain", v_g1 - v_s), ("gm_effective", -v_d / tank),
                             ("tank", tank), ("follower_gain", v_rfout / v_d)):
@@ -148,7 +162,7 @@ def noise_sources(frequency, model):
         "channels": max(channel, 0.0) * abs(between(D, S))**2,
         "Ls": thermal * (1 / coil(omega, LS, QSPIRAL, temp, TC_SPIRAL)).real * abs(between(S))**2,
         "Ld and Rd": thermal * ((1 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL)).real + passives.rd(omega).real)
-                     * abs(between(D))**2,
+                     * abs(between(D, VDD))**2,
         "follower": model.follower_noise(frequency) * abs(between(OUTB))**2,
     }
     return added, 4 * BOLTZMANN * T0 * RS * abs(per_volt_source)**2
@@ -184,7 +198,7 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     def node_voltages(index, currents=None):
         frequency = index * step
         matrix, y_source, _ = nodes(2 * np.pi * frequency, blocks, passives, temp)
-        injected = np.zeros(6, complex)
+        injected = np.zeros(len(matrix), complex)
         if currents is None:
             injected[RFIN] = amplitude * y_source
         else:

@@ -52,7 +52,8 @@ def write_sparameters(path, y):
 def lossless_passives():
     capacitor = fit.Admittance(0.0, 10e-15)
     return fit.Passives(cin=fit.Admittance(0.0, 5e-12), cc2=fit.Admittance(0.0, 0.35e-12), cout=fit.Admittance(0.0, 6e-12),
-                        rd=fit.Admittance(1 / 190, 0.0), rb1=capacitor, rb2=capacitor, wire_scale=1.0)
+                        rd=fit.Admittance(1 / 190, 0.0), rb1=capacitor, rb2=capacitor,
+                        decoupling=fit.Series(9.0, 11.7e-12), wire_scale=1.0)
 
 
 def simple_model(third=0.1, second=0.05, drain_noise=0.0):
@@ -81,6 +82,16 @@ class FitTest(unittest.TestCase):
         found = fit.fit_admittance(FREQUENCY, answer(OMEGA))
         for name in ("g", "c", "h"):
             self.assertAlmostEqual(getattr(found, name) / getattr(answer, name), 1.0, places=6)
+
+    def test_series_known_answer(self):
+        answer = fit.Series(9.0, 11.7e-12)
+        found = fit.fit_series(FREQUENCY, answer(OMEGA))
+        self.assertAlmostEqual(found.r, 9.0, places=9)
+        self.assertAlmostEqual(found.c / 11.7e-12, 1.0, places=9)
+
+    def test_series_inductive_group_fails(self):
+        with self.assertRaises(DataError):
+            fit.fit_series(FREQUENCY, 1.0 / (1j * OMEGA * 1e-9))
 
     def test_blocks_known_answer_through_the_file(self):
         answer = known_blocks()
@@ -194,6 +205,25 @@ class EquationTest(unittest.TestCase):
         high.blocks.y["s_s"] = fit.Admittance(0.04, 180e-15)
         s21 = [lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0]) for model in (low, high)]
         self.assertGreater(s21[1], s21[0] + 1.0)
+
+
+    def test_follower_draws_its_drain_current_from_vdd(self):
+        # With the tank open, VDD moves only by the follower's drain current, gm5 times its
+        # gate-source voltage, drawn through the decoupling and the wire: it falls as D rises.
+        model = simple_model()
+        model.passives.rd = fit.Admittance(0.0, 0.0)
+        saved = lna.LD
+        lna.LD = 1e3
+        try:
+            omega = 2 * np.pi * lna.F0
+            matrix, _, _ = lna.nodes(omega, model.blocks, model.passives, 27.0)
+            voltages = np.linalg.solve(matrix, np.eye(len(matrix))[lna.D] * 1e-3)
+        finally:
+            lna.LD = saved
+        y_vdd = model.passives.decoupling(omega) + 1 / (1j * omega * lna.LSUP + lna.RWIRE)
+        expected = -0.03 * (voltages[lna.D] - voltages[lna.OUTB]) / y_vdd
+        self.assertAlmostEqual(abs(voltages[lna.VDD] / expected), 1.0, places=3)
+        self.assertAlmostEqual(np.angle(voltages[lna.VDD] / expected), 0.0, places=3)
 
 
 class BenchTest(unittest.TestCase):
