@@ -18,6 +18,8 @@ def measure(folder, frequency=2.4e9, match_band=(2.4e9, 2.5e9), stability_band=(
     return {
         "s21_db": value_at(f, db(s21), frequency, table.path),
         "s11_max_db": band_values(f, db(s11), match_band, table.path).max(),
+        "s22_max_db": band_values(f, db(s22), match_band, table.path).max(),
+        "s12_max_db": band_values(f, db(s12), match_band, table.path).max(),
         "k_min": band_values(f, rollett_k, stability_band, table.path).min(),
         "delta_max": band_values(f, abs(delta), stability_band, table.path).max(),
     }

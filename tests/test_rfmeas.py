@@ -98,6 +98,13 @@ def sweep_with_events(order):
     for f in (2.35e9, 2.55e9):
         s11[at(f)] = 10 ** (-1 / 20)
 
+    # Output match and reverse gain in the band: worst -7 dB and -35 dB, with -9 and -38 dB beside
+    for f, s22_db, s12_db in zip((2.40e9, 2.50e9), (-7, -9)[::order], (-35, -38)[::order]):
+        s22[at(f)] = 10 ** (s22_db / 20)
+        s12[at(f)] = 10 ** (s12_db / 20)
+    for f in (2.30e9, 2.60e9):
+        s22[at(f)] = 10 ** (-2 / 20)
+
     # K = (1 + p^2) / (2 p) and |delta| = p where S11 = S22 = 0 and p = |S12 S21|.
     k_low, k_next = (2.0e9, 5.0e9)[::order]
     for f, p in ((k_low, 0.5), (k_next, 0.4), (0.95e9, 0.9), (6.05e9, 0.9)):
@@ -125,6 +132,8 @@ class SParameterTest(FigureCase):
                 self.assertAlmostEqual(figures["s11_max_db"], -6, places=4)
                 self.assertAlmostEqual(figures["k_min"], 1.25, places=4)
                 self.assertAlmostEqual(figures["delta_max"], 0.8099, places=4)
+                self.assertAlmostEqual(figures["s22_max_db"], -7, places=4)
+                self.assertAlmostEqual(figures["s12_max_db"], -35, places=4)
 
     def test_band_options(self):
         frequency, columns = sweep_with_events(1)
