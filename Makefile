@@ -46,23 +46,27 @@ tt: build/requirements.stamp layout
 	for bench in $(BENCHES); do echo; echo "$$bench at tt"; cat build/signoff/lna.sim.$$bench/spec/table.md; done
 
 # Crossings of the specification's ranges that its corners leave out, run once outside CI. Each
-# bench's line of figures, and every row that it misses, goes to build/crossings.txt.
+# case is CONFIG:CORNER[:PARAMETERS] and writes its benches' lines of figures, and every row that
+# they miss, to build/crossings/CASE.txt, so `make -j4 crossings` runs four cases at once.
+space := $(subst ,, )
 CROSSING_BENCHES := sp_hg sp_lp noise_hg dc mode bias iip3_hg
 CROSSINGS := lna_crossings:ss_wcs_cold lna_crossings:ss_wcs_hot lna_crossings:ff_bcs_cold \
-	lna_crossings:ff_bcs_hot lna:ff_hot:vdd=1.08 lna:tt:vdd=1.08 lna:tt:vdd=1.32
+	lna_crossings:ff_bcs_hot lna:ff_hot:vdd=1.08 lna:tt:vdd=1.08 lna:tt:vdd=1.32 \
+	lna:ff_hot:iref=18u lna:ff_hot:iref=22u lna_crossings:ss_wcs_hot:iref=18u lna_crossings:ss_wcs_hot:iref=22u
+CROSSING_FILES := $(foreach case,$(CROSSINGS),build/crossings/$(subst =,-,$(subst :,_,$(case))).txt)
 
-crossings: layout
-	rm -f build/crossings.txt
-	for case in $(CROSSINGS); do \
-	  config=$$(echo $$case | cut -d: -f1); corner=$$(echo $$case | cut -d: -f2); at=$$(echo $$case | cut -d: -f3); \
-	  path=signoff/$$config.toml; test $$config = lna || path=signoff/crossings/$$config.toml; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $$path $$bench --corner $$corner $${at:+--at $$at} --samples 0 > build/crossing.out 2>&1 \
-	      || echo "$$bench $$case: signoff sim ended non-zero" >> build/crossings.txt; \
-	    grep -E "^$$bench |missed|not measured" build/crossing.out >> build/crossings.txt; \
-	  done; \
-	done
+crossings: $(CROSSING_FILES)
+	cat $^ > build/crossings.txt
 	cat build/crossings.txt
+
+$(CROSSING_FILES): layout
+	mkdir -p build/crossings; rm -f $@.error
+	for case in $(CROSSINGS); do test "build/crossings/$$(echo $$case | tr :=  _-).txt" = "$@" && break; done; \
+	config=$$(echo $$case | cut -d: -f1); corner=$$(echo $$case | cut -d: -f2); at=$$(echo $$case | cut -d: -f3); \
+	path=signoff/$$config.toml; test $$config = lna || path=signoff/crossings/$$config.toml; \
+	signoff sim $$path $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} --samples 0 -j 1 \
+	  --out $(basename $@) > $@.out 2>&1 || echo "$$case: signoff sim ended non-zero" > $@.error; \
+	{ cat $@.error 2>/dev/null; grep -E "^($(subst $(space),|,$(CROSSING_BENCHES))) |missed|not measured" $@.out; } > $@
 
 # The model over mode, supply and temperature at each process, fitted at nine points of each
 # through the model bench, with every point held to the specification's limits.

@@ -24,9 +24,11 @@ Xinv MODE SET SUP VSS sg13g2_inv_1
 .ends board_mode
 
 * REFERENCE CURRENT
-* 20 uA pushed into IREF from outside the LNA's supply, with 1 MOhm across the source.
+* 20 uA pushed into IREF from outside the LNA's supply, with 1 MOhm across the source. The
+* crossings move it by 10 % either way.
+.param iref=20u
 .subckt board_iref IREF VSS
-I1 VSS IREF 20u
+I1 VSS IREF {iref}
 R1 IREF VSS 1meg
 .ends board_iref
 

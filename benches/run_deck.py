@@ -77,7 +77,13 @@ def main(argv=None):
     if replace and not any(str(path) in line for line in body for path in replace.values()):
         fail(f"{args.deck} does not include {TOP.relative_to(ROOT)}, so it has no core to take from the netlist")
     run_deck = folder / args.deck.name
-    run_deck.write_text("\n".join([deck_lines[0], read(header).rstrip(), *body]) + "\n")
+    # The header's parameters are given again after the deck's own defaults (board.spice's wires
+    # and reference), so that a row's or a crossing's values win.
+    header_text = read(header).rstrip()
+    given = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
+    end = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
+    body[end:end] = given
+    run_deck.write_text("\n".join([deck_lines[0], header_text, *body]) + "\n")
 
     data = folder / args.data
     data.unlink(missing_ok=True)

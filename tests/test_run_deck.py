@@ -40,6 +40,12 @@ class RunDeckTest(unittest.TestCase):
         values = (self.folder / "divider.dat").read_text().split()
         self.assertAlmostEqual(float(values[-1]), 0.6, places=6)
 
+    def test_header_parameters_win_over_the_deck_defaults(self):
+        result = self.run_deck("divider_default_op.sp")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = (self.folder / "divider.dat").read_text().split()
+        self.assertAlmostEqual(float(values[-1]), 0.6, places=6)
+
     def test_simulation_error_fails(self):
         result = self.run_deck("divider_unknown_cell.sp")
         self.assertNotEqual(result.returncode, 0)
