@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending layout plots crossings sweeps
+.PHONY: test check signoff tt pending layout plots crossings sweeps views
 
 test: check pending signoff
 
@@ -67,6 +67,21 @@ $(CROSSING_FILES): layout
 	signoff sim $$path $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} --samples 0 -j 1 \
 	  --out $(basename $@) > $@.out 2>&1 || echo "$$case: signoff sim ended non-zero" > $@.error; \
 	{ cat $@.error 2>/dev/null; grep -E "^($(subst $(space),|,$(CROSSING_BENCHES))) |missed|not measured" $@.out; } > $@
+
+# The core's three netlists side by side at the five corners: its schematic, Magic's extraction,
+# and the signed-off view that every row simulates.
+VIEW_BENCHES := sp_hg sp_lp noise_hg noise_lp
+VIEW_OPTIONS := schematic:--schematic magic:-Dcore_view=build/extracted/lna_core.spice signed_off:
+VIEW_FILES := $(foreach view,$(VIEW_OPTIONS),build/views/$(firstword $(subst :, ,$(view))).txt)
+
+views: $(VIEW_FILES)
+	cd build/views && grep -H "" $(notdir $^)
+
+$(VIEW_FILES): layout
+	mkdir -p build/views
+	signoff sim signoff/lna.toml $(VIEW_BENCHES) --samples 0 -j 2 --out $(basename $@) \
+	  $(word 2,$(subst :, ,$(filter $(notdir $(basename $@)):%,$(VIEW_OPTIONS)))) > $@.out 2>&1
+	grep -E "^($(subst $(space),|,$(VIEW_BENCHES))) " $@.out > $@
 
 # The model over mode, supply and temperature at each process, fitted at nine points of each
 # through the model bench, with every point held to the specification's limits.
