@@ -1,4 +1,4 @@
-dc: operating point of the LNA in high-gain mode, schematic of lna_core
+dc: operating points of the LNA in high-gain and low-power mode, schematic of lna_core
 .include ../cells/lna.spice
 .include board.spice
 .include dc_circuit.inc
@@ -13,9 +13,9 @@ wrdata ports.dat v(xdut.g1) v(xdut.g2) v(xdut.s) v(xdut.d) v(xdut.cg1) v(xdut.cg
 * RF currents and their replicas
 * M3 and M4 carry the currents of M1 and M2 and are single instances.
 let i_m1 = @n.xdut.xcore.xpair.xm3.nsg13_lv_nmos[ids]
-let i_m1r = @n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_m1r = @n.xdut.xcore.xpair.xm1r.nsg13_lv_nmos[ids]
 let i_m2 = @n.xdut.xcore.xpair.xm4.nsg13_lv_nmos[ids]
-let i_m2r = @n.xdut.xcore.xbias.xm2r.nsg13_lv_nmos[ids]
+let i_m2r = @n.xdut.xcore.xpair.xm2r.nsg13_lv_nmos[ids]
 let i_m6 = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
 let i_m6r = @n.xdut.xcore.xbias.xm6r.nsg13_lv_nmos[ids]
 
@@ -34,5 +34,13 @@ let vds_m6 = v(xdut.outb)
 let vdsat_m6 = @n.xdut.xbuf.xm6.nsg13_lv_nmos[vdss]
 
 wrdata dc.dat i_m1 i_m1r i_m2 i_m2r i_m6 i_m6r vds_m1 vdsat_m1 vds_m2 vdsat_m2 vds_m3 vdsat_m3 vds_m4 vdsat_m4 vds_m5 vdsat_m5 vds_m6 vdsat_m6
+
+* Low-power mode
+alter vmode dc = 0
+op
+let i_m1 = @n.xdut.xcore.xpair.xm3.nsg13_lv_nmos[ids]
+let i_m1r = @n.xdut.xcore.xpair.xm1r.nsg13_lv_nmos[ids]
+let i_m2 = @n.xdut.xcore.xpair.xm4.nsg13_lv_nmos[ids]
+wrdata dc_lp.dat i_m1 i_m1r i_m2
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt lna_bias IREF EN2 VB1 VB2 VBF VDD VSS
+.subckt lna_bias IREF EN2 VB1 VB2 VBF T1 Q VDD VSS
 
 * REFERENCE AND TURN-AROUND
 * Long, narrow units keep VGS near the turn-around's VDS, so the 1:2 ratio holds without a cascode.
@@ -74,19 +74,14 @@ XMSW SW2 EN2B VB2 VDD sg13_lv_pmos w=20u l=0.13u ng=4  ; about 25 mV at 75 uA
 XMIN EN2B EN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives only the switch gate
 XMIP EN2B EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* REPLICAS
-* M3R has its drain on T1, which sits 10 uA x 26 kOhm above VB1, so M3R stays saturated and M1R
-* sees the VDS of M1 (VDD less the cascode's VGS) at every supply. The rsil shift is small where
-* the drop is needed least (bcs at ss_cold) and large at ff_hot. M4R keeps its drain on VB2 and runs
-* in triode: M2 at its higher VGS sees nearly the VDS of its replica.
-XM3R T1 VDD X1 VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M3 at 1/20
-XM1R X1 VB1 Q1 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20
-XM4R VB2 VDD X2 VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; M4 at 1/20
-XM2R X2 VB2 Q2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; one 1.5 um finger of M2, 1/20
-* The pair's 3.5 mA drops about 8 mV in the DC resistance of Ls, which would take 10 % off M1 and
-* M2. Each replica gets a source rsil that drops the same 8 mV at its own current.
-XRQ1 Q1 VSS VSS rsil w=1u l=11u  ; 84 ohm at 100 uA
-XRQ2 Q2 VSS VSS rsil w=1u l=15u  ; 112 ohm at 75 uA
+* REPLICAS' SOURCE RESISTOR
+* M1R and M2R are drawn in lna_pair. Their sources share Q as M1 and M2 share S, so Q follows S
+* when M2 and M2R turn off in low-power mode. Ls (1.52 ohm at DC) and the 0.1 ohm of GNDRF's wire
+* drop 5.7 mV at the pair's 3.5 mA. The two halves stay where the replicas' rows end.
+XRQ1 Q VSS VSS rsil w=1u l=8u  ; 65 ohm, with XRQ2 32 ohm at 175 uA, 20 times Ls and its wire
+XRQ2 Q VSS VSS rsil w=1u l=8u
+
+* FOLLOWER SINK REPLICA
 XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35
 
 * LEVEL SHIFT FOR M1R

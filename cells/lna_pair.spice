@@ -1,4 +1,4 @@
-.subckt lna_pair D G1 G2 S CG1 CG2 VDD VSS
+.subckt lna_pair D G1 G2 S CG1 CG2 VB1 VB2 T1 Q VDD VSS
 
 * M1, WIDE BRANCH
 * 40 one-finger RF devices of 4 um, 160 um at 2.0 mA (12.5 uA/um, moderate inversion for noise).
@@ -72,4 +72,23 @@ XM2_20 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 * CASCODES
 XM3 D CG1 A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
 XM4 D CG2 A2 VSS sg13_lv_nmos w=60u l=0.13u ng=20  ; twice the width of M2 for headroom at ss_cold, 0 V on CG2 cuts the branch off
+
+* REPLICAS
+* Each replica is a finger of its own array's row, drawn at the row's end beside a dummy. M3R
+* has its drain on T1, which sits 10 uA x 26 kOhm above VB1, so M3R stays saturated and M1R sees
+* the VDS of M1 (VDD less the cascode's VGS) at every supply. M4R keeps its drain on VB2 and runs
+* in triode: M2 at its higher VGS sees nearly the VDS of its replica.
+XM1R X1 VB1 Q VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20
+XM3R T1 VDD X1 VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M3 at 1/20
+XM2R X2 VB2 Q VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; one 1.5 um finger of M2, 1/20
+XM4R VB2 VDD X2 VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; M4 at 1/20
+
+* TIE-OFF FINGERS
+* One finger with its gate on VSS parts each replica from its array in the shared diffusion. The
+* first three join nodes that the replicas hold within millivolts of each other.
+XMI1 S VSS Q VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M1 row, S against Q
+XMI3 A1 VSS X1 VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; M3 row, A1 against X1
+XMI2 S VSS Q VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; M2 row, S against Q
+XMI4 A2 VSS VB2 VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; M4 row, A2 against VB2
+* Every row also ends in a dummy finger with gate, source and drain on one net, which LVS drops.
 .ends lna_pair

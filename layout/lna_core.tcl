@@ -159,81 +159,185 @@ proc spine {x ys} {
     foreach y $ys {via 3 $x $y}
 }
 
-# INPUT PAIR AND CASCODES
+# ARRAY ROWS
+# Each array is one row of RF fingers in one diffusion, column i at x0 + 0.51 i. Its replica sits
+# at one end, parted from the array by a tie-off finger (gate on VSS), and both row ends are
+# dummies with gate, source and drain on one net.
+proc row {name x0 cy w nf} {
+    rfnmos $name [expr {$x0 + $nf * 0.255}] $cy $w $nf
+}
+
+# Gate contacts of fingers j1..j2 joined, reaching from the contact row out to the outer row
+proc gatepads {name side j1 j2} {
+    set x1 [expr {[finger $name $j1] - 0.13}]
+    set x2 [expr {[finger $name $j2] + 0.13}]
+    if {$side eq "top"} {
+        rect metal1 $x1 [expr {[top $name] + 0.14}] $x2 [expr {[top $name] + 0.70}]
+    } else {
+        rect metal1 $x1 [expr {[bottom $name] - 0.70}] $x2 [expr {[bottom $name] - 0.14}]
+    }
+}
+
+# Outer row: clears the contacts of other fingers by 0.2 um
+proc outerrow {name side x1 x2} {
+    if {$side eq "top"} {
+        rect metal1 $x1 [expr {[top $name] + 0.50}] $x2 [expr {[top $name] + 0.70}]
+    } else {
+        rect metal1 $x1 [expr {[bottom $name] - 0.70}] $x2 [expr {[bottom $name] - 0.50}]
+    }
+}
+
+# Dummy finger j: a gate contact tied to its outer column, which is wired with the net of its
+# inner column
+proc dummytie {name j side} {
+    lassign $::dev($name) cx cy w l nf
+    set c [expr {$j == 0 ? 0 : $nf}]
+    set xc [col $name $c]
+    set xf [finger $name $j]
+    if {$side eq "top"} {
+        set y [top $name]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y - 0.10}] [expr {$xc + 0.13}] [expr {$y + 0.30}]
+        rect metal1 [expr {min($xc, $xf) - 0.13}] [expr {$y + 0.14}] [expr {max($xc, $xf) + 0.13}] [expr {$y + 0.30}]
+    } else {
+        set y [bottom $name]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y - 0.30}] [expr {$xc + 0.13}] [expr {$y + 0.10}]
+        rect metal1 [expr {min($xc, $xf) - 0.13}] [expr {$y - 0.30}] [expr {max($xc, $xf) + 0.13}] [expr {$y - 0.14}]
+    }
+}
+
+# A gate contact left unwired grows outward to the least Metal1 area (M1.d).
+proc padfill {name side j} {
+    set x [finger $name $j]
+    if {$side eq "top"} {
+        rect metal1 [expr {$x - 0.13}] [expr {[top $name] + 0.14}] [expr {$x + 0.13}] [expr {[top $name] + 0.50}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {[bottom $name] - 0.50}] [expr {$x + 0.13}] [expr {[bottom $name] - 0.14}]
+    }
+}
+
+# INPUT PAIR, CASCODES AND REPLICAS
 # M1 and M2 share the source bus below them. Drains rise to the A1 and A2 buses, where the
-# cascodes' sources come down, and the cascodes' drains rise to the D bus.
-rfnmos xm1 12.0 8.0 4 40
-rfnmos xm2 29.1 6.75 1.5 20
-rfnmos xm3 12.0 14.2 4 20
-rfnmos xm4 29.1 13.7 3 20
+# cascodes' sources come down, and the cascodes' drains rise to the D bus. M1R and M3R stand at
+# the left ends of their rows with X1 in one column, M2R and M4R at the right ends with X2.
+row xm1 -0.24 8.0 4 45
+row xm3 -0.24 14.2 4 24
+row xm2 24.27 6.75 1.5 24
+row xm4 24.27 13.7 3 24
 
-rect metal2 1.6 2.4 34.4 5.4 ;# S
-rect metal2 1.6 10.6 22.2 11.6 ;# A1
-rect metal2 23.9 10.6 34.3 11.6 ;# A2
-rect metal2 7.2 16.8 33.9 18.8 ;# D
+rect metal2 1.65 2.4 35.08 5.4 ;# S
+rect metal2 1.19 10.6 21.79 11.6 ;# A1
+rect metal2 24.17 10.6 35.08 11.6 ;# A2
+rect metal2 1.70 16.8 34.57 18.8 ;# D
+rect metal2 -3.66 4.4 1.39 5.0 ;# Q under M1R
+rect metal2 35.39 4.4 39.56 5.0 ;# Q under M2R
 
-for {set i 0} {$i <= 40} {incr i} {
-    if {$i % 2 == 0} {rfdrain xm1 $i 5.0} else {rfdrain xm1 $i 11.0}
+# M1 row: Q Q X1 Q, then M1 from column 4 (S even, A1 odd) to 44, and S at 45
+foreach i {0 1 3} {rfdrain xm1 $i 4.7}
+rfdrain xm1 2 12.5
+for {set i 4} {$i <= 45} {incr i} {
+    if {$i % 2 == 0 || $i == 45} {rfdrain xm1 $i 5.0} else {rfdrain xm1 $i 11.0}
 }
-for {set i 0} {$i <= 20} {incr i} {
-    if {$i % 2 == 0} {rfdrain xm2 $i 5.0} else {rfdrain xm2 $i 11.0}
-    if {$i % 2 == 0} {rfdrain xm3 $i 11.0} else {rfdrain xm3 $i 17.5}
-    if {$i % 2 == 0} {rfdrain xm4 $i 11.0} else {rfdrain xm4 $i 17.5}
+
+# M3 row: T1 T1 X1, then M3 from column 3 (A1 odd, D even) to 23, and A1 at 24
+foreach i {0 1} {
+    rfdrain xm3 $i 21.05
+    via 2 [col xm3 $i] 20.9
+}
+rfdrain xm3 2 9.7
+for {set i 3} {$i <= 24} {incr i} {
+    if {$i % 2 == 1 || $i == 24} {rfdrain xm3 $i 11.0} else {rfdrain xm3 $i 17.5}
 }
 
-# Gates are fed from both ends: rows of contacts above and below, joined by straps at both sides.
-proc gatering {name x1 x2} {
-    gatebar $name top $x1 $x2
-    gatebar $name bottom $x1 $x2
-    set yb [expr {[bottom $name] - 0.30}]
-    set yt [expr {[top $name] + 0.30}]
-    rect metal1 $x1 $yb [expr {$x1 + 0.3}] $yt
-    rect metal1 [expr {$x2 - 0.3}] $yb $x2 $yt
+# M2 row: S at 0, M2 from column 1 (S odd, A2 even) to 21, then Q X2 X2
+for {set i 0} {$i <= 21} {incr i} {
+    if {$i % 2 == 1 || $i == 0} {rfdrain xm2 $i 5.0} else {rfdrain xm2 $i 11.0}
 }
-gatering xm1 1.05 22.95
-gatering xm2 23.25 34.95
-gatering xm3 6.15 17.85
-gatering xm4 23.25 34.95
+rfdrain xm2 22 4.7
+foreach i {23 24} {rfdrain xm2 $i 9.65}
 
-# REPLICAS BESIDE THE PAIR
-# M1R and M3R stand left of M1 and M3, M2R and M4R right of M2 and M4, same finger widths.
-nmos xm1r -0.6 8.0 4 0.13 2
-nmos xm3r -0.345 14.2 4 0.13 1
-nmos xm2r 36.5 6.75 1.5 0.13 1
-nmos xm4r 36.5 13.7 3 0.13 1
+# M4 row: A2 at 0, M4 from column 1 (A2 odd, D even) to 21, then VB2 X2 X2
+for {set i 0} {$i <= 21} {incr i} {
+    if {$i % 2 == 1 || $i == 0} {rfdrain xm4 $i 11.0} else {rfdrain xm4 $i 17.5}
+}
+rfdrain xm4 22 22.85
+foreach i {23 24} {rfdrain xm4 $i 9.35}
+rect metal2 [expr {[col xm2 23] - 0.1}] 9.35 [expr {[col xm2 24] + 0.1}] 9.65 ;# X2
 
-vwire metal2 -0.6 8.0 14.2 0.2 ;# X1
-vwire metal2 36.245 6.75 13.7 0.2 ;# X2
-drain xm1r 0 4.7
-drain xm1r 2 4.7
-rect metal2 -3.66 4.4 0.01 5.0 ;# Q1
-drain xm2r 1 4.7
-rect metal2 36.655 4.4 39.56 5.0 ;# Q2
+# Gates of the arrays are contacted at both ends and joined by a strap beyond the dummy at the
+# far end from the replica.
+foreach side {top bottom} {
+    gatepads xm1 $side 4 43
+    outerrow xm1 $side [finger xm1 43] 23.34
+    gatepads xm3 $side 3 22
+    outerrow xm3 $side [finger xm3 22] 12.63
+    gatepads xm2 $side 1 20
+    outerrow xm2 $side 23.54 [finger xm2 1]
+    gatepads xm4 $side 1 20
+    outerrow xm4 $side 23.54 [finger xm4 1]
+}
+rect metal1 23.04 5.30 23.34 10.70 ;# G1
+rect metal1 12.33 11.50 12.63 16.90 ;# CG1
+rect metal1 23.54 5.30 23.84 8.20 ;# G2
+rect metal1 23.54 11.50 23.84 15.90 ;# CG2
+foreach {name last} {xm1 44 xm3 23 xm2 23 xm4 23} {
+    foreach side {top bottom} {
+        dummytie $name 0 $side
+        dummytie $name $last $side
+    }
+}
 
-# M1R gate (VB1) on its left strap, M3R gate (VDD) on its right strap
-gatebar xm1r top -1.86 -0.215
-gatebar xm1r bottom -1.86 -0.215
-rect metal1 -1.86 5.70 -1.56 10.30
-gatebar xm3r top -0.475 0.66
-gatebar xm3r bottom -0.475 0.66
-rect metal1 0.36 11.90 0.66 16.50
-# M2R gate (VB2) on its right strap, M4R gate (VDD) on its left strap
-gatebar xm2r top 36.37 37.505
-gatebar xm2r bottom 36.37 37.505
-rect metal1 37.205 5.70 37.505 7.80
-gatebar xm4r top 35.495 36.63
-gatebar xm4r bottom 35.495 36.63
-rect metal1 35.495 11.90 35.795 15.50
+# Replica gates: M1R on VB1 from below, M3R and M4R on VDD from above, M2R on VB2 from below
+gatepads xm1 bottom 1 2
+outerrow xm1 bottom -1.15 [finger xm1 1]
+via 1 -1.0 5.4
+gatepads xm1 top 1 2
+gatepads xm3 top 1 1
+outerrow xm3 top -1.35 [finger xm3 1]
+padfill xm3 bottom 1
+gatepads xm4 top 22 22
+outerrow xm4 top [finger xm4 22] 38.05
+padfill xm4 bottom 22
+gatepads xm2 bottom 22 22
+outerrow xm2 bottom [finger xm2 22] 37.25
+via 1 37.1 5.4
+padfill xm2 top 22
 
-# Source resistors of the replicas, down to the ground ties
-rsil xrq1 -3.5 -1.12 1 11
-rsil xrq2 39.2 -3.12 1 15
+# Tie-off gates to VSS. M1's and M2's go down to the tie under the pair, M4's comes down onto
+# M2's, which stands in the same column, and M3's climbs to Metal3 and crosses to the VSS spine.
+foreach {name j} {xm1 3 xm2 21} {
+    set x [finger $name $j]
+    rect metal1 [expr {$x - 0.13}] 1.4 [expr {$x + 0.13}] [expr {[bottom $name] - 0.14}]
+}
+padfill xm1 top 3
+set x [finger xm4 21]
+rect metal1 [expr {$x - 0.13}] [expr {[top xm2] + 0.14}] [expr {$x + 0.13}] [expr {[bottom xm4] - 0.14}]
+padfill xm4 top 21
+set x [finger xm3 2]
+padfill xm3 bottom 2
+rect metal1 [expr {$x - 0.13}] [expr {[top xm3] + 0.14}] [expr {$x + 0.13}] [expr {[top xm3] + 0.80}]
+set y [expr {[top xm3] + 0.75}]
+foreach xv [list $x -5.25] {
+    via 1 $xv $y
+    via 2 $xv $y
+    rect metal2 [expr {$xv - 0.2}] [expr {$y - 0.2}] [expr {$xv + 0.2}] [expr {$y + 0.2}] ;# M2.d
+}
+hwire metal3 $y -5.4 [expr {$x + 0.15}] 0.3
+
+# Source resistors of the replicas, one under each end of the pair, joined on Metal3
+set rq_l 8
+set rq_y [expr {4.38 - $rq_l / 2.0}]
+set rq_foot [expr {$rq_y - $rq_l / 2.0 - 0.12}]
+rsil xrq1 -3.5 $rq_y 1 $rq_l
+rsil xrq2 39.2 $rq_y 1 $rq_l
 via 1 -3.5 4.58
 via 1 39.2 4.58
-rect metal1 -3.7 -7.6 -3.3 -6.74
+via 2 -3.0 4.7
+via 2 38.6 4.7
+hwire metal3 4.7 -3.15 38.75 0.3
+rect metal1 -3.7 -7.6 -3.3 $rq_foot
 rect metal1 -5.5 -7.6 -1.5 -7.2
 rect metal1 -1.9 -7.6 -1.5 1.7
-rect metal1 39.0 -11.3 39.4 -10.74
+rect metal1 39.0 -11.3 39.4 $rq_foot
 rect metal1 37.6 -11.3 39.4 -10.9
 rect metal1 37.6 -11.3 38.0 1.7
 subtie -1.9 1.4 38.0 1.7
@@ -244,18 +348,17 @@ set rf(T1) 20.9
 set rf(VDD) 21.8
 set rf(VB2) 22.7
 set rf(CG2) 23.6
-lift -1.71 10.30 $rf(VB1)
-rise -0.09 14.2 $rf(T1)
-lift 0.51 16.50 $rf(VDD)
-lift 35.645 15.50 $rf(VDD)
-rise 36.755 13.7 $rf(VB2)
-lift 37.355 7.80 $rf(VB2)
-lift 34.8 15.50 $rf(CG2)
+rise -1.0 5.4 $rf(VB1)
+lift -1.2 [expr {[top xm3] + 0.70}] $rf(VDD)
+lift 37.9 [expr {[top xm4] + 0.70}] $rf(VDD)
+via 2 [col xm4 22] $rf(VB2)
+rise 37.1 5.4 $rf(VB2)
+lift 23.69 [expr {[top xm4] + 0.70}] $rf(CG2)
 hwire metal3 $rf(VB1) -2.0 44.25
-hwire metal3 $rf(T1) -0.4 45.25
-hwire metal3 $rf(VDD) -2.6 35.95
-hwire metal3 $rf(VB2) 36.45 62.75
-hwire metal3 $rf(CG2) 34.5 63.75
+hwire metal3 $rf(T1) -0.5 45.25
+hwire metal3 $rf(VDD) -2.6 38.15
+hwire metal3 $rf(VB2) 35.2 62.75
+hwire metal3 $rf(CG2) 23.4 63.75
 
 # REFERENCE ROW
 # The reference, turn-around and shift sinks share one gate row (IREF), with the two diodes'
@@ -484,10 +587,10 @@ rect metal1 -5.5 -7.6 -5.0 86.3
 
 # PORTS
 pin D metal2 20.0 17.8
-pin G1 metal1 1.2 8.0
-pin G2 metal1 34.8 6.75
+pin G1 metal1 23.19 8.0
+pin G2 metal1 23.69 6.75
 pin S metal2 18.0 3.9
-pin CG1 metal1 6.3 14.2
+pin CG1 metal1 12.48 14.2
 pin VB1 metal3 70.0 $chb(VB1)
 pin VB2 metal3 50.0 $rf(VB2)
 pin VBF metal3 50.0 $chb(VBF)

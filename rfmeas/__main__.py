@@ -70,7 +70,7 @@ def parse(argv):
                       help="settling band around the final value, as a fraction of the step")
     bias.add_argument("--column", default="v(xdut.{node})", help="column of each node, {node} is vb1, vb2 or vbf")
 
-    kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat")
+    kinds.add_parser("dc", parents=[common], help="RF currents against their replicas and the stack's headroom from dc.dat, M1's current in each mode from dc.dat and dc_lp.dat")
     kinds.add_parser("ports", parents=[common],
                      help="largest shift of the core's port voltages and supply current, ports.dat against ports_netlist.dat")
 

@@ -16,7 +16,25 @@ def measure(folder, ratios=REPLICA_RATIOS):
 
     margins = [table.single(f"vds_{device}") - table.single(f"vdsat_{device}") for device in STACK]
     figures["headroom_mv"] = 1e3 * min(margins)
+    figures.update(mode_shift(table, read_table(folder / "dc_lp.dat")))
     return figures
+
+
+def mode_shift(high_gain, low_power):
+    # M1's current in each mode. M2 is off in low-power mode, so a branch that still conducts
+    # there means that the second file is not low power.
+    hg = high_gain.single("i_m1")
+    lp = low_power.single("i_m1")
+    for table, current in ((high_gain, hg), (low_power, lp)):
+        if current <= 0:
+            raise DataError(f"{table.path}: M1 carries {current:g} A")
+    if abs(low_power.single("i_m2")) > 0.01 * hg:
+        raise DataError(f"{low_power.path}: M2 carries {low_power.single('i_m2'):g} A in low-power mode")
+    return {
+        "i_m1_hg_ma": 1e3 * hg,
+        "i_m1_lp_ma": 1e3 * lp,
+        "m1_mode_shift_pct": 100 * (lp - hg) / hg,
+    }
 
 
 def compare(folder, first="ports.dat", second="ports_netlist.dat"):
