@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending layout plots crossings sweeps views
+.PHONY: test check signoff tt pending gds layout plots crossings sweeps views
 
 test: check pending signoff
 
@@ -21,11 +21,15 @@ check: build/requirements.stamp
 
 # Magic goes on after a failed command, so the GDS must be there at the end. The folder is
 # emptied first because Magic loads a lna_core.mag left there and paints over it.
-layout:
+gds:
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
+
+# The signed-off view: Magic's extraction, which signoff extract makes only from a layout that
+# matches its schematic, with pre_layout=1 put back on every MOS.
+layout: gds
 	rm -rf build/extracted build/signedoff
 	signoff extract signoff/extract/lna_core.toml lna_core
 	$(PYTHON) layout/signed_off.py build/extracted/lna_core.spice build/signedoff/lna_core.spice
@@ -79,9 +83,11 @@ views: $(VIEW_FILES)
 
 $(VIEW_FILES): layout
 	mkdir -p build/views
+	rm -f $@.error
 	signoff sim signoff/lna.toml $(VIEW_BENCHES) --samples 0 -j 2 --out $(basename $@) \
-	  $(word 2,$(subst :, ,$(filter $(notdir $(basename $@)):%,$(VIEW_OPTIONS)))) > $@.out 2>&1
-	grep -E "^($(subst $(space),|,$(VIEW_BENCHES))) " $@.out > $@
+	  $(word 2,$(subst :, ,$(filter $(notdir $(basename $@)):%,$(VIEW_OPTIONS)))) > $@.out 2>&1 \
+	  || echo "signoff sim ended non-zero (a missed row or a failed run)" > $@.error
+	{ cat $@.error 2>/dev/null; grep -E "^($(subst $(space),|,$(VIEW_BENCHES))) |missed|not measured" $@.out; } > $@
 
 # The model over mode, supply and temperature at each process, fitted at nine points of each
 # through the model bench, with every point held to the specification's limits.
