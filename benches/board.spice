@@ -11,7 +11,7 @@ C1 P VSS {c}
 .ends pad
 
 * RF INPUT, PORT SIDE TO RFIN
-.subckt board_in PORT RFIN VSS lg=8.9n
+.subckt board_in PORT RFIN VSS lg=7.7n
 Xlg PORT RFIN gate_coil l={lg}
 Xpad RFIN VSS pad
 .ends board_in

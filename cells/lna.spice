@@ -15,7 +15,7 @@ XCin2 RFIN G1 cap_cmim w=29u l=29u
 XCin3 RFIN G1 cap_cmim w=29u l=29u
 XCin4 RFIN G1 cap_cmim w=29u l=29u
 XCc2 G1 G2 cap_cmim w=15.2u l=15.2u  ; 0.35 pF, 4 times Cgs of M2, so the VB2 step kicks G1 half as hard as 1 pF did
-Xls S GNDRF spiral l=1.6n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
+Xls S GNDRF spiral l=1.35n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
 
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while
@@ -45,7 +45,8 @@ XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
 
 * DRAIN TANK
 Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
-XRd VDD D VSS rsil w=2u l=54u  ; 190 ohm, sets the gain for IIP3 at ff_hot on the extracted core, tank Q near 1
+XRd1 VDD DR VSS rsil w=2u l=31u
+XRd2 DR D VSS rppd w=4u l=1.4u
 
 * OUTPUT
 * Cout is 6 pF, 11 ohm at 2.4 GHz.
@@ -58,19 +59,27 @@ XCout4 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 * M3's gate has its own node, low-passed from VDD, so the supply's bond-wire resonance never
 * reaches the cascode gate.
 XRcg1 VDD CG1 VSS rsil w=0.5u l=70u  ; 1 kOhm, pole near 40 MHz with 4 pF
-XCcg1_1 CG1 VSS cap_cmim w=36u l=36u
-XCcg1_2 CG1 VSS cap_cmim w=36u l=36u
-XCcg2_1 CG2 VSS cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
-XCcg2_2 CG2 VSS cap_cmim w=26u l=26u
+XCcg1_1 CG1 GNDRF cap_cmim w=36u l=36u
+XCcg1_2 CG1 GNDRF cap_cmim w=36u l=36u
+XCcg2_1 CG2 GNDRF cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
+XCcg2_2 CG2 GNDRF cap_cmim w=26u l=26u
 
 * DAMPED DECOUPLING
-XRdd VDD DEC VSS rsil w=10u l=13u  ; about 9 ohm, near sqrt(L/C) for 1 nH and 11.7 pF
+* The follower's drain current returns through this path, so its impedance at 2.4 GHz sets how much
+* a long VDD wire costs in gain. 23 pF with 6 ohm halves it against 11.7 pF with 9 ohm.
+XRdd VDD DEC VSS rsil w=10u l=7u  ; about 6 ohm, near sqrt(L/C) for 1 nH and 23 pF
 XCdd1 DEC VSS cap_cmim w=36u l=36u
 XCdd2 DEC VSS cap_cmim w=36u l=36u
 XCdd3 DEC VSS cap_cmim w=36u l=36u
 XCdd4 DEC VSS cap_cmim w=36u l=36u
 XCdd5 DEC VSS cap_cmim w=36u l=36u
 XCdd6 DEC VSS cap_cmim w=36u l=36u
+XCdd7 DEC VSS cap_cmim w=36u l=36u
+XCdd8 DEC VSS cap_cmim w=36u l=36u
+XCdd9 DEC VSS cap_cmim w=36u l=36u
+XCdd10 DEC VSS cap_cmim w=36u l=36u
+XCdd11 DEC VSS cap_cmim w=36u l=36u
+XCdd12 DEC VSS cap_cmim w=36u l=36u
 
 * WIRE LOADS
 XCwg1 G1 VSS cparasitic c=20f
