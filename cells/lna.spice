@@ -45,8 +45,8 @@ XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
 
 * DRAIN TANK
 Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
-XRd1 VDD DR VSS rsil w=2u l=31u
-XRd2 DR D VSS rppd w=4u l=1.4u
+XRd1 VDD DR VSS rsil w=2u l=30u
+XRd2 DR D VSS rppd w=4u l=1.35u
 
 * OUTPUT
 * Cout is 6 pF, 11 ohm at 2.4 GHz.

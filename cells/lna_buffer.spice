@@ -7,10 +7,10 @@
 XM5 VDD IN OUT VSS sg13_lv_nmos w=160u l=0.13u ng=40  ; knee of gain against input capacitance at 3.5 mA
 
 * SINK
-XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=156u l=0.5u ng=26  ; 26 fingers of the M6 replica, 2.6 mA, the least that keeps IIP3 at -11 dBm at ff
+XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30  ; 30 fingers of the M6 replica, 3.0 mA for IIP3 at the slow crossing with high rsil
 
 * BIAS FILTER
-* Without this filter the replica's and the distribution's noise would reach OUT 26 times over.
+* Without this filter the replica's and the distribution's noise would reach OUT 30 times over.
 XRF VBF SINK_GATE VSS rsil w=0.5u l=742u  ; 10 kohm
 XCF SINK_GATE VSS cap_cmim w=36.5u l=36.5u  ; 2 pF, pole below 13 MHz at ss_cold
 
