@@ -16,9 +16,13 @@ XCout2 cout 0 cap_cmim w=31.6u l=31.6u
 XCout3 cout 0 cap_cmim w=31.6u l=31.6u
 XCout4 cout 0 cap_cmim w=31.6u l=31.6u
 
-* RD, FROM D WITH VDD GROUNDED
-Vrd rd 0 dc 0 ac 1
-XRd 0 rd 0 rsil w=2u l=54u
+* RD, FROM D WITH VDD AT AC GROUND
+* Both ends sit at VDD, as in the LNA, so the PMOS third of Rd is in triode with its gate on ground.
+Vrdv rdv 0 dc {vdd}
+XMPd dp 0 rdv rdv sg13_lv_pmos w=40u l=0.13u ng=8
+XRd1 dp dr 0 rsil w=2u l=24u
+XRd2 dr rd 0 rppd w=4u l=1.0u
+Vrd rd 0 dc {vdd} ac 1
 
 * RB1 AND RB2, FROM THE GATE WITH THE BIAS END GROUNDED
 Vrb1 g1 0 dc 0 ac 1
@@ -46,13 +50,19 @@ XRb2_10 b2_9 g2   0 rsil w=0.5u l=70u
 
 * DAMPED DECOUPLING, FROM VDD
 Vdec dec 0 dc 0 ac 1
-XRdd dec dec1 0 rsil w=10u l=13u
+XRdd dec dec1 0 rsil w=10u l=7u
 XCdd1 dec1 0 cap_cmim w=36u l=36u
 XCdd2 dec1 0 cap_cmim w=36u l=36u
 XCdd3 dec1 0 cap_cmim w=36u l=36u
 XCdd4 dec1 0 cap_cmim w=36u l=36u
 XCdd5 dec1 0 cap_cmim w=36u l=36u
 XCdd6 dec1 0 cap_cmim w=36u l=36u
+XCdd7 dec1 0 cap_cmim w=36u l=36u
+XCdd8 dec1 0 cap_cmim w=36u l=36u
+XCdd9 dec1 0 cap_cmim w=36u l=36u
+XCdd10 dec1 0 cap_cmim w=36u l=36u
+XCdd11 dec1 0 cap_cmim w=36u l=36u
+XCdd12 dec1 0 cap_cmim w=36u l=36u
 
 * WIRE LOAD OF 100 FF
 Vwire wire 0 dc 0 ac 1

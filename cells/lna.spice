@@ -45,8 +45,17 @@ XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
 
 * DRAIN TANK
 Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
-XRd1 VDD DR VSS rsil w=2u l=30u
-XRd2 DR D VSS rppd w=4u l=1.35u
+* Rd is about 220 ohm at tt, set for the gain window and IIP3. The gain follows Rd and the stack's
+* transconductance, and the corners pair slow transistors with low resistors, so an Rd of
+* resistors alone spread the gain over 2.4 dB. A quarter of Rd is a PMOS in triode, whose
+* resistance rises as the transistors slow and the supply falls (65 to 72 ohm at ss and 1.08 V,
+* 35 to 39 ohm at ff and 1.32 V), and offsets the stack. The rest is rsil, whose 3100 ppm/K cancels
+* the stack's loss of gain from cold to hot, in series with rppd, whose smaller process spread
+* narrows the crossings of slow transistors with high resistors. Rd carries only the few hundred
+* microamps that the 38 mV across Ld's resistance drives through it.
+XMPd DP VSS VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; 51 ohm at tt, gate on VSS
+XRd1 DP DR VSS rsil w=2u l=24u  ; 88 ohm, 3100 ppm/K
+XRd2 DR D VSS rppd w=4u l=1.0u  ; 82 ohm, 170 ppm/K
 
 * OUTPUT
 * Cout is 6 pF, 11 ohm at 2.4 GHz.

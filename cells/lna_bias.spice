@@ -76,10 +76,10 @@ XMIP EN2B EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * REPLICAS' SOURCE RESISTOR
 * M1R and M2R are drawn in lna_pair. Their sources share Q as M1 and M2 share S, so Q follows S
-* when M2 and M2R turn off in low-power mode. Ls (1.52 ohm at DC) and the 0.1 ohm of GNDRF's wire
-* drop 5.7 mV at the pair's 3.5 mA. The two halves stay where the replicas' rows end.
-XRQ1 Q VSS VSS rsil w=1u l=8u  ; 65 ohm, with XRQ2 32 ohm at 175 uA, 20 times Ls and its wire
-XRQ2 Q VSS VSS rsil w=1u l=8u
+* when M2 and M2R turn off in low-power mode. Ls (1.28 ohm at DC) and the 0.1 ohm of GNDRF's wire
+* drop 4.8 mV at the pair's 3.5 mA. The two halves stay where the replicas' rows end.
+XRQ1 Q VSS VSS rsil w=1u l=6.6u  ; 55 ohm, with XRQ2 28 ohm at 175 uA, 20 times Ls and its wire
+XRQ2 Q VSS VSS rsil w=1u l=6.6u
 
 * FOLLOWER SINK REPLICA
 XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35

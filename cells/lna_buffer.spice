@@ -7,7 +7,7 @@
 XM5 VDD IN OUT VSS sg13_lv_nmos w=160u l=0.13u ng=40  ; knee of gain against input capacitance at 3.5 mA
 
 * SINK
-XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30  ; 30 fingers of the M6 replica, 3.0 mA for IIP3 at the slow crossing with high rsil
+XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30  ; 30 fingers of the M6 replica, 3.0 mA: 1 mA over budget, for IIP3 at the highest gain
 
 * BIAS FILTER
 * Without this filter the replica's and the distribution's noise would reach OUT 30 times over.

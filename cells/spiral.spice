@@ -1,8 +1,8 @@
 .subckt spiral A B l=1n
 * DC resistance of a TopMetal2 spiral at 11 mOhm per square (typical value in the kit's Magic
-* extraction rules, ihp-sg13g2-extract.tech). Ls (1.6 nH) is about 2.5 turns of a 10 um trace
+* extraction rules, ihp-sg13g2-extract.tech). A 1.6 nH coil is about 2.5 turns of a 10 um trace
 * across 170 um, some 1400 um long, so 1.5 ohm, and the same proportion of 0.95 ohm per nH is
-* taken for every coil.
+* taken for every coil (1.28 ohm for Ls).
 .param rdc={0.95e9*l}
 * The loss above DC sits in RSKIN across LSKIN, which shorts it at DC. With RSKIN equal to the
 * reactance of LSKIN at 2.4 GHz, half of RSKIN and half of LSKIN appear in series there, so Q is

@@ -324,7 +324,7 @@ foreach xv [list $x -5.25] {
 hwire metal3 $y -5.4 [expr {$x + 0.15}] 0.3
 
 # Source resistors of the replicas, one under each end of the pair, joined on Metal3
-set rq_l 8
+set rq_l 6.6
 set rq_y [expr {4.38 - $rq_l / 2.0}]
 set rq_foot [expr {$rq_y - $rq_l / 2.0 - 0.12}]
 rsil xrq1 -3.5 $rq_y 1 $rq_l

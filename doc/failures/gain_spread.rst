@@ -65,6 +65,51 @@ Tried and dropped:
 - Ls of 1.0 nH gave 0.7 dB more gain than 1.3 nH but S11 of -11.4 dB in high gain and -10.3 dB in
   low power at tt, too little room for the slow corners.
 
-The process pairing still costs about 2.4 dB, and the GNDRF wire at 0.5 nH takes another 0.5 dB,
-so the ground rows with both wires at their worst keep less than 1 dB of margin at ss_hot. The
-note on the ground return has those figures.
+The process pairing still cost about 2.4 dB, and the GNDRF wire at 0.5 nH another 0.7 dB, so
+sp_ground_hg read 12.46 dB at ss_hot with 0.5 nH on both grounds and 2 nH on VDD (commit f5e02d4,
+`signoff sim signoff/lna.toml sp_ground_hg --corner ss_hot`), 0.54 dB short of the 1 dB margin.
+
+Second cause: every element of Rd was a resistor, and the corners pair slow transistors with low
+resistors. No mix of rsil and rppd offsets the stack's own change with process.
+
+Second fix: a PMOS in triode with its gate on VSS (XMPd, w=40u, about a quarter of Rd) in series
+with rsil and rppd. Its resistance rises as the transistors slow and the supply falls (51 ohm at
+tt, 65 to 72 ohm at ss and 1.08 V, 35 to 39 ohm at ff and 1.32 V, from an operating point of the
+device alone). A larger share of PMOS flattens the corners further but widens the crossings, where
+slow transistors meet high resistors: with a third of Rd in PMOS (w=24u) the corners spanned
+0.23 dB and the crossings 13.21 to 15.41 dB. A quarter balances the two. More rppd in place of
+rsil left the stack's loss from cold to hot uncancelled and did not narrow the range.
+
+Each line is one sp_hg run on the signed-off view with nominal wires, the five corners from
+signoff/lna.toml and the four crossings from signoff/crossings/lna_crossings.toml, with the
+follower at 3.0 mA. The trials edited cells/lna.spice in the working tree of commit f5e02d4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rd
+     - Five corners
+     - Four crossings
+   * - rsil 109 ohm and rppd 105 ohm
+     - 13.15 to 15.60 dB
+     - 13.89 to 14.91 dB
+   * - PMOS w=24u, rsil l=20u, rppd l=0.5u
+     - 14.27 to 14.50 dB
+     - 13.21 to 15.41 dB
+   * - PMOS w=48u, rsil l=24u, rppd l=1.0u
+     - 13.73 to 15.08 dB
+     - 13.62 to 15.20 dB
+   * - PMOS w=40u, rsil l=24u, rppd l=1.0u (kept)
+     - 14.06 to 15.27 dB
+     - 13.85 to 15.50 dB
+   * - PMOS w=48u, rsil l=10u, rppd l=1.6u
+     - 13.31 to 14.92 dB
+     - 13.16 to 15.05 dB
+
+With the kept Rd, sp_ground_hg reads 13.36 dB at ss_hot with 0.5 nH on both grounds, and
+13.13 dB at the crossing ff_bcs_hot.
+
+The follower stays at 3.0 mA, 1 mA over its budget. Its OIP3 is near +5 dBm, so IIP3 at the
+highest gain of the range (15.5 dB at ss_wcs_cold) is near -10 dBm. At 2.5 mA, with the PMOS of
+w=24u, IIP3 read -11.61 dBm at ss_wcs_cold and S21 lost 0.33 dB at ss_hot. At 2.0 mA, with Rd of
+resistors alone, IIP3 read -11.20 dBm at ff_hot and S21 12.35 dB at ss_hot.
