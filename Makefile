@@ -74,7 +74,7 @@ $(CROSSING_FILES): layout
 
 # The core's three netlists side by side at the five corners: its schematic, Magic's extraction,
 # and the signed-off view that every row simulates.
-VIEW_BENCHES := sp_hg sp_lp noise_hg noise_lp
+VIEW_BENCHES := sp_hg sp_lp noise_hg noise_lp iip3_hg
 VIEW_OPTIONS := schematic:--schematic magic:-Dcore_view=build/extracted/lna_core.spice signed_off:
 VIEW_FILES := $(foreach view,$(VIEW_OPTIONS),build/views/$(firstword $(subst :, ,$(view))).txt)
 

@@ -7,6 +7,7 @@ review. Each finding below is a case that failed on paper, the fix that the plan
 bench or run that now covers it. A second reading of the plan added case 13. Cases 14 and 15 were
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
+The review of the drawn core gave cases 27 to 42, in the last section.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +217,92 @@ cases 22 to 25 were found while the core was drawn and extracted, and case 26 by
      - Rb1 from 10 to 7 kOhm (442 ns there). Capacitors across the shift or on VB1 did not help.
      - bias at every corner, and `make crossings` once outside CI (the note Corners and crossings).
 
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The review of the drawn core found cases 27 to 42. The rows below are those that the work on the
+signed-off view and the real ground closed or left open. Cases 31 to 35, 38 to 40 and 42 belong to
+the gain-step mode, the power-down, IIP3 in every mode, the buffer's layout and the antennas, which
+come next. The figures are from `signoff sim` runs at
+commit f4746e1 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - Magic's netlist gives every MOS pre_layout=0, which drops the gate fringe and overlap that
+       the kit's model expects an extractor to add back, and Magic adds none. With pre_layout=1 on
+       M1 and M2, S21 at ss_cold read 12.29 dB against 13.65 dB on Magic's netlist, and the S11
+       null moved from 2.525 to 2.26 GHz. Lg and Rd had been retuned on the lighter netlist.
+     - serious
+     - Every row runs on the signed-off view: Magic's extraction of lna_core with pre_layout=1 on
+       every MOS (layout/signed_off.py), given to signoff through the cell's `extracted` key and
+       made by `make layout` after the GDS. The match and the gain were re-centred on it (Ls
+       1.35 nH, Lg 7.7 nH, Rd with a PMOS in triode, rsil and rppd).
+     - Every row of signoff/lna.toml. `make views` prints sp_hg, sp_lp, noise_hg, noise_lp and
+       iip3_hg at five corners on the schematic, Magic's netlist and the signed-off view, and the
+       README sets them side by side.
+   * - 28
+     - Every bench grounded VSS ideally. With 0.5 nH and 0.1 ohm in VSS at ss_cold, S11 went from
+       -17.0 to -9.5 dB and K from 108 to 8.9: the follower's RF current returns through the
+       decoupling and VSS, which was also Ls's ground.
+     - serious
+     - Ls returns on its own pin GNDRF. Every bench feeds VDD, VSS and GNDRF each through its own
+       wire (board_power in benches/board.spice), nominally 0.5 nH on VDD and 0.25 nH on each
+       ground, with 0.1 ohm. The cascode gates' bypasses return to GNDRF. The decoupling is
+       23 pF behind 6 ohm.
+     - sp_ground_hg and sp_ground_lp at every corner with 0.1, 0.25 and 0.5 nH on both grounds
+       and 2 nH on VDD: K 3.0 or more, S11 -14.1 dB or less, S21 13.36 dB or more in high gain
+       and 12.35 dB in low power. The rows hold S21 and S11 1 dB inside the specification's limits.
+   * - 29
+     - S21 spanned 13.65 to 17.85 dB over the corners. S21 at ss_cold and IIP3 at ff_hot pulled
+       Rd in opposite ways, and the follower ran at 3.5 mA for the IIP3 at the highest gain.
+     - serious
+     - Rd is a PMOS in triode (a quarter at tt) in series with rsil and rppd. The PMOS offsets the
+       pairing of slow transistors with low resistors, the rsil the stack's loss from cold to
+       hot. S21 in high gain spans 14.06 to 15.27 dB over the corners and 13.85 to 15.50 dB with
+       the crossings. The follower went from 3.5 to 3.0 mA. At 2.5 mA IIP3 missed -11 dBm at the
+       slow crossing with high passives, so 3.0 mA stays, 1 mA over its budget (listed in
+       signoff/pending). The failure note on the gain spread has the runs.
+     - s21_window_hg (13 to 16 dB) and iip3_window (-11 dBm) at every corner; the crossings
+       (the note Corners and crossings).
+   * - 30
+     - The replicas were islands of one or two fingers beside arrays of 20 to 40 with no dummies.
+       Their source resistors copied a drop that came from the spiral model's 2.4 GHz loss applied
+       at DC, and M1's current rose 4.6 % in low power.
+     - serious
+     - Each replica is a finger of its array's row with a tie-off finger between, and every array
+       ends in dummy fingers. The spiral model has a DC resistance of 0.95 ohm per nH apart from
+       its loss at 2.4 GHz. M1R and M2R share the source node Q through 28 ohm, 20 times Ls and
+       its wire, so Q follows S when M2 turns off.
+     - dc prints M1's current in each mode, and m1_mode_shift holds the change within 2 %: -0.12
+       to 0.60 % over the corners. LVS of the redrawn core (259 MOS in the extraction).
+   * - 36
+     - S22 was -7.3 dB at ff_cold in both modes, and no document gave S22 or S12.
+     - minor
+     - sp prints s22_max_db and s12_max_db, the worst from 2.4 to 2.5 GHz. The follower at 3.0 mA
+       and the new tank give S22 of -9.7 dB or less at every corner in high gain.
+     - sp_hg and sp_lp at every corner; the datasheet's table.
+   * - 37
+     - Some operating points reached a solution only through gmin stepping, after "singular
+       matrix" at a node of the Rb2 chain.
+     - minor
+     - Open. The failing pivot follows the rsil chains: replacing a chain by ideal resistors moves
+       it to another chain. Ideal resistors to VSS clear it; 2 MOhm of rhigh, antenna diodes and
+       a starting value on VB1 and VB2 each moved it to other runs. Every variant ended at the
+       same operating point. The failure note on the singular matrix has the runs.
+     - signoff/pending, row review:case37_singular_matrix.
+   * - 41
+     - Rd in rppd alone would leave a spread of about 3.7 dB by hand, since rsil's 3100 ppm/K was
+       cancelling the transistors' loss from cold to hot.
+     - serious
+     - Rd keeps rsil for the temperature term, beside rppd and the PMOS (case 29). The cold and
+       hot corners of each process agree within 0.25 dB.
+     - s21_window_hg at every corner.
