@@ -85,10 +85,10 @@ XRQ2 Q VSS VSS rsil w=1u l=6.6u
 XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35
 
 * LEVEL SHIFT FOR M1R
-XRS1 T1 S1 VSS rsil w=0.5u l=475u  ; four pieces, 26 kOhm in all
-XRS2 S1 S2 VSS rsil w=0.5u l=475u
-XRS3 S2 S3 VSS rsil w=0.5u l=475u
-XRS4 S3 VB1 VSS rsil w=0.5u l=475u
+XRS1 T1 S1 VSS rsil w=0.5u l=403.75u  ; four pieces, 22 kOhm in all
+XRS2 S1 S2 VSS rsil w=0.5u l=403.75u
+XRS3 S2 S3 VSS rsil w=0.5u l=403.75u
+XRS4 S3 VB1 VSS rsil w=0.5u l=403.75u
 XMS VB1 IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one reference unit, 10 uA through the shift
 
 .ends lna_bias

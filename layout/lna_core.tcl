@@ -400,9 +400,9 @@ rect metal2 [col xm6r 1] [expr {$yv - 0.15}] 41.15 [expr {$yv + 0.15}]
 via 2 [col xm6r 1] $chb(VBF)
 
 # LEVEL SHIFT
-# 40 straight rsil pieces of 47.5 um in series (1900 um in all), joined alternately at the
+# 34 straight rsil pieces of 47.5 um in series (1615 um in all), joined alternately at the
 # bottom and the top, so both ends come out at the top.
-set rs_n 40
+set rs_n 34
 for {set k 0} {$k < $rs_n} {incr k} {
     set x [expr {46.0 + 1.4 * $k}]
     rsil xrs$k $x 9.13 0.5 47.5

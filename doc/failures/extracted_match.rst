@@ -26,3 +26,15 @@ commit fd5074e (Rd 200 ohm): 7.3 nH gave S11 of -8.6 dB in high gain, 7.7 nH -9.
 (S11 from -14.7 to -17.0 dB in high gain, Rd at 190 ohm). The runs were `signoff sim
 signoff/lna.toml sp_hg --corner tt --samples 0` and the same for sp_lp and noise_hg, and ngspice on
 the run folder's deck with the netlist edited as described.
+
+Correction
+----------
+
+The retune above was made on Magic's netlist as it stood, with pre_layout=0 on every device, and
+so on a core lighter than silicon. The gate coil of 8.9 nH and Rd of 190 ohm centred the match and
+the gain on capacitance that the kit's model had taken out and Magic never put back. On the
+signed-off view (Magic's netlist with pre_layout=1 on every MOS) the same circuit gave S21 of
+12.29 dB at ss_cold and its S11 null at 2.26 GHz. Every row now runs on the signed-off view, and
+the match was re-centred there with Ls of 1.35 nH and a gate coil of 7.7 nH (the failure note on
+the gain spread). At tt, from `make views` at commit 079e587, S11 in high gain is -19.9 dB on the
+schematic, -10.5 dB on Magic's netlist and -19.8 dB on the signed-off view.

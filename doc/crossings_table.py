@@ -1,0 +1,78 @@
+"""Prints the table of the note Corners and crossings from the files of `make crossings`."""
+import re
+import sys
+from pathlib import Path
+
+CASES = [
+    ("lna_crossings_ss_wcs_cold", "ss_wcs_cold"),
+    ("lna_crossings_ss_wcs_hot", "ss_wcs_hot"),
+    ("lna_crossings_ff_bcs_cold", "ff_bcs_cold"),
+    ("lna_crossings_ff_bcs_hot", "ff_bcs_hot"),
+    ("lna_ff_hot_vdd-1.08", "ff_hot at 1.08 V"),
+    ("lna_tt_vdd-1.08", "tt at 1.08 V"),
+    ("lna_tt_vdd-1.32", "tt at 1.32 V"),
+    ("lna_ff_hot_iref-18u", "ff_hot, IREF 18 uA"),
+    ("lna_ff_hot_iref-22u", "ff_hot, IREF 22 uA"),
+    ("lna_crossings_ss_wcs_hot_iref-18u", "ss_wcs_hot, IREF 18 uA"),
+    ("lna_crossings_ss_wcs_hot_iref-22u", "ss_wcs_hot, IREF 22 uA"),
+]
+
+HEADER = ["Case", "S21 hg / lp (dB)", "S21 hg / lp, grounds 0.1 to 0.5 nH (dB)",
+          "S11 hg / lp (dB)", "K hg / lp", "NF hg (dB)", "IIP3 (dBm)", "Headroom (mV)",
+          "M1 shift (%)", "Mode: drop (mA), settling fall / rise (ns)",
+          "Bias: settling VB1 / VB2 / VBF, start-up (ns)"]
+
+LIMITS = ["Limit", "12 / 8 min", "13 / 9 min (project)", "-7 / -6 max", "1 min", "4 max",
+          "-12 min", "100 min", "-2 to 2", "1.2 min, 300 max", "500 max, 1000 max"]
+
+
+def read(path):
+    """Figures of each bench, and of the ground benches a list over the wire values."""
+    figures, misses = {}, []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^(\w+) ([^:]+): (.*)$", line)
+        if not match:
+            misses.append(line)
+            continue
+        bench, values = match.group(1), dict(pair.split("=") for pair in match.group(3).split(", "))
+        values = {name: float(value) for name, value in values.items()}
+        figures.setdefault(bench, []).append(values)
+    return figures, misses
+
+
+def row(name, figures):
+    one = {bench: runs[0] for bench, runs in figures.items()}
+    ground_hg = min(run["s21_db"] for run in figures["sp_ground_hg"])
+    ground_lp = min(run["s21_db"] for run in figures["sp_ground_lp"])
+    mode, bias = one["mode"], one["bias"]
+    return [
+        name,
+        f"{one['sp_hg']['s21_db']:.2f} / {one['sp_lp']['s21_db']:.2f}",
+        f"{ground_hg:.2f} / {ground_lp:.2f}",
+        f"{one['sp_hg']['s11_max_db']:.1f} / {one['sp_lp']['s11_max_db']:.1f}",
+        f"{one['sp_hg']['k_min']:.1f} / {one['sp_lp']['k_min']:.1f}",
+        f"{one['noise_hg']['nf_db']:.2f}",
+        f"{one['iip3_hg']['iip3_dbm']:.2f}",
+        f"{one['dc']['headroom_mv']:.0f}",
+        f"{one['dc']['m1_mode_shift_pct']:.2f}",
+        f"{mode['idd_drop_ma']:.2f}, {mode['settle_fall_ns']:.0f} / {mode['settle_rise_ns']:.0f}",
+        f"{bias['vb1_settle_ns']:.0f} / {bias['vb2_settle_ns']:.0f} / {bias['vbf_settle_ns']:.0f}, "
+        f"{bias['startup_ns']:.0f}",
+    ]
+
+
+def main(folder):
+    rows, notes = [HEADER, LIMITS], []
+    for stem, name in CASES:
+        figures, misses = read(Path(folder) / f"{stem}.txt")
+        rows.append(row(name, figures))
+        notes += [f"{name}: {line}" for line in misses]
+    print(".. list-table::\n   :header-rows: 1\n")
+    for cells in rows:
+        print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)))
+    for note in notes:
+        print(f"\nNot a line of figures: {note}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
