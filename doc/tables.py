@@ -1,4 +1,5 @@
-"""Prints the table of the note Corners and crossings from the files of `make crossings`."""
+"""Prints the crossings table of the note Corners and crossings, and the README's table of the
+core's three views, from the files of `make crossings` and `make views`."""
 import re
 import sys
 from pathlib import Path
@@ -31,7 +32,7 @@ def read(path):
     figures, misses = {}, []
     for line in path.read_text().splitlines():
         match = re.match(r"^(\w+) ([^:]+): (.*)$", line)
-        if not match:
+        if not match or match.group(1) == "row":
             misses.append(line)
             continue
         bench, values = match.group(1), dict(pair.split("=") for pair in match.group(3).split(", "))
@@ -61,7 +62,34 @@ def row(name, figures):
     ]
 
 
-def main(folder):
+VIEWS = [("schematic", "Schematic"), ("magic", "Magic's netlist"), ("signed_off", "Signed-off view")]
+VIEW_FIGURES = [("sp_hg", "s21_db", "S21 hg (dB)", "{:.2f}"), ("sp_hg", "s11_max_db", "S11 hg (dB)", "{:.1f}"),
+                ("sp_lp", "s21_db", "S21 lp (dB)", "{:.2f}"), ("sp_lp", "s11_max_db", "S11 lp (dB)", "{:.1f}"),
+                ("noise_hg", "nf_db", "NF hg (dB)", "{:.2f}"), ("noise_lp", "nf_db", "NF lp (dB)", "{:.2f}"),
+                ("iip3_hg", "iip3_dbm", "IIP3 hg (dBm)", "{:.2f}")]
+
+
+def views(folder, corners=("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")):
+    """One row a view and corner, each figure as printed by its bench."""
+    print("| View | Corner | " + " | ".join(label for _, _, label, _ in VIEW_FIGURES) + " |")
+    print("|---|---|" + "---|" * len(VIEW_FIGURES))
+    for stem, name in VIEWS:
+        figures, misses = {}, []
+        for line in (Path(folder) / f"{stem}.txt").read_text().splitlines():
+            match = re.match(r"^(\w+) (\w+): (.*)$", line)
+            if not match or match.group(1) == "row":
+                misses.append(line)
+                continue
+            values = dict(pair.split("=") for pair in match.group(3).split(", "))
+            figures[(match.group(1), match.group(2))] = {key: float(value) for key, value in values.items()}
+        for corner in corners:
+            cells = [form.format(figures[(bench, corner)][key]) for bench, key, _, form in VIEW_FIGURES]
+            print(f"| {name} | {corner} | " + " | ".join(cells) + " |")
+        for line in misses:
+            print(f"\n{name}, not a line of figures: {line}")
+
+
+def crossings(folder):
     rows, notes = [HEADER, LIMITS], []
     for stem, name in CASES:
         figures, misses = read(Path(folder) / f"{stem}.txt")
@@ -75,4 +103,9 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("crossings", "views"):
+        sys.exit("usage: python3 doc/tables.py crossings|views")
+    if sys.argv[1] == "crossings":
+        crossings("build/crossings")
+    else:
+        views("build/views")
