@@ -4,7 +4,7 @@
 * instance whatever its ng, which would hide the follower's negative input resistance at 2.4 GHz.
 
 * FOLLOWER
-XM5 VDD IN OUT VSS sg13_lv_nmos w=160u l=0.13u ng=40  ; knee of gain against input capacitance at 3.5 mA
+XM5 VDD IN OUT VSS sg13_lv_nmos w=160u l=0.13u ng=40  ; knee of gain against input capacitance at 3.5 mA, kept when the sink went to 3.0 mA
 
 * SINK
 XM6 OUT SINK_GATE VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30  ; 30 fingers of the M6 replica, 3.0 mA: 1 mA over budget, for IIP3 at the highest gain

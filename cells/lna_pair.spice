@@ -75,7 +75,7 @@ XM4 D CG2 A2 VSS sg13_lv_nmos w=60u l=0.13u ng=20  ; twice the width of M2 for h
 
 * REPLICAS
 * Each replica is a finger of its own array's row, drawn at the row's end beside a dummy. M3R
-* has its drain on T1, which sits 10 uA x 26 kOhm above VB1, so M3R stays saturated and M1R sees
+* has its drain on T1, which sits 10 uA x 22 kOhm above VB1, so M3R stays saturated and M1R sees
 * the VDS of M1 (VDD less the cascode's VGS) at every supply. M4R keeps its drain on VB2 and runs
 * in triode: M2 at its higher VGS sees nearly the VDS of its replica.
 XM1R X1 VB1 Q VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; two 4 um fingers of M1, 1/20

@@ -14,7 +14,10 @@ GROUPS = [
     # The extraction flattens the core and renumbers its devices, so pair and bias generator merge
     ("core_extracted", r"xdut\.xcore\."),
     ("follower", r"xdut\.xbuf\."),
-    ("tank", r"xdut\.(xrd\.|xld\.)"),
+    # Rd is a PMOS, an rsil and an rppd in series (xmpd, xrd1, xrd2)
+    ("tank", r"xdut\.(xrd\d*\.|xmpd\.|xld\.)"),
+    # The damped decoupling and the bond wires' resistance
+    ("supply", r"xdut\.xrdd\.|xpower\."),
     ("source_coil", r"xdut\.xls\."),
     ("gate_coil", r"xin\."),
 ]

@@ -64,6 +64,16 @@ class NoiseSplitTest(FigureCase):
         self.assertEqual(figures["pair_share_pct"], 0)
         self.assertEqual(figures["other_share_pct"], 0)
 
+    def test_drain_resistor_and_supply_grouped(self):
+        devices = {"n.xdut.xmpd.nsg13_lv_pmos": 3e-10, "n.xdut.xrd1.nr1": 2e-10, "n.xdut.xrd2.nr1": 2e-10,
+                   "n.xdut.xld.r1": 1e-10, "n.xdut.xrdd.nr1": 1e-10, "r.xpower.xgndrf.r1": 1e-10}
+        whole = sum(value ** 2 for value in devices.values())
+        self.write(devices=devices, output=math.sqrt(whole))
+        figures = self.measure("noise_split")
+        self.assertAlmostEqual(figures["tank_share_pct"], 100 * 18 / 20, places=3)
+        self.assertAlmostEqual(figures["supply_share_pct"], 100 * 2 / 20, places=3)
+        self.assertEqual(figures["other_share_pct"], 0)
+
     def test_missing_source_fails(self):
         devices = dict(DEVICES)
         del devices["n.xdut.xrb1_10.nr1"]
