@@ -82,7 +82,7 @@ XRQ1 Q VSS VSS rsil w=1u l=6.6u  ; 55 ohm, with XRQ2 28 ohm at 175 uA, 20 times 
 XRQ2 Q VSS VSS rsil w=1u l=6.6u
 
 * FOLLOWER SINK REPLICA
-XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/35
+XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
 
 * LEVEL SHIFT FOR M1R
 XRS1 T1 S1 VSS rsil w=0.5u l=403.75u  ; four pieces, 22 kOhm in all

@@ -1,7 +1,9 @@
 from .reader import DataError, read_table
 
 STACK = ("m1", "m2", "m3", "m4", "m5", "m6")
-REPLICA_RATIOS = {"m1": 20, "m2": 20, "m6": 35}
+# Fingers of each RF device per finger of its replica, as cells/lna_pair.spice and
+# cells/lna_buffer.spice draw them (M6: 30 fingers of its replica)
+REPLICA_RATIOS = {"m1": 20, "m2": 20, "m6": 30}
 
 
 def measure(folder, ratios=REPLICA_RATIOS):

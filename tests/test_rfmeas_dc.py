@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from test_rfmeas import FigureCase, write_table  # noqa: E402
 
-CURRENTS = {"i_m1": 2.1e-3, "i_m1r": 1.0e-4, "i_m2": 1.44e-3, "i_m2r": 8.0e-5, "i_m6": 3.5e-3, "i_m6r": 1.25e-4}
+CURRENTS = {"i_m1": 2.1e-3, "i_m1r": 1.0e-4, "i_m2": 1.44e-3, "i_m2r": 8.0e-5, "i_m6": 3.0e-3, "i_m6r": 1.25e-4}
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6")
 
 
@@ -33,7 +33,7 @@ class OperatingPointTest(FigureCase):
         figures = self.measure("dc")
         self.assertAlmostEqual(figures["ratio_m1"], 2.1e-3 / (20 * 1.0e-4), places=5)
         self.assertAlmostEqual(figures["ratio_m2"], 1.44e-3 / (20 * 8.0e-5), places=5)
-        self.assertAlmostEqual(figures["ratio_m6"], 3.5e-3 / (35 * 1.25e-4), places=5)
+        self.assertAlmostEqual(figures["ratio_m6"], 3.0e-3 / (30 * 1.25e-4), places=5)
 
     def test_least_headroom_in_both_orders(self):
         for low, high in (("m2", "m6"), ("m6", "m2")):
