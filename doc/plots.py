@@ -64,7 +64,7 @@ def source_line():
         state = commit_state()
     except SimulationError as error:
         raise PlotError(str(error)) from None
-    return f"doc/plots.py, signoff sim --samples 0, extracted lna_core, {state}"
+    return f"doc/plots.py, signoff sim --samples 0, signed-off view of lna_core, {state}"
 
 
 def save(figure, name, source):
