@@ -224,8 +224,8 @@ Review of the drawn core, the model and the datasheet
 The review of the drawn core found cases 27 to 42. The rows below are those that the work on the
 signed-off view and the real ground closed or left open. Cases 31 to 35, 38 to 40 and 42 belong to
 the gain-step mode, the power-down, IIP3 in every mode, the buffer's layout and the antennas, which
-come next. The figures are from `signoff sim` runs at
-commit f4746e1 unless a row names another run.
+come next. The figures are from the CI run of commit 907380d and, for the crossings, from the run
+that the note Corners and crossings names, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -259,15 +259,15 @@ commit f4746e1 unless a row names another run.
        ground, with 0.1 ohm. The cascode gates' bypasses return to GNDRF. The decoupling is
        23 pF behind 6 ohm.
      - sp_ground_hg and sp_ground_lp at every corner with 0.1, 0.25 and 0.5 nH on both grounds
-       and 2 nH on VDD: K 3.0 or more, S11 -14.1 dB or less, S21 13.36 dB or more in high gain
-       and 12.35 dB in low power. The rows hold S21 and S11 1 dB inside the specification's limits.
+       and 2 nH on VDD: K 3.0 or more, S11 -14.3 dB or less, S21 13.38 dB or more in high gain
+       and 12.38 dB in low power. The rows hold S21 and S11 1 dB inside the specification's limits.
    * - 29
      - S21 spanned 13.65 to 17.85 dB over the corners. S21 at ss_cold and IIP3 at ff_hot pulled
        Rd in opposite ways, and the follower ran at 3.5 mA for the IIP3 at the highest gain.
      - serious
      - Rd is a PMOS in triode (a quarter at tt) in series with rsil and rppd. The PMOS offsets the
        pairing of slow transistors with low resistors, the rsil the stack's loss from cold to
-       hot. S21 in high gain spans 14.06 to 15.27 dB over the corners and 13.85 to 15.50 dB with
+       hot. S21 in high gain spans 14.09 to 15.29 dB over the corners and 13.88 to 15.68 dB with
        the crossings. The follower went from 3.5 to 3.0 mA. At 2.5 mA IIP3 missed -11 dBm at the
        slow crossing with high passives, so 3.0 mA stays, 1 mA over its budget (listed in
        signoff/pending). The failure note on the gain spread has the runs.
@@ -282,8 +282,8 @@ commit f4746e1 unless a row names another run.
        ends in dummy fingers. The spiral model has a DC resistance of 0.95 ohm per nH apart from
        its loss at 2.4 GHz. M1R and M2R share the source node Q through 28 ohm, 20 times Ls and
        its wire, so Q follows S when M2 turns off.
-     - dc prints M1's current in each mode, and m1_mode_shift holds the change within 2 %: -0.12
-       to 0.60 % over the corners. LVS of the redrawn core (259 MOS in the extraction).
+     - dc prints M1's current in each mode, and m1_mode_shift holds the change within 2 %: -0.11
+       to 0.59 % over the corners. LVS of the redrawn core (259 MOS in the extraction).
    * - 36
      - S22 was -7.3 dB at ff_cold in both modes, and no document gave S22 or S12.
      - minor
