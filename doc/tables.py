@@ -27,16 +27,24 @@ LIMITS = ["Limit", "12 / 8 min", "13 / 9 min (project)", "-7 / -6 max", "1 min",
           "-12 min", "100 min", "-2 to 2", "1.2 min, 300 max", "500 max, 1000 max"]
 
 
-def read(path):
-    """Figures of each bench, and of the ground benches a list over the wire values."""
-    figures, misses = {}, []
+def lines(path):
+    """Each line of figures as (bench, where, figures), and every other line apart."""
+    parsed, misses = [], []
     for line in path.read_text().splitlines():
         match = re.match(r"^(\w+) ([^:]+): (.*)$", line)
         if not match or match.group(1) == "row":
             misses.append(line)
             continue
-        bench, values = match.group(1), dict(pair.split("=") for pair in match.group(3).split(", "))
-        values = {name: float(value) for name, value in values.items()}
+        values = dict(pair.split("=") for pair in match.group(3).split(", "))
+        parsed.append((match.group(1), match.group(2), {name: float(value) for name, value in values.items()}))
+    return parsed, misses
+
+
+def read(path):
+    """Figures of each bench, and of the ground benches a list over the wire values."""
+    parsed, misses = lines(path)
+    figures = {}
+    for bench, _, values in parsed:
         figures.setdefault(bench, []).append(values)
     return figures, misses
 
@@ -74,14 +82,8 @@ def views(folder, corners=("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")):
     print("| View | Corner | " + " | ".join(label for _, _, label, _ in VIEW_FIGURES) + " |")
     print("|---|---|" + "---|" * len(VIEW_FIGURES))
     for stem, name in VIEWS:
-        figures, misses = {}, []
-        for line in (Path(folder) / f"{stem}.txt").read_text().splitlines():
-            match = re.match(r"^(\w+) (\w+): (.*)$", line)
-            if not match or match.group(1) == "row":
-                misses.append(line)
-                continue
-            values = dict(pair.split("=") for pair in match.group(3).split(", "))
-            figures[(match.group(1), match.group(2))] = {key: float(value) for key, value in values.items()}
+        parsed, misses = lines(Path(folder) / f"{stem}.txt")
+        figures = {(bench, corner): values for bench, corner, values in parsed}
         for corner in corners:
             cells = [form.format(figures[(bench, corner)][key]) for bench, key, _, form in VIEW_FIGURES]
             print(f"| {name} | {corner} | " + " | ".join(cells) + " |")
