@@ -5,6 +5,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -164,12 +165,8 @@ class EquationTest(unittest.TestCase):
         # which sits in series with the source: F = 1 + R T / (Rs T0).
         model = simple_model()
         model.passives.rd = fit.Admittance(0.0, 0.0)
-        saved = lna.QSPIRAL
-        lna.QSPIRAL = 1e12
-        try:
+        with mock.patch.object(lna, "QSPIRAL", 1e12):
             figure = lna.noise_figure(lna.F0, model)
-        finally:
-            lna.QSPIRAL = saved
         resistance = 2 * np.pi * lna.F0 * lna.LG / lna.QG
         expected = 10 * np.log10(1 + resistance / lna.RS * lna.kelvin(27.0) / lna.T0)
         self.assertAlmostEqual(figure, expected, places=6)
@@ -206,20 +203,15 @@ class EquationTest(unittest.TestCase):
         s21 = [lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0]) for model in (low, high)]
         self.assertGreater(s21[1], s21[0] + 1.0)
 
-
     def test_follower_draws_its_drain_current_from_vdd(self):
         # With the tank open, VDD moves only by the follower's drain current, gm5 times its
         # gate-source voltage, drawn through the decoupling and the wire: it falls as D rises.
         model = simple_model()
         model.passives.rd = fit.Admittance(0.0, 0.0)
-        saved = lna.LD
-        lna.LD = 1e3
-        try:
-            omega = 2 * np.pi * lna.F0
+        omega = 2 * np.pi * lna.F0
+        with mock.patch.object(lna, "LD", 1e3):
             matrix, _, _ = lna.nodes(omega, model.blocks, model.passives, 27.0)
-            voltages = np.linalg.solve(matrix, np.eye(len(matrix))[lna.D] * 1e-3)
-        finally:
-            lna.LD = saved
+        voltages = np.linalg.solve(matrix, np.eye(len(matrix))[lna.D] * 1e-3)
         y_vdd = model.passives.decoupling(omega) + 1 / (1j * omega * lna.LSUP + lna.RWIRE)
         expected = -0.03 * (voltages[lna.D] - voltages[lna.OUTB]) / y_vdd
         self.assertAlmostEqual(abs(voltages[lna.VDD] / expected), 1.0, places=3)
