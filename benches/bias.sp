@@ -3,8 +3,8 @@ bias: start-up of the bias from a VDD ramp with no operating point, then a 10 % 
 .include board.spice
 
 * SUPPLY RAMP, REFERENCE AND STEP
-* MODE is tied to VDD, so it ramps with the supply and the bias starts in high-gain mode. The
-* supply's DC value serves the operating point that the start-up is compared with.
+* MODE and EN are tied to VDD and STEP to ground, so the bias starts in high-gain mode as the
+* supply ramps. The supply's DC value serves the operating point that the start-up is compared with.
 Vdd rail 0 dc {vdd} pwl(0 0 200n {vdd})
 Xpower rail 0 vdd vss gndrf board_power
 Xiref iref 0 board_iref
@@ -14,7 +14,7 @@ Gstep 0 iref step 0 2u  ; 10 % of the reference
 * 50 OHM SOURCE AND LOAD, NO TONE
 Rs p1 0 50
 Xin p1 rfin 0 board_in
-Xdut rfin out vdd iref vdd vss gndrf lna
+Xdut rfin out vdd 0 vdd iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

@@ -23,6 +23,17 @@ Vsup SUP VSS {vdd}
 Xinv MODE SET SUP VSS sg13g2_inv_1
 .ends board_mode
 
+* STEP AND EN DRIVERS
+* Kit inverters as MODE's. A bench leaves STEP low and EN high unless it sets the inverters' inputs
+* step_set and en_set.
+.param step_set={vdd} en_set=0
+.subckt board_controls STEP EN VSS
+Vstepset STEPSET VSS {step_set}
+Xstep STEPSET STEP VSS board_mode
+Venset ENSET VSS {en_set}
+Xen ENSET EN VSS board_mode
+.ends board_controls
+
 * REFERENCE CURRENT
 * 20 uA pushed into IREF from outside the LNA's supply, with 1 MOhm across the source. The
 * crossings move it by 10 % either way.

@@ -8,6 +8,7 @@ Vdd rail 0 {vdd}
 Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 0
 Xmode set mode 0 board_mode
+Xcontrols step en 0 board_controls
 Xiref iref 0 board_iref
 
 * TWO TONES FROM 50 OHM INTO 50 OHM
@@ -15,7 +16,7 @@ Va src mid 0 sin(0 {tone} 2.44e9)
 Vb mid 0 0 sin(0 {tone} 2.46e9)
 Rs src p1 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd vss gndrf lna
+Xdut rfin out mode step en iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

@@ -8,12 +8,13 @@ Vdd rail 0 {vdd}
 Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 pwl(0 0 50n 0 50.1n {vdd} 850n {vdd} 850.1n 0)
 Xmode set mode 0 board_mode
+Xcontrols step en 0 board_controls
 Xiref iref 0 board_iref
 
 * 50 OHM SOURCE AND LOAD, NO TONE
 Rs p1 0 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd vss gndrf lna
+Xdut rfin out mode step en iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

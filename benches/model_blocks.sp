@@ -7,15 +7,19 @@ model_blocks: lna_core and lna_buffer between bias tees, S-parameters at G1, G2,
 * SUPPLY, REFERENCE AND MODE
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode_level}
+Vstep step 0 0
+Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
 * BLOCKS
-Xcore d g1 g2 s cg1 vb1 vb2 vbf cg2 iref mode vdd 0 lna_core
-Xbuf in out vbf vdd 0 lna_buffer
+Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vdd 0 lna_core
+Xbuf in out vbf en vdd 0 lna_buffer
 
 * CASCODE GATES AT AC GROUND
-Rcg1 vdd cg1 1k
+Rcg1 vdd cgf 1k
 Ccg1 cg1 0 1u
+Ccga cga 0 1u
+Ccgb cgb 0 1u
 Ccg2 cg2 0 1u
 
 * BIAS TEES

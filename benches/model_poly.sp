@@ -6,12 +6,14 @@ model_poly: drain current of lna_core against each gate, and of lna_buffer's fol
 * SUPPLY, REFERENCE AND MODE
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode_level}
+Vstep step 0 0
+Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
 * BLOCKS
-Xcore d g1 g2 s cg1 vb1 vb2 vbf cg2 iref mode vdd 0 lna_core
-Xbuf in out vbf vdd 0 lna_buffer
-Rcg1 vdd cg1 1k
+Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vdd 0 lna_core
+Xbuf in out vbf en vdd 0 lna_buffer
+Rcg1 vdd cgf 1k
 
 * HELD NODES
 * S and D are held at their levels in the LNA, so each sweep moves one gate against a fixed

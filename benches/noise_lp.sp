@@ -7,6 +7,7 @@ Vdd rail 0 {vdd}
 Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 {vdd}  ; inverter input high, MODE low
 Xmode set mode 0 board_mode
+Xcontrols step en 0 board_controls
 Xiref iref 0 board_iref
 
 * NOISELESS 50 OHM SOURCE AND LOAD
@@ -15,7 +16,7 @@ Xiref iref 0 board_iref
 Vs src 0 dc 0 ac 1
 Rs src p1 50 noisy=0
 Xin p1 rfin 0 board_in
-Xdut rfin rfout mode iref vdd vss gndrf lna
+Xdut rfin rfout mode step en iref vdd vss gndrf lna
 Xpo rfout 0 pad
 Rl rfout 0 50 noisy=0
 

@@ -8,13 +8,14 @@ Vdd rail 0 {vdd}
 Xpower rail 0 vdd vss gndrf board_power
 Vset set 0 pwl(0 0 100n 0 100.1n {vdd})
 Xmode set mode 0 board_mode
+Xcontrols step en 0 board_controls
 Xiref iref 0 board_iref
 
 * ONE TONE AT -40 DBM FROM 50 OHM INTO 50 OHM
 Va src 0 0 sin(0 6.3246e-3 2.44e9)
 Rs src p1 50
 Xin p1 rfin 0 board_in
-Xdut rfin out mode iref vdd vss gndrf lna
+Xdut rfin out mode step en iref vdd vss gndrf lna
 Xpo out 0 pad
 Rl out 0 50
 

@@ -2,11 +2,11 @@
 .include lna_buffer.spice
 .include spiral.spice
 
-.subckt lna RFIN RFOUT MODE IREF VDD VSS GNDRF
+.subckt lna RFIN RFOUT MODE STEP EN IREF VDD VSS GNDRF
 
 * CORE AND BUFFER
-Xcore D G1 G2 S CG1 VB1 VB2 VBF CG2 IREF MODE VDD VSS lna_core
-Xbuf D OUTB VBF VDD VSS lna_buffer
+Xcore D G1 G2 S CG1 CGF CGA CGB CG2 SHB VB1 VB2 VBF IREF MODE STEP EN VDD VSS lna_core
+Xbuf D OUTB VBF EN VDD VSS lna_buffer
 
 * INPUT NETWORK
 * Cin is 5 pF so that the RFIN pad stays a shunt ahead of the series resonance.
@@ -16,6 +16,13 @@ XCin3 RFIN G1 cap_cmim w=29u l=29u
 XCin4 RFIN G1 cap_cmim w=29u l=29u
 XCc2 G1 G2 cap_cmim w=15.2u l=15.2u  ; 0.35 pF, 4 times Cgs of M2, so the VB2 step kicks G1 half as hard as 1 pF did
 Xls S GNDRF spiral l=1.35n  ; real part of Zin near 45 ohm with the gate resistance and coil losses
+
+* INPUT SHUNT
+* In the gain step the core's switch closes this shunt across M1's gate and source. It takes
+* about 5 dB ahead of M1, as far as the fixed gate coil lets S11 stay below -7 dB, and the
+* steering of M3 takes the rest.
+XCsh G1 SHA cap_cmim w=36.5u l=36.5u  ; 2 pF, blocks G1's bias
+XRsh SHA SHB VSS rppd w=4u l=2.4u  ; 175 ohm, with the switch about 200 ohm
 
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while
@@ -65,11 +72,17 @@ XCout3 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 XCout4 OUTB RFOUT cap_cmim w=31.6u l=31.6u
 
 * CASCODE GATES
-* M3's gate has its own node, low-passed from VDD, so the supply's bond-wire resonance never
-* reaches the cascode gate.
-XRcg1 VDD CG1 VSS rsil w=0.5u l=70u  ; 1 kOhm, pole near 40 MHz with 4 pF
+* M3's gates have their own node, low-passed from VDD, so the supply's bond-wire resonance never
+* reaches them. The core switches CG1 from the filter's end CGF, and each steered gate group from
+* CG1. Every switched group has its own MIM after its switch, on GNDRF as CG1's is, so that the
+* switch's resistance never reaches M1's drain as noise.
+XRcg1 VDD CGF VSS rsil w=0.5u l=70u  ; 1 kOhm, pole near 40 MHz with 4 pF
 XCcg1_1 CG1 GNDRF cap_cmim w=36u l=36u
 XCcg1_2 CG1 GNDRF cap_cmim w=36u l=36u
+XCcga_1 CGA GNDRF cap_cmim w=26u l=26u  ; steered slices, 2 pF
+XCcga_2 CGA GNDRF cap_cmim w=26u l=26u
+XCcgb_1 CGB GNDRF cap_cmim w=26u l=26u  ; twin, 2 pF
+XCcgb_2 CGB GNDRF cap_cmim w=26u l=26u
 XCcg2_1 CG2 GNDRF cap_cmim w=26u l=26u  ; cascode gate of M2, 2 pF
 XCcg2_2 CG2 GNDRF cap_cmim w=26u l=26u
 

@@ -1,10 +1,11 @@
-.subckt lna_bias IREF EN2 VB1 VB2 VBF T1 Q VDD VSS
+.subckt lna_bias IREF EN ENB EN2 VB1 VB2 VBF T1 Q VDD VSS
 
 * REFERENCE AND TURN-AROUND
 * Long, narrow units keep VGS near the turn-around's VDS, so the 1:2 ratio holds without a cascode.
 XMR1 IREF IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; two units take the 20 uA of IREF
 XMR2 IREF IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1
-XMT PG IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one unit, 10 uA keeps the low-power budget
+XMT MTD IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one unit, 10 uA keeps the low-power budget
+XMTS PG EN MTD VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; on the drain side, so its drop never moves the mirrored current
 
 * PMOS DISTRIBUTION
 * Every unit is w=8u l=1u ng=2 at 5 uA, low enough in overdrive to stay saturated above VB2 at ss_cold.
@@ -82,7 +83,8 @@ XRQ1 Q VSS VSS rsil w=1u l=6.6u  ; 55 ohm, with XRQ2 28 ohm at 175 uA, 20 times 
 XRQ2 Q VSS VSS rsil w=1u l=6.6u
 
 * FOLLOWER SINK REPLICA
-XM6R VBF VBF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
+XM6R VBF VBF F6R VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
+XMF6R F6R EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; one finger of the buffer's footer, 1/30, so the mirror copies its drop
 
 * LEVEL SHIFT FOR M1R
 XRS1 T1 S1 VSS rsil w=0.5u l=403.75u  ; four pieces, 22 kOhm in all
@@ -90,5 +92,12 @@ XRS2 S1 S2 VSS rsil w=0.5u l=403.75u
 XRS3 S2 S3 VSS rsil w=0.5u l=403.75u
 XRS4 S3 VB1 VSS rsil w=0.5u l=403.75u
 XMS VB1 IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one reference unit, 10 uA through the shift
+
+* POWER-DOWN CLAMPS
+* EN low holds the distribution's gate at VDD and VB1 and VBF at VSS. VB2 is held by the
+* pull-down in lna_mode, whose gate is high in power-down.
+XMCP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMCB1 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCBF VBF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends lna_bias

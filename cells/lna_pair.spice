@@ -1,4 +1,4 @@
-.subckt lna_pair D G1 G2 S CG1 CG2 VB1 VB2 T1 Q VDD VSS
+.subckt lna_pair D G1 G2 S CG1 CGA CGB CG2 SHB SHUNT VB1 VB2 T1 Q VDD VSS
 
 * M1, WIDE BRANCH
 * 40 one-finger RF devices of 4 um, 160 um at 2.0 mA (12.5 uA/um, moderate inversion for noise).
@@ -70,8 +70,18 @@ XM2_19 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 XM2_20 A2 G2 S VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 
 * CASCODES
-XM3 D CG1 A1 VSS sg13_lv_nmos w=80u l=0.13u ng=20  ; half the width of M1, 25 uA/um keeps its drain capacitance low
+* M3 is half the width of M1 in 4 um fingers, so 25 uA/um keeps its drain capacitance low. It is
+* cut into a slice that stays on D and steered slices that swap with a twin on VDD in the gain
+* step. All three share A1 and run at one current density, so the signal divides by width: the
+* fifth left on D takes 14 dB off the gain.
+XM3K D CG1 A1 VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; 4 of 20 fingers, on D in every mode
+XM3A D CGA A1 VSS sg13_lv_nmos w=64u l=0.13u ng=16  ; 16 fingers, on D in high gain and low power
+XM3T VDD CGB A1 VSS sg13_lv_nmos w=64u l=0.13u ng=16  ; twin of the steered slices, on in the gain step
 XM4 D CG2 A2 VSS sg13_lv_nmos w=60u l=0.13u ng=20  ; twice the width of M2 for headroom at ss_cold, 0 V on CG2 cuts the branch off
+
+* INPUT SHUNT SWITCH
+* Closes the shunt from G1 to S (MIM and rppd outside the core) in the gain step.
+XMSH SHB SHUNT S VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; about 25 ohm at tt, in series with the shunt resistor
 
 * REPLICAS
 * Each replica is a finger of its own array's row, drawn at the row's end beside a dummy. M3R

@@ -16,6 +16,8 @@ def measure(folder, ratios=REPLICA_RATIOS):
             raise DataError(f"{table.path}: replica current of {device} is {replica:g} A")
         figures[f"ratio_{device}"] = rf / (ratio * replica)
 
+    figures["i_sink_ma"] = 1e3 * table.single("i_m6")
+
     margins = [table.single(f"vds_{device}") - table.single(f"vdsat_{device}") for device in STACK]
     figures["headroom_mv"] = 1e3 * min(margins)
     figures.update(mode_shift(table, read_table(folder / "dc_lp.dat")))
