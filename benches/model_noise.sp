@@ -1,13 +1,13 @@
 model_noise: short-circuit noise current of lna_core at D and of lna_buffer at OUT
 .include board.spice
 .include ../cells/spiral.spice
-* MODE is driven straight from a source, because the kit inverter is no block of this bench.
-.param mode_level={vdd}
+* MODE, STEP and EN are driven straight from sources, because the kit inverter is no block of this bench.
+.param mode_level={vdd} step_level=0
 
-* SUPPLY, REFERENCE AND MODE
+* SUPPLY, REFERENCE AND CONTROLS
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode_level}
-Vstep step 0 0
+Vstep step 0 {step_level}
 Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
@@ -15,12 +15,18 @@ Xiref iref 0 board_iref
 Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vdd 0 lna_core
 Xbuf in out vbf en vdd 0 lna_buffer
 
-* CASCODE GATES AT AC GROUND
+* CASCODE GATES
+* Each gate group has the LNA's own MIM, since in the gain step the twin's gate impedance sets
+* how the signal divides between D and VDD.
 Rcg1 vdd cgf 1k
-Ccg1 cg1 0 1u
-Ccga cga 0 1u
-Ccgb cgb 0 1u
-Ccg2 cg2 0 1u
+XCcg1_1 cg1 0 cap_cmim w=36u l=36u
+XCcg1_2 cg1 0 cap_cmim w=36u l=36u
+XCcga_1 cga 0 cap_cmim w=26u l=26u
+XCcga_2 cga 0 cap_cmim w=26u l=26u
+XCcgb_1 cgb 0 cap_cmim w=26u l=26u
+XCcgb_2 cgb 0 cap_cmim w=26u l=26u
+XCcg2_1 cg2 0 cap_cmim w=26u l=26u
+XCcg2_2 cg2 0 cap_cmim w=26u l=26u
 
 * BIAS TEES, AS IN THE BLOCK BENCH
 Lg1 vb1 g1 1u

@@ -48,6 +48,11 @@ XRb2_8  b2_7 b2_8 0 rsil w=0.5u l=70u
 XRb2_9  b2_8 b2_9 0 rsil w=0.5u l=70u
 XRb2_10 b2_9 g2   0 rsil w=0.5u l=70u
 
+* INPUT SHUNT, MIM AND RPPD, FROM G1 WITH THE SWITCH'S END GROUNDED
+Vsh sh 0 dc 0 ac 1
+XCsh sh sha cap_cmim w=36.5u l=36.5u
+XRsh sha 0 0 rppd w=4u l=2.4u
+
 * DAMPED DECOUPLING, FROM VDD
 Vdec dec 0 dc 0 ac 1
 XRdd dec dec1 0 rsil w=10u l=7u
@@ -73,6 +78,6 @@ set num_threads=1
 ac lin 41 1e9 5e9
 set wr_singlescale
 set wr_vecnames
-wrdata passives.dat i(vcin) i(vcc2) i(vcout) i(vrd) i(vrb1) i(vrb2) i(vdec) i(vwire)
+wrdata passives.dat i(vcin) i(vcc2) i(vcout) i(vrd) i(vrb1) i(vrb2) i(vdec) i(vsh) i(vwire)
 .endc
 .end

@@ -1,12 +1,12 @@
 model_poly: drain current of lna_core against each gate, and of lna_buffer's follower against its input, at DC
 .include board.spice
-* MODE is driven straight from a source, because the kit inverter is no block of this bench.
-.param mode_level={vdd} vs0=0 vd0=1.14 vout0=0.5
+* MODE, STEP and EN are driven straight from sources, because the kit inverter is no block of this bench.
+.param mode_level={vdd} step_level=0 vs0=0 vd0=1.14 vout0=0.5
 
-* SUPPLY, REFERENCE AND MODE
+* SUPPLY, REFERENCE AND CONTROLS
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode_level}
-Vstep step 0 0
+Vstep step 0 {step_level}
 Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vx1 -0.1 0.1 0.005
-wrdata branch1.dat i(vd)
+wrdata branch1.dat i(vd) i(vs)
 dc vx2 -0.1 0.1 0.005
 wrdata branch2.dat i(vd)
 dc vxin -0.15 0.15 0.015 vxout -0.15 0.15 0.015

@@ -10,23 +10,30 @@ from rfmeas.reader import DataError
 from . import fit, lna, sweeps
 from .simulate import BENCHES, Setting, SimulationError, run
 
-MODES = {"hg": "{vdd}", "lp": 0}
+# Levels of MODE and STEP in each mode. The row model_s21 holds high gain and low power; the
+# gain step is printed beside the transistors.
+MODES = {"hg": {"mode_level": "{vdd}", "step_level": 0},
+         "lp": {"mode_level": 0, "step_level": 0},
+         "step": {"mode_level": "{vdd}", "step_level": "{vdd}"}}
+HELD_MODES = ("hg", "lp")
 
 
 def fit_mode(setting, mode, passives, temp):
     """Block simulations of the core and the buffer in one mode, and the model fitted to them."""
-    level = MODES[mode]
-    blocks = fit.read_blocks(run(BENCHES / "model_blocks.sp", "blocks.dat", setting, f"blocks_{mode}", mode_level=level))
+    levels = MODES[mode]
+    blocks = fit.read_blocks(run(BENCHES / "model_blocks.sp", "blocks.dat", setting, f"blocks_{mode}", **levels))
     operating = fit.read_operating(setting.folder / "operating.dat")
-    run(BENCHES / "model_poly.sp", "follower.dat", setting, f"poly_{mode}", mode_level=level,
+    run(BENCHES / "model_poly.sp", "follower.dat", setting, f"poly_{mode}", **levels,
         vs0=operating.source, vd0=operating.drain, vout0=operating.output)
-    branch1 = fit.read_drain_polynomial(setting.folder / "branch1.dat")
+    branch1 = fit.read_source_polynomial(setting.folder / "branch1.dat")
+    branch1_drain = fit.read_drain_polynomial(setting.folder / "branch1.dat")
     branch2 = fit.read_drain_polynomial(setting.folder / "branch2.dat")
     follower = fit.read_follower_surface(setting.folder / "follower.dat", operating)
-    run(BENCHES / "model_noise.sp", "follower_noise.dat", setting, f"noise_{mode}", mode_level=level)
+    run(BENCHES / "model_noise.sp", "follower_noise.dat", setting, f"noise_{mode}", **levels)
     return lna.Model(blocks, passives, branch1, branch2, follower,
                      fit.read_noise_current(setting.folder / "drain_noise.dat"),
-                     fit.read_noise_current(setting.folder / "follower_noise.dat"), temp)
+                     fit.read_noise_current(setting.folder / "follower_noise.dat"), temp,
+                     branch1_to_d=branch1_drain.first / branch1.first)
 
 
 def transistors(setting, mode):
@@ -52,14 +59,18 @@ def bench(args):
         s21 = float(lna.db(lna.response(lna.F0, model.blocks, passives, temp).s21[0]))
         nf = float(lna.noise_figure(lna.F0, model))
         s21_transistors, nf_transistors = transistors(setting, mode)
-        errors.append(abs(s21 - s21_transistors))
+        if mode in HELD_MODES:
+            errors.append(abs(s21 - s21_transistors))
         figures |= {f"s21_{mode}_db": s21, f"transistor_s21_{mode}_db": s21_transistors,
                     f"nf_{mode}_db": nf, f"transistor_nf_{mode}_db": nf_transistors,
                     f"nf_{mode}_error_db": nf - nf_transistors}
         if mode == "hg":
             figures["iip3_dbm"] = lna.iip3_dbm(model)
+        if mode == "step":
+            figures["s21_step_error_db"] = s21 - s21_transistors
+            figures["iip3_step_dbm"] = lna.iip3_dbm(model)
         record[mode] = {name: fit.flatten(getattr(model, name))
-                        for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise")}
+                        for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise", "branch1_to_d")}
     figures["s21_error_db"] = max(errors)
 
     (setting.folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -5,7 +5,7 @@ import numpy as np
 from rfmeas.reader import DataError, read_table
 
 # Ports of the block bench, in the order of its portnum
-G1, G2, S, D, IN, OUT = range(6)
+G1, G2, S, D, IN, OUT, SHB, VDD = range(8)
 Z0 = 50.0
 CHOKE = 1e-6
 
@@ -50,15 +50,12 @@ def fit_series(frequency, y):
     return Series(float(np.mean(z.real)), float(1.0 / elastance))
 
 
-# Entries of the six-port admittance that the model uses: the core's four-port and the
-# follower's two-port. The core and the follower meet only through the tank.
-ENTRIES = {
-    "g1_g1": (G1, G1), "g1_g2": (G1, G2), "g1_s": (G1, S), "g1_d": (G1, D),
-    "g2_g1": (G2, G1), "g2_g2": (G2, G2), "g2_s": (G2, S), "g2_d": (G2, D),
-    "s_g1": (S, G1), "s_g2": (S, G2), "s_s": (S, S), "s_d": (S, D),
-    "d_g1": (D, G1), "d_g2": (D, G2), "d_s": (D, S), "d_d": (D, D),
-    "in_in": (IN, IN), "in_out": (IN, OUT), "out_in": (OUT, IN), "out_out": (OUT, OUT),
-}
+# Entries of the eight-port admittance that the model uses: the core's six-port (SHB is the input
+# shunt's switch, VDD the core's own supply pin) and the follower's two-port. The core and the
+# follower meet only through the tank and the die's VDD.
+CORE_PORTS = {"g1": G1, "g2": G2, "s": S, "d": D, "shb": SHB, "vdd": VDD}
+ENTRIES = {f"{row}_{column}": (CORE_PORTS[row], CORE_PORTS[column]) for row in CORE_PORTS for column in CORE_PORTS}
+ENTRIES |= {"in_in": (IN, IN), "in_out": (IN, OUT), "out_in": (OUT, IN), "out_out": (OUT, OUT)}
 
 
 @dataclass
@@ -81,6 +78,7 @@ class Passives:
     rb1: Admittance
     rb2: Admittance
     decoupling: Series
+    shunt: Series  # the input shunt's MIM and rppd, without the core's switch
     wire_scale: float  # the kit's wire load against its nominal value
 
 
@@ -107,7 +105,7 @@ def admittance_matrix(s):
     return (unit - s) @ np.linalg.inv(unit + s) / Z0
 
 
-def read_sparameters(path, ports=6):
+def read_sparameters(path, ports=8):
     table = read_table(path)
     table.expect_scale("frequency")
     s = np.zeros((len(table.scale), ports, ports), complex)
@@ -118,11 +116,11 @@ def read_sparameters(path, ports=6):
 
 
 def without_chokes(frequency, y):
-    """The bench's admittance less its 1 uH feeds: one on each of G1, G2, S and D, and one between
-    D and the buffer's input."""
+    """The bench's admittance less its 1 uH feeds: one on each of G1, G2, S, D and the core's VDD,
+    and one between D and the buffer's input."""
     y = y.copy()
     choke = 1.0 / (2j * np.pi * frequency * CHOKE)
-    for port in (G1, G2, S, D, D, IN):
+    for port in (G1, G2, S, D, D, IN, VDD):
         y[:, port, port] -= choke
     y[:, D, IN] += choke
     y[:, IN, D] += choke
@@ -130,7 +128,7 @@ def without_chokes(frequency, y):
 
 
 def fit_blocks(frequency, y):
-    """The block parameters from the six-port admittance of the block bench."""
+    """The block parameters from the eight-port admittance of the block bench."""
     y = without_chokes(frequency, y)
     return Blocks({name: fit_admittance(frequency, y[:, row, column]) for name, (row, column) in ENTRIES.items()})
 
@@ -151,8 +149,10 @@ def read_passives(path):
 
     wire = group("vwire")
     decoupling = fit_series(frequency, -table.column("i(vdec)", complex_valued=True))
+    shunt = fit_series(frequency, -table.column("i(vsh)", complex_valued=True))
     return Passives(cin=group("vcin"), cc2=group("vcc2"), cout=group("vcout"), rd=group("vrd"),
-                    rb1=group("vrb1"), rb2=group("vrb2"), decoupling=decoupling, wire_scale=wire.c / 100e-15)
+                    rb1=group("vrb1"), rb2=group("vrb2"), decoupling=decoupling, shunt=shunt,
+                    wire_scale=wire.c / 100e-15)
 
 
 @dataclass
@@ -176,12 +176,20 @@ def fit_polynomial(x, y, span):
     return Polynomial(*(float(value) for value in coefficients[1:4]))
 
 
-def read_drain_polynomial(path):
+def read_drain_polynomial(path, column="i(vd)"):
     """The drain current drawn from D against one gate's offset. The held drain source's
     current is the negative of it."""
     table = read_table(path)
     table.expect_scale("v-sweep")
-    return fit_polynomial(table.scale, -table.column("i(vd)"), GATE_SPAN)
+    return fit_polynomial(table.scale, -table.column(column), GATE_SPAN)
+
+
+def read_source_polynomial(path):
+    """The current that the branch drives into S against its gate's offset, which the held
+    source takes. In the gain step the twin of M3 feeds most of it from VDD, not from D."""
+    table = read_table(path)
+    table.expect_scale("v-sweep")
+    return fit_polynomial(table.scale, table.column("i(vs)"), GATE_SPAN)
 
 
 @dataclass
@@ -273,7 +281,7 @@ def blocks_from(data):
 
 
 def passives_from(data):
-    kinds = {"wire_scale": float, "decoupling": lambda values: Series(**values)}
+    kinds = {"wire_scale": float, "decoupling": lambda values: Series(**values), "shunt": lambda values: Series(**values)}
     return Passives(**{field.name: kinds.get(field.name, lambda values: Admittance(**values))(data[field.name])
                        for field in fields(Passives)})
 

@@ -29,8 +29,9 @@ def coil(omega, inductance, q, temp=TNOM, tc=0.0):
 @dataclass
 class Model:
     """The LNA at one corner, mode, supply and temperature: the fitted blocks, the passives, the
-    Taylor coefficients of M1's and M2's drain currents and of the follower's current, and the
-    short-circuit noise currents of the core's drain and of the follower's output."""
+    Taylor coefficients of M1's current into S, of M2's drain current and of the follower's current,
+    and the short-circuit noise currents of the core's drain and of the follower's output. Of M1's
+    current the share branch1_to_d comes from D, the rest from VDD through M3's twin."""
     blocks: object
     passives: object
     branch1: object
@@ -39,6 +40,7 @@ class Model:
     drain_noise: object
     follower_noise: object
     temp: float
+    branch1_to_d: float = 1.0
 
 
 @dataclass
@@ -54,7 +56,7 @@ class Response:
 
 
 # NODES OF THE NODAL MATRIX
-RFIN, G1, G2, S, D, OUTB, VDD = range(7)
+RFIN, G1, G2, S, D, OUTB, VDD, SHB = range(8)
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
@@ -70,33 +72,56 @@ def output(omega, passives):
     return 1.0 / (1.0 / y_cout + 1.0 / y_rfout), y_cout / (y_cout + y_rfout)
 
 
+# The core's ports as nodes of the matrix
+CORE_NODES = {"g1": G1, "g2": G2, "s": S, "d": D, "shb": SHB, "vdd": VDD}
+
+
 def nodes(omega, blocks, passives, temp):
-    """Node admittance of RFIN, G1, G2, S, D, OUTB and the die's VDD, one row per node, with the
-    source's Norton admittance on RFIN, the drain tank from D to VDD, the output on OUTB, and the
-    decoupling and the bond wire on VDD. The follower's drain current, its transconductance times
-    its gate-source voltage, is drawn from VDD."""
+    """Node admittance of RFIN, G1, G2, S, D, OUTB, the die's VDD and SHB, one row per node: the
+    core's six-port, the source's Norton admittance on RFIN, the drain tank from D to VDD, the
+    follower between D and OUTB with the output on OUTB, the decoupling and the bond wire on VDD,
+    and the input shunt from G1 to the core's switch at SHB. The follower's drain current, its
+    transconductance times its gate-source voltage, is drawn from VDD."""
     y = {name: entry(omega) for name, entry in blocks.y.items()}
     wire = passives.wire_scale
     y_source = 1.0 / (RS + coil(omega, LG, QG))
-    y_cin, y_cc2 = passives.cin(omega), passives.cc2(omega)
     y_ls = 1.0 / (coil(omega, LS, QSPIRAL, temp, TC_SPIRAL) + 1j * omega * LGND + RWIRE)
     y_tank = 1.0 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL) + passives.rd(omega)
     y_load, _ = output(omega, passives)
-
     y_vdd = passives.decoupling(omega) + 1.0 / (1j * omega * LSUP + RWIRE)
     g5 = -y["out_in"].real
 
-    rfin = [y_source + 1j * omega * (CPAD + wire * CW_RFIN) + y_cin, -y_cin, 0, 0, 0, 0, 0]
-    g1 = [-y_cin, y_cin + y_cc2 + passives.rb1(omega) + 1j * omega * wire * CW_G1 + y["g1_g1"],
-          y["g1_g2"] - y_cc2, y["g1_s"], y["g1_d"], 0, 0]
-    g2 = [0, y["g2_g1"] - y_cc2, y_cc2 + passives.rb2(omega) + 1j * omega * wire * CW_G2 + y["g2_g2"],
-          y["g2_s"], y["g2_d"], 0, 0]
-    s = [0, y["s_g1"], y["s_g2"], y_ls + 1j * omega * wire * CW_S + y["s_s"], y["s_d"], 0, 0]
-    d = [0, y["d_g1"], y["d_g2"], y["d_s"], y["d_d"] + y_tank + 1j * omega * wire * CW_D + y["in_in"],
-         y["in_out"], -y_tank]
-    outb = [0, 0, 0, 0, y["out_in"], y["out_out"] + y_load, 0]
-    vdd = [0, 0, 0, 0, g5 - y_tank, -g5, y_tank + y_vdd]
-    return np.array([rfin, g1, g2, s, d, outb, vdd], dtype=complex), y_source, y_tank
+    matrix = np.zeros((8, 8), complex)
+    for row, i in CORE_NODES.items():
+        for column, j in CORE_NODES.items():
+            matrix[i, j] += y[f"{row}_{column}"]
+
+    def branch(a, b, admittance):
+        matrix[a, a] += admittance
+        if b is not None:
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+
+    branch(RFIN, None, y_source + 1j * omega * (CPAD + wire * CW_RFIN))
+    branch(RFIN, G1, passives.cin(omega))
+    branch(G1, G2, passives.cc2(omega))
+    branch(G1, None, passives.rb1(omega) + 1j * omega * wire * CW_G1)
+    branch(G2, None, passives.rb2(omega) + 1j * omega * wire * CW_G2)
+    branch(G1, SHB, passives.shunt(omega))
+    branch(S, None, y_ls + 1j * omega * wire * CW_S)
+    branch(D, VDD, y_tank)
+    branch(D, None, 1j * omega * wire * CW_D)
+    branch(VDD, None, y_vdd)
+
+    # Follower: its input at D and its output at OUTB, its drain current drawn from VDD
+    matrix[D, D] += y["in_in"]
+    matrix[D, OUTB] += y["in_out"]
+    matrix[OUTB, D] += y["out_in"]
+    matrix[OUTB, OUTB] += y["out_out"] + y_load
+    matrix[VDD, D] += g5
+    matrix[VDD, OUTB] -= g5
+    return matrix, y_source, y_tank
 
 
 def response(frequency, blocks, passives, temp):
@@ -110,7 +135,7 @@ def response(frequency, blocks, passives, temp):
 
         # Driven by 1 V behind the source and the gate coil
         unit = np.eye(len(matrix))
-        v_rfin, v_g1, v_g2, v_s, v_d, v_outb, v_vdd = np.linalg.solve(matrix, unit[RFIN] * y_source)
+        v_rfin, v_g1, v_g2, v_s, v_d, v_outb, v_vdd, _ = np.linalg.solve(matrix, unit[RFIN] * y_source)
         v_rfout = v_outb * to_rfout
 
         # Input impedance at RFIN with the source taken away, then the gate coil
@@ -145,7 +170,7 @@ def noise_sources(frequency, model):
 
     def gate_resistance(column):
         """RFOUT per volt in series with a gate: the core's currents for that gate's voltage."""
-        return sum(between(node) * y[f"{row}_{column}"] for node, row in ((G1, "g1"), (G2, "g2"), (S, "s"), (D, "d")))
+        return sum(between(node) * y[f"{row}_{column}"] for row, node in CORE_NODES.items())
 
     # The drain bench's short-circuit current holds the gate resistances' noise as well, so that
     # part is taken out and placed at the gates.
@@ -164,6 +189,8 @@ def noise_sources(frequency, model):
         "Ld and Rd": thermal * ((1 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL)).real + passives.rd(omega).real)
                      * abs(between(D, VDD))**2,
         "follower": model.follower_noise(frequency) * abs(between(OUTB))**2,
+        "input shunt": thermal * passives.shunt(omega).real * abs(between(G1, SHB))**2,
+        "shunt switch": thermal * max(y["shb_shb"].real, 0.0) * abs(between(SHB, S))**2,
     }
     return added, 4 * BOLTZMANN * T0 * RS * abs(per_volt_source)**2
 
@@ -190,9 +217,15 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     def polynomial(p):
         return lambda n, x: {2: p.second, 3: p.third}[n] * x**n
 
+    def share(p, fraction):
+        return lambda n, x: fraction * polynomial(p)(n, x)
+
     # (order n of the current against its controls, node the current leaves, node it enters,
-    # controls as pairs of plus and minus nodes)
-    sources = [(polynomial(model.branch1), D, S, [(G1, S)]), (polynomial(model.branch2), D, S, [(G2, S)]),
+    # controls as pairs of plus and minus nodes). M1's current reaches S from D and, in the gain
+    # step, from VDD through the twin of M3.
+    to_d = model.branch1_to_d
+    sources = [(share(model.branch1, to_d), D, S, [(G1, S)]), (share(model.branch1, 1 - to_d), VDD, S, [(G1, S)]),
+               (polynomial(model.branch2), D, S, [(G2, S)]),
                (model.follower.order, None, OUTB, [(D, OUTB), (OUTB, None)])]
 
     def node_voltages(index, currents=None):

@@ -22,21 +22,24 @@ OMEGA = 2 * np.pi * FREQUENCY
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+PORTS = 8
+
+
 def known_blocks(scale=1.0):
-    """A six-port with a different, known g, c and h on every entry that the model reads."""
+    """A bench admittance with a different, known g, c and h on every entry that the model reads."""
     entries = {}
     for number, name in enumerate(fit.ENTRIES, 1):
         entries[name] = fit.Admittance(g=scale * 1e-4 * number, c=scale * 1e-15 * (20 + number), h=1e-24 * number)
     return fit.Blocks(entries)
 
 
-def six_port(blocks):
+def bench_admittance(blocks):
     """The block bench's admittance for those blocks, with the bench's chokes put back."""
-    y = np.zeros((len(FREQUENCY), 6, 6), complex)
+    y = np.zeros((len(FREQUENCY), PORTS, PORTS), complex)
     for name, (row, column) in fit.ENTRIES.items():
         y[:, row, column] = blocks[name](OMEGA)
     choke = 1 / (1j * OMEGA * fit.CHOKE)
-    for port in (fit.G1, fit.G2, fit.S, fit.D, fit.D, fit.IN):
+    for port in (fit.G1, fit.G2, fit.S, fit.D, fit.D, fit.IN, fit.VDD):
         y[:, port, port] += choke
     y[:, fit.D, fit.IN] -= choke
     y[:, fit.IN, fit.D] -= choke
@@ -44,17 +47,17 @@ def six_port(blocks):
 
 
 def write_sparameters(path, y):
-    unit = np.eye(6)
+    unit = np.eye(PORTS)
     s = (unit - fit.Z0 * y) @ np.linalg.inv(unit + fit.Z0 * y)
     write_table(path, "frequency", FREQUENCY,
-                {f"s_{row + 1}_{column + 1}": s[:, row, column] for row in range(6) for column in range(6)})
+                {f"s_{row + 1}_{column + 1}": s[:, row, column] for row in range(PORTS) for column in range(PORTS)})
 
 
 def lossless_passives():
     capacitor = fit.Admittance(0.0, 10e-15)
     return fit.Passives(cin=fit.Admittance(0.0, 5e-12), cc2=fit.Admittance(0.0, 0.35e-12), cout=fit.Admittance(0.0, 6e-12),
                         rd=fit.Admittance(1 / 190, 0.0), rb1=capacitor, rb2=capacitor,
-                        decoupling=fit.Series(9.0, 11.7e-12), wire_scale=1.0)
+                        decoupling=fit.Series(9.0, 11.7e-12), shunt=fit.Series(1e12, 1e-18), wire_scale=1.0)
 
 
 def simple_model(third=0.1, second=0.05, drain_noise=0.0):
@@ -96,14 +99,14 @@ class FitTest(unittest.TestCase):
 
     def test_blocks_known_answer_through_the_file(self):
         answer = known_blocks()
-        write_sparameters(self.folder / "blocks.dat", six_port(answer))
+        write_sparameters(self.folder / "blocks.dat", bench_admittance(answer))
         found = fit.read_blocks(self.folder / "blocks.dat")
         for name in fit.ENTRIES:
             self.assertAlmostEqual(found[name].g, answer[name].g, delta=1e-9, msg=name)
             self.assertAlmostEqual(found[name].c, answer[name].c, delta=1e-19, msg=name)
 
     def test_factor_of_two_is_seen(self):
-        write_sparameters(self.folder / "blocks.dat", six_port(known_blocks(scale=2.0)))
+        write_sparameters(self.folder / "blocks.dat", bench_admittance(known_blocks(scale=2.0)))
         found = fit.read_blocks(self.folder / "blocks.dat")
         self.assertAlmostEqual(found["d_g1"].g / known_blocks()["d_g1"].g, 2.0, places=4)
 
@@ -116,6 +119,18 @@ class FitTest(unittest.TestCase):
         self.assertAlmostEqual(found.first, 0.02, places=8)
         self.assertAlmostEqual(found.second, 0.09, places=7)
         self.assertAlmostEqual(found.third, -0.007, places=6)
+
+    def test_source_polynomial_sign(self):
+        # The held source takes the current that the branch drives into S, with its own sign.
+        offset = np.arange(-0.1, 0.1001, 0.005)
+        driven = 3e-3 + 0.02 * offset - 0.05 * offset**2 + 0.004 * offset**3
+        write_table(self.folder / "branch.dat", "v-sweep", offset, {"i(vd)": -0.2 * driven, "i(vs)": driven})
+        found = fit.read_source_polynomial(self.folder / "branch.dat")
+        self.assertAlmostEqual(found.first, 0.02, places=8)
+        self.assertAlmostEqual(found.second, -0.05, places=7)
+        self.assertAlmostEqual(found.third, 0.004, places=6)
+        drain = fit.read_drain_polynomial(self.folder / "branch.dat")
+        self.assertAlmostEqual(drain.first / found.first, 0.2, places=8)
 
     def test_follower_surface_known_answer(self):
         # Node offsets on a grid, as the nested sweep writes them, and a current with a cross term
@@ -188,6 +203,31 @@ class EquationTest(unittest.TestCase):
             model.branch2 = fit.Polynomial(0.0, 0.0, sign * 0.05)
             figures[sign] = lna.iip3_dbm(model)
         self.assertGreater(figures[-1], figures[1] + 3.0)
+
+    def test_iip3_follows_the_share_of_m1_current_in_d(self):
+        # Without second-order terms the product at OUTB is the cubic current times its transfer
+        # impedance. Drawing half of it from VDD instead of D takes the mean of the two transfers.
+        whole = simple_model(second=0.0)
+        half = simple_model(second=0.0)
+        half.branch1_to_d = 0.5
+        matrix, _, _ = lna.nodes(2 * np.pi * 2.42e9, whole.blocks, whole.passives, 27.0)
+        impedance = np.linalg.inv(matrix)
+        from_d = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.D]
+        from_vdd = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.VDD]
+        expected = -10 * np.log10(abs(0.5 * from_d + 0.5 * from_vdd) / abs(from_d))
+        self.assertGreater(expected, 3.0)
+        self.assertAlmostEqual(lna.iip3_dbm(half) - lna.iip3_dbm(whole), expected, places=4)
+
+    def test_shunt_from_g1_to_its_switch_lowers_the_gain(self):
+        # A closed switch (SHB to S) and the shunt's 200 ohm across the gate take signal from M1.
+        model = simple_model()
+        gain = lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0])
+        model.passives.shunt = fit.Series(200.0, 2e-12)
+        model.blocks.y["shb_shb"] = fit.Admittance(0.04, 0.0)
+        model.blocks.y["shb_s"] = model.blocks.y["s_shb"] = fit.Admittance(-0.04, 0.0)
+        model.blocks.y["s_s"] = fit.Admittance(0.06, 180e-15)
+        shunted = lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0])
+        self.assertLess(shunted, gain - 2.0)
 
     def test_iip3_does_not_depend_on_the_probe(self):
         model = simple_model()
