@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import biasstep, modechange, noise, noise_split, operating, sparams, transient, twotone
+from . import biasstep, modechange, noise, noise_split, operating, powerdown, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -55,11 +55,26 @@ def parse(argv):
     tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 
     mode = kinds.add_parser("mode", parents=[common],
-                            help="supply current in each mode, VB2 and CG2 in low power, settling after each MODE edge, from mode.dat")
-    mode.add_argument("--final", type=float, default=100e-9, help="window before the next edge that gives the final value (s)")
+                            help="supply current in each state, settling after each change of MODE, STEP and EN, "
+                                 "and the gates that must stay off, from mode.dat")
+    mode.add_argument("--final", type=float, default=100e-9, help="window before the next change that gives the final value (s)")
     mode.add_argument("--tolerance", type=float, default=0.02, help="band around the final supply current, as a fraction")
-    mode.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
-    mode.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
+    mode.add_argument("--pd-limit", type=float, default=1e-6,
+                      help="supply current that a change into power-down must stay below (A)")
+    mode.add_argument("--column", default="v(xdut.{node})", help="column of each node, {node} is vb2, cg2, cga or cgb")
+
+    down = kinds.add_parser("powerdown", parents=[common],
+                            help="supply current with EN low, after settling, from powerdown.dat")
+    down.add_argument("--final", type=float, default=2e-6, help="window at the end that gives the current (s)")
+    down.add_argument("--rise", type=float, default=0.05,
+                      help="rise allowed from the window before it, as a fraction, for a settled reading")
+
+    wake = kinds.add_parser("wakeup", parents=[common],
+                            help="time after EN rises until VB1, VB2, VBF, G1 and G2 stay near their operating point, "
+                                 "and the twin's gates, from wakeup.dat and wakeup_op.dat")
+    wake.add_argument("--tolerance", type=float, default=0.01, help="band around the operating point, as a fraction of it")
+    wake.add_argument("--record", type=float, default=1.5e-6, help="record needed after EN rises (s)")
+    wake.add_argument("--column", default="v(xdut.{node})", help="column of each node, {node} is vb1, vb2, vbf, g1, g2 or cgb")
 
     bias = kinds.add_parser("bias", parents=[common],
                             help="start-up and IREF step of VB1, VB2 and VBF, from bias.dat and bias_op.dat")
@@ -92,7 +107,11 @@ def measure(args):
     if args.kind == "bias":
         return biasstep.measure(args.dir, args.final, args.start_tolerance, args.step_tolerance, args.column)
     if args.kind == "mode":
-        return modechange.measure(args.dir, args.final, args.tolerance, args.vb2_column, args.cg2_column)
+        return modechange.measure(args.dir, args.final, args.tolerance, args.pd_limit, column=args.column)
+    if args.kind == "powerdown":
+        return powerdown.measure(args.dir, args.final, args.rise)
+    if args.kind == "wakeup":
+        return powerdown.wake(args.dir, args.tolerance, args.record, args.column)
     if args.kind == "ports":
         return operating.compare(args.dir)
     if args.kind == "iip3":
