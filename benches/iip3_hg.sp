@@ -30,7 +30,7 @@ set wr_vecnames
 save src out
 
 op
-let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
+let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm6s.nsg13_lv_nmos[ids]
 wrdata sink.dat isink
 
 * Whole 50 ns window after 10 ns of settling. 8 ps moves IIP3 by 0.03 dB against 4 ps (README, CI time).

@@ -13,7 +13,7 @@ Xiref iref 0 board_iref
 
 * BLOCKS
 Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vdd 0 lna_core
-Xbuf in out vbf en vdd 0 lna_buffer
+Xbuf in out vbf en cga vdd 0 lna_buffer
 
 * CASCODE GATES
 * Each gate group has the LNA's own MIM, since in the gain step the twin's gate impedance sets

@@ -6,7 +6,7 @@
 
 * CORE AND BUFFER
 Xcore D G1 G2 S CG1 CGF CGA CGB CG2 SHB VB1 VB2 VBF IREF MODE STEP EN VDD VSS lna_core
-Xbuf D OUTB VBF EN VDD VSS lna_buffer
+Xbuf D OUTB VBF EN CGA VDD VSS lna_buffer
 
 * INPUT NETWORK
 * Cin is 5 pF so that the RFIN pad stays a shunt ahead of the series resonance.
@@ -23,6 +23,11 @@ Xls S GNDRF spiral l=1.35n  ; real part of Zin near 45 ohm with the gate resista
 * steering of M3 takes the rest.
 XCsh G1 SHA cap_cmim w=36.5u l=36.5u  ; 2 pF, blocks G1's bias
 XRsh SHA SHB VSS rppd w=4u l=2.4u  ; 175 ohm, with the switch about 200 ohm
+* The open switch leaves SHA and SHB floating, and they keep the charge that a power-down pushed
+* through the MIM, so closing the switch dropped G1 by 100 mV. XRshb holds them at S. Its value
+* trades 0.04 dB of NF at ss_hot (20 kOhm cost 0.09 dB) against G1's wake-up, which it slows
+* from 380 to 675 ns at ff_hot.
+XRshb SHB S VSS rhigh w=0.5u l=18u  ; about 50 kOhm
 
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while
