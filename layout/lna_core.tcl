@@ -66,8 +66,8 @@ proc dev {name type cx cy params} {
     select clear
 }
 
-proc nmos {name cx cy w l nf} {
-    dev $name sg13_lv_nmos $cx $cy [list w $w l $l nf $nf viasrc 100 viadrn 100 viagate 0]
+proc nmos {name cx cy w l nf {options {}}} {
+    dev $name sg13_lv_nmos $cx $cy [list w $w l $l nf $nf viasrc 100 viadrn 100 viagate 0 {*}$options]
     set ::dev($name) [list $cx $cy $w $l $nf]
 }
 
@@ -152,6 +152,17 @@ proc lift {x y1 yt} {
     via 2 $x $yt
 }
 
+# Cut from metal n1 up to metal n2 at x y. The metals in between get pads of the least area
+# (M2.d, M3.d), which a bare 0.3 um via pad is not.
+proc stack {x y n1 n2} {
+    for {set n $n1} {$n < $n2} {incr n} {
+        via $n $x $y
+        if {$n > $n1} {
+            rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
 # Metal4 spine at x joining the Metal3 tracks at the given heights
 proc spine {x ys} {
     set ys [lsort -real $ys]
@@ -219,15 +230,19 @@ proc padfill {name side j} {
 # M1 and M2 share the source bus below them. Drains rise to the A1 and A2 buses, where the
 # cascodes' sources come down, and the cascodes' drains rise to the D bus. M1R and M3R stand at
 # the left ends of their rows with X1 in one column, M2R and M4R at the right ends with X2.
+# M3's row holds the twin of the steered slices next to its tie-off, then the steered slices and
+# the kept slice, so the twin's drains reach VDD at the left and the slices' drains meet M4's on a
+# short D bus.
 row xm1 -0.24 8.0 4 45
-row xm3 -0.24 14.2 4 24
+row xm3 -0.24 14.5 4 40
 row xm2 24.27 6.75 1.5 24
 row xm4 24.27 13.7 3 24
 
 rect metal2 1.65 2.4 35.08 5.4 ;# S
 rect metal2 1.19 10.6 21.79 11.6 ;# A1
 rect metal2 24.17 10.6 35.08 11.6 ;# A2
-rect metal2 1.70 16.8 34.57 18.8 ;# D
+rect metal2 9.86 17.45 34.57 19.45 ;# D
+rect metal2 1.70 17.45 9.04 22.0 ;# VDD over the twin
 rect metal2 -3.66 4.4 1.39 5.0 ;# Q under M1R
 rect metal2 35.39 4.4 39.56 5.0 ;# Q under M2R
 
@@ -238,14 +253,15 @@ for {set i 4} {$i <= 45} {incr i} {
     if {$i % 2 == 0 || $i == 45} {rfdrain xm1 $i 5.0} else {rfdrain xm1 $i 11.0}
 }
 
-# M3 row: T1 T1 X1, then M3 from column 3 (A1 odd, D even) to 23, and A1 at 24
+# M3 row: T1 T1 X1, then from column 3 A1 on odd columns, the twin's VDD on 4 to 18, D on 20 to
+# 38, and A1 at 40
 foreach i {0 1} {
     rfdrain xm3 $i 21.05
     via 2 [col xm3 $i] 20.9
 }
 rfdrain xm3 2 9.7
-for {set i 3} {$i <= 24} {incr i} {
-    if {$i % 2 == 1 || $i == 24} {rfdrain xm3 $i 11.0} else {rfdrain xm3 $i 17.5}
+for {set i 3} {$i <= 40} {incr i} {
+    if {$i % 2 == 1 || $i == 40} {rfdrain xm3 $i 11.0} else {rfdrain xm3 $i 18.4}
 }
 
 # M2 row: S at 0, M2 from column 1 (S odd, A2 even) to 21, then Q X2 X2
@@ -257,7 +273,7 @@ foreach i {23 24} {rfdrain xm2 $i 9.65}
 
 # M4 row: A2 at 0, M4 from column 1 (A2 odd, D even) to 21, then VB2 X2 X2
 for {set i 0} {$i <= 21} {incr i} {
-    if {$i % 2 == 1 || $i == 0} {rfdrain xm4 $i 11.0} else {rfdrain xm4 $i 17.5}
+    if {$i % 2 == 1 || $i == 0} {rfdrain xm4 $i 11.0} else {rfdrain xm4 $i 18.4}
 }
 rfdrain xm4 22 22.85
 foreach i {23 24} {rfdrain xm4 $i 9.35}
@@ -268,18 +284,21 @@ rect metal2 [expr {[col xm2 23] - 0.1}] 9.35 [expr {[col xm2 24] + 0.1}] 9.65 ;#
 foreach side {top bottom} {
     gatepads xm1 $side 4 43
     outerrow xm1 $side [finger xm1 43] 23.34
-    gatepads xm3 $side 3 22
-    outerrow xm3 $side [finger xm3 22] 12.63
+    gatepads xm3 $side 3 18
+    gatepads xm3 $side 19 34
+    gatepads xm3 $side 35 38
+    outerrow xm3 $side [finger xm3 38] 20.79
     gatepads xm2 $side 1 20
     outerrow xm2 $side 23.54 [finger xm2 1]
     gatepads xm4 $side 1 20
     outerrow xm4 $side 23.54 [finger xm4 1]
 }
 rect metal1 23.04 5.30 23.34 10.70 ;# G1
-rect metal1 12.33 11.50 12.63 16.90 ;# CG1
+set xcg1 20.64
+rect metal1 [expr {$xcg1 - 0.15}] [expr {[bottom xm3] - 0.70}] [expr {$xcg1 + 0.15}] [expr {[top xm3] + 0.70}] ;# CG1
 rect metal1 23.54 5.30 23.84 8.20 ;# G2
 rect metal1 23.54 11.50 23.84 15.90 ;# CG2
-foreach {name last} {xm1 44 xm3 23 xm2 23 xm4 23} {
+foreach {name last} {xm1 44 xm3 39 xm2 23 xm4 23} {
     foreach side {top bottom} {
         dummytie $name 0 $side
         dummytie $name $last $side
@@ -323,6 +342,38 @@ foreach xv [list $x -5.25] {
 }
 hwire metal3 $y -5.4 [expr {$x + 0.15}] 0.3
 
+# Gate groups of M3. The kept slice has the end strap. Each steered group's pads are joined on a
+# Metal3 bar above and below the row, through vias set between the drain risers, and the
+# group's Metal4 spine ties both bars to its driver.
+set ycgt [expr {[top xm3] + 0.42}]
+set ycgb [expr {[bottom xm3] - 0.42}]
+foreach {group tops bottoms} {CGB {5 9 13 17} {6 10 14 18} CGA {21 25 29 33} {22 26 30 34}} {
+    foreach {y cols} [list $ycgt $tops $ycgb $bottoms] {
+        foreach i $cols {
+            set x [col xm3 $i]
+            via 1 $x $y
+            via 2 $x $y
+            rect metal2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}] ;# M2.d
+        }
+        hwire metal3 $y [expr {[col xm3 [lindex $cols 0]] - 0.15}] [expr {[col xm3 [lindex $cols end]] + 0.15}] 0.3
+    }
+}
+set ycg1 [expr {[mid xm3] + 0.6}]
+stack $xcg1 $ycg1 1 4
+
+# INPUT SHUNT SWITCH
+# The switch stands under the left end of the S bus with its sources rising straight into it.
+# Its drains meet on the SHB bar below, and its gate takes SHUNT on Metal4 from the left.
+nmos xmsh 4.0 -1.8 5 0.13 4
+foreach i {0 2 4} {drain xmsh $i 3.0 0.3}
+foreach i {1 3} {drain xmsh $i -5.75 0.3}
+rect metal2 [expr {[col xmsh 1] - 0.15}] -6.0 [expr {[col xmsh 3] + 0.15}] -5.5 ;# SHB
+set xv [expr {[col xmsh 0] - 0.55}]
+foreach side {top bottom} {gatebar xmsh $side [expr {$xv - 0.16}] [expr {[finger xmsh 3] + 0.13}]}
+set ysh [gatetab xmsh bottom $xv]
+stack $xv $ysh 1 4
+hwire metal4 $ysh -4.45 $xv 0.5
+
 # Source resistors of the replicas, one under each end of the pair, joined on Metal3
 set rq_l 6.6
 set rq_y [expr {4.38 - $rq_l / 2.0}]
@@ -359,15 +410,20 @@ hwire metal3 $rf(T1) -0.5 45.25
 hwire metal3 $rf(VDD) -2.6 38.15
 hwire metal3 $rf(VB2) 35.2 62.75
 hwire metal3 $rf(CG2) 23.4 63.75
+foreach x {2.5 4.0 5.5 7.0 8.5} {via 2 $x $rf(VDD)} ;# twin's drains
 
 # REFERENCE ROW
 # The reference, turn-around and shift sinks share one gate row (IREF), with the two diodes'
-# drains tabbed onto it. M6R sits at the end of the row.
+# drains tabbed onto it. M6R sits at the end of the row with its footer twin beside it, and the
+# turn-around's series switch MTS stands on MT's drain column.
 nmos xmr1 4.34 28.0 2 8 1
 nmos xmr2 14.02 28.0 2 8 1
 nmos xmt 23.70 28.0 2 8 1
 nmos xms 33.38 28.0 2 8 1
 nmos xm6r 40.0 30.0 6 0.5 1
+nmos xmts [expr {[col xmt 1] + 0.255}] 31.2 2 0.13 1
+nmos xmf6r 42.6 29.2 4 0.13 1
+set xen [expr {[col xmts 0] - 0.55}]
 
 set chb(VB1) 31.0
 set chb(PG) 31.9
@@ -380,24 +436,39 @@ foreach d {xmr1 xmr2} {
     drain $d 1 29.6
     gatetab $d top $x
 }
-foreach d {xmr1 xmr2 xmt xms xm6r} {
-    drain $d 0 26.05
-    via 1 [col $d 0] 26.05
+foreach d {xmr1 xmr2 xmt xms xmf6r} {
+    set i [expr {$d eq "xmf6r" ? 1 : 0}]
+    drain $d $i 26.05
+    via 1 [col $d $i] 26.05
 }
-subtie -0.5 25.9 41.0 26.2
+subtie -0.5 25.9 43.3 26.2
 rect metal1 -5.5 25.9 -0.5 26.2
-drain xmt 1 $chb(PG) 0.3
-via 2 [col xmt 1] $chb(PG)
+drain xmt 1 [mid xmts]
+drain xmts 1 [expr {[top xmts] - 0.1}]
+via 2 [col xmts 1] $chb(PG)
 drain xms 1 $chb(VB1) 0.3
 via 2 [col xms 1] $chb(VB1)
 
-# M6R is a diode: its gate row turns right and drops onto the drain riser.
+# M6R is a diode: its gate row turns right and drops onto the drain riser. Its source reaches
+# the footer twin MF6R under the row.
 gatebar xm6r top 39.77 41.16
 gatebar xm6r bottom 39.5 40.5
 set yv [gatetab xm6r top 41.0]
 drain xm6r 1 [expr {$yv + 0.15}] 0.3
 rect metal2 [col xm6r 1] [expr {$yv - 0.15}] 41.15 [expr {$yv + 0.15}]
 via 2 [col xm6r 1] $chb(VBF)
+drain xm6r 0 26.57
+drain xmf6r 0 26.57
+hwire metal2 26.57 [expr {[col xm6r 0] - 0.1}] [expr {[col xmf6r 0] + 0.1}] 0.25 ;# F6R
+
+# MTS and MF6R take EN from the spine on a Metal3 track above the row.
+set chb(EN) 34.4
+foreach d {xmts xmf6r} {
+    set xv [expr {[col $d 0] - 0.55}]
+    foreach side {top bottom} {gatebar $d $side [expr {$xv - 0.16}] [expr {[finger $d 0] + 0.13}]}
+    rise $xv [gatetab $d top $xv] $chb(EN)
+}
+hwire metal3 $chb(EN) [expr {$xen - 0.15}] [expr {[col xmf6r 0] - 0.4}]
 
 # LEVEL SHIFT
 # 34 straight rsil pieces of 47.5 um in series (1615 um in all), joined alternately at the
@@ -505,98 +576,216 @@ foreach {row units} {0 20 1 20 2 19} {
 }
 rect nwell -1.0 35.0 59.2 75.5
 
-# MODE SWITCH AND M2 LEG SWITCH
-# Inverters and switches in two rows: PMOS in the distribution's well, NMOS above the channel.
+# MODE LOGIC, M2 LEG SWITCH AND CLAMPS
+# PMOS in the distribution's well, NMOS above them, and between the rows a band of Metal3 tracks,
+# one a net, packed from the left. A gate's PMOS and NMOS share a centre where they can, so that
+# their common input and output rise in one column. The pin pull-downs sit above the NMOS tie.
 set ybp 69.5
-set ybn 83.0
-set mc(MODE) 76.0
-set mc(MODEB) 76.9
-set mc(EN2) 77.8
-set mc(EN2B) 78.7
-set mc(CG2) 79.6
-set mc(VB2) 80.5
-set mc(SW2) 81.4
 
-rect metal2 -2.6 [expr {$ybp - 1.9}] 32.0 [expr {$ybp - 0.8}]
-rect metal1 0.5 [expr {$ybp - 1.9}] 32.0 [expr {$ybp - 0.85}]
-welltie 0.6 [expr {$ybp - 1.15}] 31.9 [expr {$ybp - 0.9}]
-rect via1 0.6 [expr {$ybp - 1.8}] 31.9 [expr {$ybp - 1.6}]
-subtie 0.5 [expr {$ybn + 3.0}] 35.0 [expr {$ybn + 3.3}]
-rect metal1 -5.5 [expr {$ybn + 3.0}] 0.5 [expr {$ybn + 3.3}]
+proc lcol {cx nf i} {return [expr {$cx + ($i - $nf / 2.0) * 0.51}]}
+proc lfinger {cx nf j} {return [expr {$cx + ($j - ($nf - 1) / 2.0) * 0.51}]}
+proc ltab {cx nf j side} {
+    switch $side {
+        left {return [expr {[lcol $cx $nf 0] - 0.55}]}
+        right {return [expr {[lcol $cx $nf $nf] + 0.55}]}
+        default {return [lfinger $cx $nf $j]}
+    }
+}
 
-# name cx w nf gate {column net ...}
-foreach {name cx w nf gate cols} {
-    xmp1 2.0 2 1 MODE {0 VDD 1 MODEB}
-    xmp2 9.0 1 1 MODEB {0 VDD 1 EN2}
-    xmip 16.0 1 1 EN2 {0 VDD 1 EN2B}
-    xmp3 23.0 4 1 MODEB {0 VDD 1 CG2}
-    xmsw 30.0 5 4 EN2B {0 SW2 1 VB2 2 SW2 3 VB2 4 SW2}
-} {
-    pmos $name $cx [expr {$ybp + $w / 2.0}] $w 0.13 $nf
-    set xv [expr {[col $name 0] - 0.55}]
-    gatebar $name top [expr {$xv - 0.16}] [expr {[finger $name [expr {$nf - 1}]] + 0.13}]
-    gatebar $name bottom [expr {$xv - 0.16}] [expr {[finger $name [expr {$nf - 1}]] + 0.13}]
-    rise $xv [gatetab $name top $xv] $mc($gate)
-    foreach {i n} $cols {
-        if {$n eq "VDD"} {
-            drain $name $i [expr {$ybp - 1.0}]
-        } else {
-            drain $name $i $mc($n) 0.3
-            via 2 [col $name $i] $mc($n)
+# kind name cx w nf {finger net tab ...} {column net ...}
+# Finger "all" is a common gate. A tab stands left or right of the device or in the finger's own
+# column, and "-" is an inner node of a series stack.
+set cells {
+    p xmp11 0.5 1 1 {all STEPOFF left} {0 VDD 1 SHUNT}
+    n xmn11 0.5 0.5 1 {all STEPOFF left} {0 VSS 1 SHUNT}
+    p xmp10 2.6 4 1 {all STEPOFF left} {0 CG1 1 CGB}
+    n xmn10 2.6 2 1 {all STEPOFF left} {0 VSS 1 CGB}
+    p xmp9 4.7 4 1 {all MAINOFF left} {0 CG1 1 CGA}
+    n xmn9 4.7 2 1 {all MAINOFF left} {0 VSS 1 CGA}
+    p xmp8 6.8 4 2 {all ENB left} {0 CGF 1 CG1 2 CGF}
+    n xmn8 6.545 1 1 {all ENB left} {0 VSS 1 CG1}
+    p xmp7 9.2 1 2 {0 EN left 1 STEP right} {0 VDD 1 STEPOFF 2 VDD}
+    n xmn7 9.2 1 2 {0 EN left 1 STEP right} {0 STEPOFF 1 - 2 VSS}
+    p xmp6 12.0 1 2 {0 EN left 1 STEPB right} {0 VDD 1 MAINOFF 2 VDD}
+    n xmn6 12.0 1 2 {0 EN left 1 STEPB right} {0 MAINOFF 1 - 2 VSS}
+    p xmp5 14.5 1 1 {all STEP left} {0 VDD 1 STEPB}
+    n xmn5 14.5 0.5 1 {all STEP left} {0 VSS 1 STEPB}
+    p xmp4 16.4 2 1 {all EN left} {0 VDD 1 ENB}
+    n xmn4 16.4 1 1 {all EN left} {0 VSS 1 ENB}
+    p xmp1a 17.88 1 1 {all MODE right} {0 M2OFF 1 VDD}
+    n xmn1 20.0 1.5 3 {0 MODE left 1 STEPB self 2 EN right} {0 M2OFF 1 - 2 - 3 VSS}
+    p xmp1c 22.12 1 1 {all EN left} {0 VDD 1 M2OFF}
+    p xmp1b 24.24 1 1 {all STEPB left} {0 VDD 1 M2OFF}
+    p xmp2 26.1 1 1 {all M2OFF left} {0 VDD 1 EN2}
+    n xmn2 26.1 0.5 1 {all M2OFF left} {0 VSS 1 EN2}
+    p xmip 28.2 1 1 {all EN2 left} {0 VDD 1 EN2B}
+    n xmin 28.2 0.5 1 {all EN2 left} {0 VSS 1 EN2B}
+    n xmcb1 43.5 1 1 {all ENB left} {0 VSS 1 VB1}
+    n xmpd 46.0 1 1 {all M2OFF left} {0 VSS 1 VB2}
+    n xmcbf 48.5 1 1 {all ENB left} {0 VSS 1 VBF}
+    p xmsw 52.0 5 4 {all EN2B left} {0 SW2 1 VB2 2 SW2 3 VB2 4 SW2}
+    p xmcp 55.5 1 1 {all EN left} {0 VDD 1 PG}
+    p xmp3 58.0 4 1 {all M2OFF left} {0 VDD 1 CG2}
+    n xmn3 58.0 2 1 {all M2OFF left} {0 VSS 1 CG2}
+}
+
+# Band exits: spines, pull-down drops and pins
+set xstep 12.0
+set exits [list SHUNT -4.2 CGB [col xm3 11] CGA [col xm3 27] CG1 $xcg1 EN $xen STEP $xstep \
+    VB1 44.0 PG 59.5 SW2 60.5 VBF 61.5 VB2 62.5 CG2 63.5 MODE -0.8 CGF -0.8]
+
+# Risers of two nets closer than one Metal2 pitch would short, so the script stops without a GDS.
+set risers {}
+foreach {kind name cx w nf gates cols} $cells {
+    set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    foreach {j signal side} $gates {lappend risers [list [ltab $cx $nf $j $side] $signal $name]}
+    foreach {i signal} $cols {
+        if {$signal ne $supply && $signal ne "-"} {lappend risers [list [lcol $cx $nf $i] $signal $name]}
+    }
+}
+set clashes 0
+foreach a $risers {
+    foreach b $risers {
+        lassign $a xa na da
+        lassign $b xb nb db
+        if {$xa < $xb && $na ne $nb && $xb - $xa < 0.51 - 1e-6} {
+            puts "riser clash: $na of $da at $xa, $nb of $db at $xb"
+            incr clashes
+        }
+    }
+}
+if {$clashes} {quit -noprompt}
+
+# Left-edge packing of the nets' spans onto tracks 0.8 um apart
+foreach r $risers {lappend xs([lindex $r 1]) [lindex $r 0]}
+foreach {signal x} $exits {lappend xs($signal) $x}
+set spans {}
+foreach signal [array names xs] {
+    set sorted [lsort -real $xs($signal)]
+    lappend spans [list [lindex $sorted 0] [lindex $sorted end] $signal]
+}
+set ends {}
+foreach span [lsort -real -index 0 [lsort -index 2 $spans]] {
+    lassign $span lo hi signal
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] > $lo - 0.9} {incr k}
+    if {$k == [llength $ends]} {lappend ends $hi} else {lset ends $k $hi}
+    set band($signal) [expr {$ybp + 6.0 + 0.8 * $k}]
+    hwire metal3 $band($signal) [expr {$lo - 0.2}] [expr {$hi + 0.2}]
+}
+set ybn [expr {$ybp + 6.0 + 0.8 * ([llength $ends] - 1) + 1.0}]
+puts "mode band: [llength $ends] tracks, NMOS row at $ybn"
+
+foreach {kind name cx w nf gates cols} $cells {
+    if {$kind eq "p"} {
+        pmos $name $cx [expr {$ybp + $w / 2.0}] $w 0.13 $nf
+        set near top
+        set far bottom
+    } else {
+        nmos $name $cx [expr {$ybn + $w / 2.0}] $w 0.13 $nf
+        set near bottom
+        set far top
+    }
+    foreach {j signal side} $gates {
+        set x [ltab $cx $nf $j $side]
+        if {$j eq "all"} {set j1 0; set j2 [expr {$nf - 1}]} else {set j1 $j; set j2 $j}
+        switch $side {
+            left {foreach s {top bottom} {gatebar $name $s [expr {$x - 0.16}] [expr {[finger $name $j2] + 0.13}]}}
+            right {foreach s {top bottom} {gatebar $name $s [expr {[finger $name $j1] - 0.13}] [expr {$x + 0.16}]}}
+            default {padfill $name $far $j}
+        }
+        rise $x [gatetab $name $near $x] $band($signal)
+    }
+    foreach {i signal} $cols {
+        set x [col $name $i]
+        switch -- $signal {
+            - {}
+            VDD {drain $name $i [expr {$ybp - 1.0}]}
+            VSS {
+                drain $name $i [expr {$ybn + 3.15}]
+                via 1 $x [expr {$ybn + 3.15}]
+            }
+            default {
+                drain $name $i $band($signal) 0.3
+                via 2 $x $band($signal)
+            }
         }
     }
 }
 
-foreach {name cx w gate d} {
-    xmn1 5.5 1 MODE MODEB
-    xmn2 12.5 0.5 MODEB EN2
-    xmin 19.5 0.5 EN2 EN2B
-    xmn3 26.5 2 MODEB CG2
-    xmpd 33.5 1 MODEB VB2
-} {
-    nmos $name $cx [expr {$ybn + $w / 2.0}] $w 0.13 1
-    set xv [expr {[col $name 0] - 0.55}]
-    gatebar $name bottom [expr {$xv - 0.16}] [expr {[finger $name 0] + 0.13}]
-    gatebar $name top [expr {$xv - 0.16}] [expr {[finger $name 0] + 0.13}]
-    rise $xv [gatetab $name bottom $xv] $mc($gate)
-    drain $name 0 [expr {$ybn + 3.15}]
-    via 1 [col $name 0] [expr {$ybn + 3.15}]
-    drain $name 1 $mc($d) 0.3
-    via 2 [col $name 1] $mc($d)
-}
+# VDD bus and well tie under the PMOS, substrate tie over the NMOS
+rect metal2 -2.6 [expr {$ybp - 1.9}] 58.8 [expr {$ybp - 0.8}]
+rect metal1 -0.6 [expr {$ybp - 1.9}] 58.8 [expr {$ybp - 0.85}]
+welltie -0.5 [expr {$ybp - 1.15}] 58.7 [expr {$ybp - 0.9}]
+rect via1 -0.5 [expr {$ybp - 1.8}] 58.7 [expr {$ybp - 1.6}]
+subtie -0.5 [expr {$ybn + 3.0}] 59.0 [expr {$ybn + 3.3}]
+rect metal1 -5.5 [expr {$ybn + 3.0}] -0.5 [expr {$ybn + 3.3}]
 
-hwire metal3 $mc(MODE) 0.9 5.0
-hwire metal3 $mc(MODEB) 2.0 33.0
-hwire metal3 $mc(EN2) 9.0 19.0
-hwire metal3 $mc(EN2B) 15.9 29.7
-hwire metal3 $mc(CG2) 22.9 63.75
-hwire metal3 $mc(VB2) 29.2 62.75
-hwire metal3 $mc(SW2) 28.7 60.75
-lappend ys(SW2) $mc(SW2)
+# PIN PULL-DOWNS
+# The two long devices lie above the NMOS tie with their gates on one Metal1 row from the VDD
+# strap. Each drain is stacked up to Metal4 and drops to its track, and the STEP and EN pins sit
+# on the stacks at the top edge.
+set ypd [expr {$ybn + 3.975}]
+nmos xmks [expr {$xstep - 5.19}] $ypd 0.15 10 1 {polycov 90}
+nmos xmke [expr {$xen - 5.19}] $ypd 0.15 10 1 {polycov 90}
+foreach d {xmks xmke} {
+    set cx [lindex $::dev($d) 0]
+    foreach i {0 1} {
+        set x [col $d $i]
+        rect metal1 [expr {$x - 0.15}] [expr {$ypd - 0.2}] [expr {$x + 0.15}] [expr {$ypd + 0.2}] ;# M1.d
+    }
+    drain $d 0 [expr {$ybn + 3.15}]
+    via 1 [col $d 0] [expr {$ybn + 3.15}]
+    set x [col $d 1]
+    rect metal2 [expr {$x - 0.2}] [expr {$ypd - 0.2}] [expr {$x + 0.2}] [expr {$ypd + 0.2}]
+    stack $x $ypd 2 4
+    rect metal1 [expr {$cx - 0.3}] [expr {[top $d] + 0.15}] [expr {$cx + 0.3}] [expr {[top $d] + 0.7}]
+}
+set ypdg [expr {[top xmke] + 0.6}]
+hwire metal1 $ypdg -2.45 [expr {[lindex $::dev(xmke) 0] + 0.3}] 0.2
+via 1 -2.3 $ypdg
 
 # SPINES
+lappend ys(PG) $band(PG)
+lappend ys(SW2) $band(SW2)
+lappend ys(VBF) $band(VBF)
 foreach {n x} $spines {spine $x $ys($n)}
-spine 44.0 [list $rf(VB1) $chb(VB1)]
-spine 62.5 [list $rf(VB2) $mc(VB2)]
-spine 63.5 [list $rf(CG2) $mc(CG2)]
+spine 44.0 [list $rf(VB1) $chb(VB1) $band(VB1)]
+spine 62.5 [list $rf(VB2) $band(VB2)]
+spine 63.5 [list $rf(CG2) $band(CG2)]
+spine $xen [list $chb(EN) $band(EN) $ypd]
+spine $xstep [list $band(STEP) $ypd]
+
+# Cascode gates and the shunt switch's gate come down from the band to the pair.
+spine [col xm3 11] [list $ycgb $ycgt $band(CGB)]
+spine [col xm3 27] [list $ycgb $ycgt $band(CGA)]
+spine $xcg1 [list $ycg1 $band(CG1)]
+vwire metal4 -4.2 [expr {$ysh - 0.25}] [expr {$band(SHUNT) + 0.25}] 0.5
+via 3 -4.2 $band(SHUNT)
 
 # Supplies: VDD strap on Metal2 down the left side, VSS spine on Metal1 beside it
-rect metal2 -2.6 21.5 -2.0 68.7
+rect metal2 -2.6 21.5 -2.0 [expr {$ypdg + 0.25}]
 via 2 -2.3 $rf(VDD)
-rect metal1 -5.5 -7.6 -5.0 86.3
+rect metal1 -5.5 -7.6 -5.0 [expr {$ybn + 3.3}]
 
 # PORTS
-pin D metal2 20.0 17.8
+pin D metal2 20.0 18.4
 pin G1 metal1 23.19 8.0
 pin G2 metal1 23.69 6.75
 pin S metal2 18.0 3.9
-pin CG1 metal1 12.48 14.2
+pin CG1 metal1 $xcg1 [expr {[mid xm3] - 0.6}]
+pin CGA metal3 [col xm3 29] $ycgt
+pin CGB metal3 [col xm3 9] $ycgt
+pin CGF metal3 -0.6 $band(CGF)
+pin SHB metal2 4.0 -5.75
 pin VB1 metal3 70.0 $chb(VB1)
 pin VB2 metal3 50.0 $rf(VB2)
 pin VBF metal3 50.0 $chb(VBF)
 pin CG2 metal3 50.0 $rf(CG2)
 pin IREF metal1 4.34 29.22
-pin MODE metal3 3.0 $mc(MODE)
+pin MODE metal3 -0.6 $band(MODE)
+pin STEP metal2 $xstep $ypd
+pin EN metal2 $xen $ypd
 pin VDD metal2 -2.3 40.0
 pin VSS metal1 -5.25 50.0
 
