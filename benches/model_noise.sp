@@ -33,7 +33,7 @@ Lg1 vb1 g1 1u
 Lg2 vb2 g2 1u
 Xls s sdc spiral l=1.35n
 Lsdc sdc 0 1u
-Xld vdd ddc spiral l=11.5n
+Xld vdd ddc spiral l=13.5n
 XMPd dp 0 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 XRd1 dp dr 0 rsil w=2u l=24u
 XRd2 dr ddc 0 rppd w=4u l=1.0u

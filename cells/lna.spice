@@ -56,7 +56,9 @@ XRb2_9  B2_8  B2_9 VSS rsil w=0.5u l=70u
 XRb2_10 B2_9  G2   VSS rsil w=0.5u l=70u
 
 * DRAIN TANK
-Xld VDD D spiral l=11.5n  ; resonates near 2.4 GHz with the cascode drains, M5 and wiring
+* Rd holds the tank's Q near 1.3, so the coil's reactance at 2.4 GHz, not a resonance, sets how
+* much of Rd the drain sees. The redrawn core's drain and A1 wiring cost 0.4 dB at 11.5 nH.
+Xld VDD D spiral l=13.5n
 * Rd is about 220 ohm at tt, set for the gain window and IIP3. The gain follows Rd and the stack's
 * transconductance, and the corners pair slow transistors with low resistors, so an Rd of
 * resistors alone spread the gain over 2.4 dB. A quarter of Rd is a PMOS in triode, whose

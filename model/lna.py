@@ -10,7 +10,7 @@ TNOM = 27.0
 # The board's gate coil has a Q of 30, the spirals a Q of 10 at 2.4 GHz whose loss follows the
 # top metal's 3900 ppm/K. Pads are 150 fF at RFIN and RFOUT.
 LG, QG = 7.7e-9, 30.0
-LS, LD, QSPIRAL, TC_SPIRAL = 1.35e-9, 11.5e-9, 10.0, 3.9e-3
+LS, LD, QSPIRAL, TC_SPIRAL = 1.35e-9, 13.5e-9, 10.0, 3.9e-3
 CPAD = 150e-15
 
 # WIRE LOADS, NOMINAL
