@@ -29,4 +29,4 @@ Ld      S21 hg ss_hot (dB)  ground, 0.5 nH, ss_hot   S21 hg ff_cold
 
 Fix: Ld is 13.5 nH, which brings the ground row at ss_hot back to the 13.37 dB that the previous
 drawing had, with S21 at ff_cold 0.86 dB under the window's 16 dB. The gain then peaks at
-2.15 GHz, since the larger coil loads D less at 2.4 GHz rather than tuning the tank there.
+2.15 GHz at tt, since the larger coil loads D less at 2.4 GHz rather than tuning the tank there.
