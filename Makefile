@@ -1,5 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp sp_ground_hg sp_ground_lp noise_hg noise_lp noise_split dc mode bias model iip3_hg tran
+BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp sp_ground_hg sp_ground_lp noise_hg noise_lp noise_split dc mode bias model iip3_hg tran sp_step sp_supply_step sp_ground_step compression_step iip3_step
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

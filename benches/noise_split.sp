@@ -18,6 +18,8 @@ Xdut rfin rfout mode step en iref vdd vss gndrf lna
 Xpo rfout 0 pad
 Rl rfout 0 50 noisy=0
 
+* The extraction flattens the core and renumbers its devices, so on the signed-off view the pair
+* and the gate-group and shunt switches all fall in one group. Their own shares need --schematic.
 .control
 set num_threads=1
 * One point with a summary, so that noise1 holds each device's output noise density

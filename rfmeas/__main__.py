@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import biasstep, modechange, noise, noise_split, operating, sparams, transient, twotone
+from . import biasstep, compression, modechange, noise, noise_split, operating, sparams, transient, twotone
 from .reader import DataError
 
 
@@ -30,6 +30,18 @@ def parse(argv):
     sp.add_argument("--freq", type=float, default=2.4e9)
     sp.add_argument("--match-band", type=span, default=(2.4e9, 2.5e9))
     sp.add_argument("--stability-band", type=span, default=(1e9, 6e9))
+
+    sp_step = kinds.add_parser("sp_step", parents=[common],
+                               help="the figures of sp for the gain step from sp_step.dat, and its drop of S21 against sp_hg.dat")
+    sp_step.add_argument("--freq", type=float, default=2.4e9)
+    sp_step.add_argument("--match-band", type=span, default=(2.4e9, 2.5e9), help="band of S11 and of the least gain step")
+    sp_step.add_argument("--stability-band", type=span, default=(1e9, 6e9))
+
+    compress = kinds.add_parser("compression", parents=[common],
+                                help="gain drop of a large tone against a small one and M1's peak current, from large.dat and small.dat")
+    compress.add_argument("--window", type=span, default=(10e-9, 40e-9))
+    compress.add_argument("--freq", type=float, default=2.44e9)
+    compress.add_argument("--rs", type=float, default=50.0)
 
     nf = kinds.add_parser("noise", parents=[common], help="noise figure from noise.dat")
     nf.add_argument("--freq", type=float, default=2.4e9)
@@ -83,6 +95,10 @@ def parse(argv):
 def measure(args):
     if args.kind == "sp":
         return sparams.measure(args.dir, args.freq, args.match_band, args.stability_band)
+    if args.kind == "sp_step":
+        return sparams.measure_step(args.dir, args.freq, args.match_band, args.stability_band)
+    if args.kind == "compression":
+        return compression.measure(args.dir, args.window, args.freq, args.rs)
     if args.kind == "noise":
         return noise.measure(args.dir, args.freq, args.t0, args.rs)
     if args.kind == "noise_split":

@@ -8,6 +8,8 @@ from .reader import DataError
 # Groups of noise sources, by instance path, first match wins
 GROUPS = [
     ("gate_bias", r"xdut\.xrb[12]_"),
+    # Both halves of M3's three gate-group switches, and the input shunt's switch
+    ("switches", r"xdut\.xcore\.(xmode\.xm[np](8|9|10)|xpair\.xmsh)\."),
     ("bias_generator", r"xdut\.xcore\.x(bias|mode)\.|xiref\."),
     ("cascode_gates", r"xdut\.(xrcg1|xccg)"),
     ("pair", r"xdut\.xcore\.xpair\."),
@@ -77,7 +79,7 @@ def measure(folder, t0=290.0, rs=50.0):
         shares[group] += value / whole
 
     added = values["inoise_spectrum"] ** 2 / (4 * BOLTZMANN * t0 * rs)
-    bias = shares["gate_bias"] + shares["bias_generator"] + shares["cascode_gates"]
+    bias = shares["gate_bias"] + shares["bias_generator"] + shares["cascode_gates"] + shares["switches"]
     figures = {"nf_db": 10 * np.log10(1 + added),
                "nf_without_bias_db": 10 * np.log10(1 + added * (1 - bias)),
                "bias_share_pct": 100 * bias}

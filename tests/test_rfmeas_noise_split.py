@@ -74,6 +74,18 @@ class NoiseSplitTest(FigureCase):
         self.assertAlmostEqual(figures["supply_share_pct"], 100 * 2 / 20, places=3)
         self.assertEqual(figures["other_share_pct"], 0)
 
+    def test_switches_grouped_apart(self):
+        devices = {"n.xdut.xcore.xmode.xmp8.nsg13_lv_pmos": 1e-10, "n.xdut.xcore.xmode.xmp9.nsg13_lv_pmos": 1e-10,
+                   "n.xdut.xcore.xmode.xmn10.nsg13_lv_nmos": 2e-10, "n.xdut.xcore.xpair.xmsh.nsg13_lv_nmos": 1e-10,
+                   "n.xdut.xcore.xmode.xmp1a.nsg13_lv_pmos": 2e-10, "n.xdut.xcore.xpair.xm1_9.nsg13_lv_nmos": 3e-10}
+        whole = sum(value ** 2 for value in devices.values())
+        self.write(devices=devices, output=math.sqrt(whole))
+        figures = self.measure("noise_split")
+        self.assertAlmostEqual(figures["switches_share_pct"], 100 * 7 / 20, places=3)
+        self.assertAlmostEqual(figures["bias_generator_share_pct"], 100 * 4 / 20, places=3)
+        self.assertAlmostEqual(figures["pair_share_pct"], 100 * 9 / 20, places=3)
+        self.assertAlmostEqual(figures["bias_share_pct"], 100 * 11 / 20, places=3)
+
     def test_missing_source_fails(self):
         devices = dict(DEVICES)
         del devices["n.xdut.xrb1_10.nr1"]

@@ -1,0 +1,47 @@
+iip3_step: two-tone intermodulation of the LNA in the gain step, tones at 2.440 and 2.460 GHz
+.include ../cells/lna.spice
+.include board.spice
+.param step_set=0  ; STEP high
+.param tone=0.035566  ; EMF amplitude per tone for -25 dBm available from 50 ohm
+
+* SUPPLY, REFERENCE AND MODE
+Vdd rail 0 {vdd}
+Xpower rail 0 vdd vss gndrf board_power
+Vset set 0 0
+Xmode set mode 0 board_mode
+Xcontrols step en 0 board_controls
+Xiref iref 0 board_iref
+
+* TWO TONES FROM 50 OHM INTO 50 OHM
+Va src mid 0 sin(0 {tone} 2.44e9)
+Vb mid 0 0 sin(0 {tone} 2.46e9)
+Rs src p1 50
+Xin p1 rfin 0 board_in
+Xdut rfin out mode step en iref vdd vss gndrf lna
+Xpo out 0 pad
+Rl out 0 50
+
+* 1 TOhm from every node to ground, as in iip3_hg
+.option rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save src out
+
+op
+let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
+wrdata sink.dat isink
+
+* Tones at -25 and then -30 dBm, some 30 dB below the step's IIP3 as iip3_hg's are below its own.
+* 8 ps moved IIP3 by 0.03 dB against 4 ps at tt.
+tran 8p 60n 9n 8p
+wrdata tone_a.dat v(src) v(out)
+
+alterparam tone=0.02
+reset
+save src out
+tran 8p 60n 9n 8p
+wrdata tone_b.dat v(src) v(out)
+.endc
+.end
