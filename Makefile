@@ -1,5 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp sp_supply_hg sp_supply_lp sp_ground_hg sp_ground_lp noise_hg noise_lp noise_split dc mode bias model iip3_hg tran powerdown wakeup
+BENCHES := sp_hg sp_lp sp_step sp_supply_hg sp_supply_lp sp_supply_step sp_ground_hg sp_ground_lp sp_ground_step noise_hg noise_lp noise_step noise_split dc mode powerdown wakeup bias model iip3_hg iip3_step compression_step tran
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
