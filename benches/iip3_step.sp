@@ -30,7 +30,7 @@ set wr_vecnames
 save src out
 
 op
-let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids]
+let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm6s.nsg13_lv_nmos[ids]
 wrdata sink.dat isink
 
 * Tones at -25 and then -30 dBm, some 30 dB below the step's IIP3 as iip3_hg's are below its own.

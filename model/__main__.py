@@ -37,11 +37,17 @@ def fit_mode(setting, mode, passives, temp):
 
 
 def transistors(setting, mode):
-    """S21 and NF of the whole LNA on the same netlist, from the benches' own decks."""
+    """S21 and NF of the whole LNA on the same netlist, from the benches' own decks. sp_step runs
+    high gain and then the step, and writes each to its own file."""
     folder = Setting(setting.header, setting.netlist, setting.folder / f"transistors_{mode}")
-    run(BENCHES / f"sp_{mode}.sp", "sp.dat", folder)
+    if mode == "step":
+        run(BENCHES / "sp_step.sp", "sp_step.dat", folder)
+        s21 = sparams.measure_step(folder.folder)["s21_db"]
+    else:
+        run(BENCHES / f"sp_{mode}.sp", "sp.dat", folder)
+        s21 = sparams.measure(folder.folder)["s21_db"]
     run(BENCHES / f"noise_{mode}.sp", "noise.dat", folder)
-    return sparams.measure(folder.folder)["s21_db"], noise.measure(folder.folder)["nf_db"]
+    return s21, noise.measure(folder.folder)["nf_db"]
 
 
 def bench(args):
