@@ -53,7 +53,7 @@ tt: build/requirements.stamp layout
 # case is CONFIG:CORNER[:PARAMETERS] and writes its benches' lines of figures, and every row that
 # they miss, to build/crossings/CASE.txt, so `make -j4 crossings` runs four cases at once.
 space := $(subst ,, )
-CROSSING_BENCHES := sp_hg sp_lp sp_ground_hg sp_ground_lp noise_hg dc mode bias iip3_hg
+CROSSING_BENCHES := sp_hg sp_lp sp_step sp_ground_hg sp_ground_lp noise_hg dc mode powerdown wakeup bias iip3_hg iip3_step compression_step
 CROSSINGS := lna_crossings:ss_wcs_cold lna_crossings:ss_wcs_hot lna_crossings:ff_bcs_cold \
 	lna_crossings:ff_bcs_hot lna:ff_hot:vdd=1.08 lna:tt:vdd=1.08 lna:tt:vdd=1.32 \
 	lna:ff_hot:iref=18u lna:ff_hot:iref=22u lna_crossings:ss_wcs_hot:iref=18u lna_crossings:ss_wcs_hot:iref=22u

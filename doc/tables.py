@@ -1,4 +1,4 @@
-"""Prints the crossings table of the note Corners and crossings, and the README's table of the
+"""Prints the crossings tables of the note Corners and crossings, and the README's table of the
 core's three views, from the files of `make crossings` and `make views`."""
 import re
 import sys
@@ -70,6 +70,38 @@ def row(name, figures):
     ]
 
 
+STEP_HEADER = ["Case", "Gain step (dB)", "S11 step (dB)", "IIP3 step (dBm)", "Compression at -12 dBm (dB)",
+               "Step less low power (mA)", "Power-down (uA)", "Wake-up G1 / VB1 (ns)",
+               "Slowest change between active states (ns)", "Slowest change into / out of power-down (ns)"]
+
+STEP_LIMITS = ["Limit", "15 min", "-6 max", "-2 min", "-1 to 1", "0 max", "1 max", "1000 max", "300 max",
+               "1000 max"]
+
+ACTIVE = ("hg_lp", "lp_hg", "hg_step", "step_hg", "lp_step", "step_lp")
+STATES = ("hg", "lp", "step")
+
+
+def step_row(name, figures):
+    one = {bench: runs[0] for bench, runs in figures.items()}
+    mode, wake = one["mode"], one["wakeup"]
+    settle = {"hg_lp": mode["settle_fall_ns"], "lp_hg": mode["settle_rise_ns"]}
+    settle |= {change: mode[f"settle_{change}_ns"] for change in ACTIVE if change not in settle}
+    into = max(mode[f"settle_{state}_pd_ns"] for state in STATES)
+    out = max(mode[f"settle_pd_{state}_ns"] for state in STATES)
+    return [
+        name,
+        f"{one['sp_step']['gain_step_db']:.2f}",
+        f"{one['sp_step']['s11_max_db']:.1f}",
+        f"{one['iip3_step']['iip3_dbm']:.2f}",
+        f"{one['compression_step']['gain_drop_db']:.2f}",
+        f"{mode['step_over_lp_ma']:.2f}",
+        f"{one['powerdown']['idd_pd_ua']:.3f}",
+        f"{wake['g1_wake_ns']:.0f} / {wake['vb1_wake_ns']:.0f}",
+        f"{max(settle.values()):.0f}",
+        f"{into:.0f} / {out:.0f}",
+    ]
+
+
 VIEWS = [("schematic", "Schematic"), ("magic", "Magic's netlist"), ("signed_off", "Signed-off view")]
 VIEW_FIGURES = [("sp_hg", "s21_db", "S21 hg (dB)", "{:.2f}"), ("sp_hg", "s11_max_db", "S11 hg (dB)", "{:.1f}"),
                 ("sp_lp", "s21_db", "S21 lp (dB)", "{:.2f}"), ("sp_lp", "s11_max_db", "S11 lp (dB)", "{:.1f}"),
@@ -91,15 +123,22 @@ def views(folder, corners=("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")):
             print(f"\n{name}, not a line of figures: {line}")
 
 
-def crossings(folder):
-    rows, notes = [HEADER, LIMITS], []
-    for stem, name in CASES:
-        figures, misses = read(Path(folder) / f"{stem}.txt")
-        rows.append(row(name, figures))
-        notes += [f"{name}: {line}" for line in misses]
+def list_table(rows):
     print(".. list-table::\n   :header-rows: 1\n")
     for cells in rows:
         print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)))
+
+
+def crossings(folder):
+    rows, step_rows, notes = [HEADER, LIMITS], [STEP_HEADER, STEP_LIMITS], []
+    for stem, name in CASES:
+        figures, misses = read(Path(folder) / f"{stem}.txt")
+        rows.append(row(name, figures))
+        step_rows.append(step_row(name, figures))
+        notes += [f"{name}: {line}" for line in misses]
+    list_table(rows)
+    print()
+    list_table(step_rows)
     for note in notes:
         print(f"\nNot a line of figures: {note}")
 
