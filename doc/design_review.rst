@@ -222,9 +222,9 @@ Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
 
 The review of the drawn core found cases 27 to 42. The rows below are those that the work on the
-signed-off view and the real ground closed or left open. Cases 31 to 35, 38 to 40 and 42 belong to
-the gain-step mode, the power-down, IIP3 in every mode, the buffer's layout and the antennas, which
-come next. The figures are from the CI run of commit 907380d and, for the crossings, from the run
+signed-off view and the real ground closed or left open. Cases 33, 34, 38, 39 and 42 belong to the
+gain step and power-down, in the next section. Cases 31, 32, 35 and 40 belong to IIP3 in every
+mode, the buffer's layout and the antennas, which come after them. The figures are from the CI run of commit 907380d and, for the crossings, from the run
 that the note Corners and crossings names, unless a row names another run.
 
 .. list-table::
@@ -306,3 +306,89 @@ that the note Corners and crossings names, unless a row names another run.
      - Rd keeps rsil for the temperature term, beside rppd and the PMOS (case 29). The cold and
        hot corners of each process agree within 0.25 dB.
      - s21_window_hg at every corner.
+
+
+Gain step and power-down
+------------------------
+
+Cases 33, 34, 38, 39 and 42 come from the review of the drawn core, and cases 43 and 46 from the
+review of the signed-off view with the real ground, which read the planned power-down clamps as
+ideal switches and moved the cascode-gate bypass onto VSS in a scratch run. The figures are from
+the full run of ``make test`` at commit 59ea565 on the signed-off view of the redrawn core, unless
+a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - With IREF off, the PMOS distribution's leakage held VB1 at 126 mV and VB2 at 190 mV, and
+       the LNA drew 55 uA at ff_hot (2.9 uA at tt). Waking by IREF, G1 settled in 274 to 362 ns
+       through Rb1, after the bias.
+     - serious
+     - An EN pin. EN low clamps PG to VDD and VB1, VB2 and VBF to VSS, and the sink's footer opens
+       (case 43). The supply current with EN low is 0.008 to 0.35 uA over the corners (ff_hot
+       worst) with IREF at 20 uA or at zero. After EN rises G1 is within 1 % of its operating
+       point in 438 to 685 ns, the bias in 341 ns at most.
+     - powerdown_current at both IREF values and wake_vb1, wake_vb2, wake_vbf, wake_g1 and
+       wake_g2 (1000 ns) at every corner; the mode bench's changes into and out of power-down.
+   * - 34
+     - Input 1 dB compression was -19.8 dBm in high gain, set by the follower's current into
+       50 ohm, where BLE asks for a wanted signal up to -10 dBm.
+     - serious
+     - The gain step (STEP high): M2 off, a switched shunt across M1's gate and source, and M1's
+       signal steered by slices of M3. The step is 17.8 to 18.4 dB below high gain, and the gain
+       at -12 dBm is 0.19 to 0.36 dB below its small-signal value. IIP3 in the step is +1.3 dBm
+       at worst (ss_cold).
+     - step_gain, step_compression, step_iip3 with its slope and sink margin, step_s11, step_k
+       and step_delta at every corner.
+   * - 38
+     - With steering alone the low-power match leaves M1 20 to 25 mS of RF current per volt of
+       source, so at -12 dBm M1 would swing 3.2 to 4.0 mA peak on 1.96 mA and lose about 1.7 dB.
+       The plan took about 10 dB ahead of M1 by a shunt that keeps the match.
+     - serious
+     - A hand calculation found that the fixed 7.7 nH gate coil leaves a single shunt about 5 dB
+       of M1's current before S11 passes -7 dB (the failure note on the input shunt). The shunt is
+       2 pF and 175 ohm of rppd from G1 to S through a 20 um switch, and M3 keeps 4 of its 20
+       fingers on D while 16 swap with a twin on VDD, which takes 14 dB. M1 then swings 1.19 to
+       1.32 times its bias at -12 dBm and turns class AB, with the fundamental nearly linear. S11
+       in the step is -9.3 dB at worst.
+     - compression_step, which prints M1's peak RF current over its bias, and step_s11.
+   * - 39
+     - With EN low and IREF still flowing, the turn-around leg MT would sink 10 uA from the clamped
+       PG, and M1 behind a conducting cascode leaked about 1.2 uA at ff_hot.
+     - serious
+     - A series switch on MT's drain side, open with EN low, so its drop never moves the mirrored
+       current. Power-down grounds every cascode gate: CG1 is switched from the end of its RC
+       filter, CGA and CGB from CG1, and CG2 by its driver.
+     - powerdown_current with IREF at 20 uA; modebench_gates_off.
+   * - 42
+     - A pass switch of about 300 ohm in a cascode gate would add about 0.05 of noise factor per
+       100 ohm at tt through M1's drain node, taking NF at ss_hot from 2.54 to about 3.2 dB.
+     - serious
+     - Each switched gate group (CG1, CGA, CGB) has its own MIM of 2 pF or more after its
+       switch. noise_split on the schematic gives the switches 0.25 % of the added noise at
+       ss_hot and 0.32 % at tt. NF in high gain is 2.65 dB at ss_hot on the signed-off view.
+     - nf_hg at every corner; noise_split (not run by CI, since no row holds it).
+   * - 43
+     - With ideal clamps and IREF at 20 uA or zero, the LNA still drew 3.38 uA at ff_hot, 3.20 uA
+       of it in M6: D stays at VDD through Ld and Rd, so M5 conducts whatever M6 leaks. A 120 um
+       off NMOS under M6 gave 0.27 uA, but its 15 mV drop alone cut the sink to 2.29 mA at ss_cold.
+     - serious
+     - An EN-driven footer under M6, one 4 um finger per sink finger, with a one-finger twin under
+       M6R, so the mirror copies its drop. The sink reads 2.65 to 3.25 mA over the corners (dc),
+       and the headroom row counts M6 from OUTB to the footer. Five of the 30 sink fingers stand
+       on a second footer that opens in the gain step (the failure note on the step's current).
+     - powerdown_current; headroom (136.6 mV at ss_hot); dc's i_sink_ma and ratio_m6.
+   * - 46
+     - With CG1's bypass moved from GNDRF to VSS, K fell from 3.0 to 1.74 at ff_cold with 0.5 nH
+       on both grounds. The plan had put the slices' gate MIMs on VSS.
+     - minor
+     - The MIMs of CGA and CGB return on GNDRF, as CG1's and CG2's do.
+     - ground_k_step, ground_k_hg and ground_k_lp at 0.1 to 0.5 nH on both grounds: K 16.8 at
+       worst in the step and 2.86 in high gain (ff_cold, 0.5 nH).
