@@ -27,8 +27,8 @@ Shunt                                                  Reduction of M1's    S11
 200 ohm with 2 pF in series, from G1 to S, and 0.2 pF  4.7 dB               -8.0 dB
 from G1 to ground
 300 ohm from RFIN to ground                            3.7 dB               -8.7 dB
-100 ohm from G1 to ground                              7.7 dB (at 2.44 GHz  -5.2 dB
-                                                       alone)
+150 ohm from G1 to ground                              5.7 dB               -6.1 dB
+100 ohm from G1 to ground                              7.6 dB               -4.6 dB
 =====================================================  ===================  ================
 
 Fix: the shunt is 2 pF of MIM and 175 ohm of rppd from G1 to S through a 20 um switch, about
