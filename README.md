@@ -2,9 +2,10 @@
 
 This is the low-noise amplifier of the Bluetooth Low Energy receiver of a wearable patch chip, at
 transistor level on IHP SG13G2. It runs from the coin-cell-derived rail of 1.08 to 1.32 V over
--20 to 85 C and gives 14.1 to 15.3 dB of gain at 2.4 GHz over its five corners, on the signed-off
+-20 to 85 C and gives 13.9 to 15.1 dB of gain at 2.4 GHz over its five corners, on the signed-off
 view of its drawn core and with the package's bond wires. A MODE pin trades gain and noise for
-supply current.
+supply current, a STEP pin drops the gain by about 18 dB for strong blockers, and EN powers the
+whole LNA down.
 
 The input stage is a cascode with inductive source degeneration whose common-source device is split
 in two. M1 is wide (160 um, 40 fingers) and runs at 12.5 uA/um for noise. M2 is narrow (30 um,
@@ -19,28 +20,39 @@ and rppd, so that it follows the transistors' corners and cancels their loss of 
 temperature. A source follower with a mirrored sink of 3.0 mA drives 50 ohm through a 6 pF MIM
 capacitor.
 
+In the gain step M2 is off as in low power. A switch closes a shunt of 2 pF and 175 ohm across M1's
+gate and source, which takes about 5 dB ahead of M1 while S11 stays at -9.3 dB or less, and M1's signal
+current is steered: the cascode M3 is cut into a slice of 4 fingers that always feeds D and 16
+fingers that swap with a twin whose drain is VDD, so a fifth of M1's signal reaches the tank. Each
+switched cascode gate group has its own MIM on GNDRF after its switch. In power-down EN low clamps
+the bias, grounds every cascode gate and opens footers under the follower's sink and its replica.
+
 The datasheet (doc/datasheet.rst) gives every figure with its limit, its source and the run that
-made it: the supply current in each mode, the allowed bond wires, S22 and S12, the mode change, the
-noise in low-power mode, the model, its sweeps over supply and temperature, and the plots.
+made it: the supply current in each state, the allowed bond wires, S22 and S12, the state changes,
+the noise in low-power mode, the model, its sweeps over supply and temperature, and the plots.
 
 ```
             VDD ──────┬──────────────────┬─────────────────────────┐
-                      Ld 11.5 nH         Rd: PMOS (51 ohm at tt)   M5 follower, drain on VDD
+                      Ld 13.5 nH         Rd: PMOS (51 ohm at tt)   M5 follower, drain on VDD
                       │                  + rsil 88 + rppd 82 ohm   │
                       └──────── D ───────┴───────────────── gate ──┤
-                     ┌──────────┴─────┐                            ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-           CG1 ── M3 cascode    M4 cascode ── CG2                  M6 sink 3.0 mA, gate on VBF through Rf, Cf
-                     │                │
-             G1 ── M1 wide      M2 narrow ── G2
-                     └────── S ───────┘
-                             Ls 1.35 nH
-                             GNDRF (own down-bond, 0.25 nH nominal)
+              ┌───────────┬───┴──────────┐                         ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
+   CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.0 mA (25 + 5 fingers on footers),
+              │           │              │           │             gate on VBF through Rf, Cf
+              └─────┬─────┘              │    CGB ── M3T twin (16)
+                    A1 ──────────────────┼───────────┘
+                    │                    │
+           G1 ── M1 wide           M2 narrow ── G2
+                    └──────── S ─────────┘
+                              Ls 1.35 nH
+                              GNDRF (own down-bond, 0.25 nH nominal)
 
  50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
+ G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 50 kOhm ── S
  VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
- VDD ── 1 kOhm ── CG1, 3.9 pF to GNDRF        CG2, 2 pF to GNDRF
+ VDD ── 1 kOhm ── CGF ── switch ── CG1 (3.9 pF), CG1 ── switches ── CGA, CGB (2 pF each), all to GNDRF
  VDD ── 6 ohm ── 23 pF to VSS (damped decoupling, the follower's return)
- IREF ──> lna_bias ──> VB1, VB2, VBF          MODE ──> lna_mode ──> EN2, VB2 pull-down, CG2
+ IREF ──> lna_bias ──> VB1, VB2, VBF     MODE, STEP, EN ──> lna_mode ──> EN2, VB2 pull-down, CG2, CG1, CGA, CGB, shunt
 ```
 
 ## Ports
@@ -50,95 +62,119 @@ noise in low-power mode, the model, its sweeps over supply and temperature, and 
 | RFIN | input | RF from the off-chip gate coil of 7.7 nH, DC-blocked on chip by Cin |
 | RFOUT | output | RF into 50 ohm, DC-blocked by Cout |
 | MODE | input | CMOS, high (VDD) for high gain, low for low power |
+| STEP | input | CMOS, high for the gain step whatever MODE is, pulled low on chip when open |
+| EN | input | CMOS, low turns every current of the LNA off, pulled low on chip when open |
 | IREF | input | 20 uA pushed into the pin, into an NMOS diode |
 | VDD | supply | 1.08 to 1.32 V through its bond wire, 0.25 to 2 nH |
 | VSS | ground | substrate, bias, mode switch, follower and decoupling, through 0.1 to 0.5 nH |
-| GNDRF | ground | return of Ls and of the cascode gates' bypass, on its own down-bond of 0.1 to 0.5 nH |
+| GNDRF | ground | return of Ls, of the input shunt and of the cascode gates' bypasses, on its own down-bond of 0.1 to 0.5 nH |
+
+| EN | STEP | MODE | State |
+|---|---|---|---|
+| 0 | x | x | power-down |
+| 1 | 0 | 1 | high gain |
+| 1 | 0 | 0 | low power |
+| 1 | 1 | x | gain step |
+
+lna_mode decodes the three pins with static CMOS gates, so every combination gives one of the four
+states. The pull-downs on STEP and EN (0.15 um by 10 um NMOS, gates on VDD) take about 0.1 uA from
+a driver that holds the pin high, and a floating pin gives power-down or no step.
 
 The design counts on the package's bond wires. Every bench carries the nominal ones in
 benches/board.spice, each a series L with 0.1 ohm: 0.5 nH on VDD and 0.25 nH on each of VSS and
 GNDRF. The GNDRF wire adds to Ls, so the on-chip coil is 1.35 nH and the source sees about 1.6 nH.
 The supply rows sweep VDD's wire from 0.25 to 2 nH, and the ground rows sweep both grounds from 0.1
-to 0.5 nH with VDD on 2 nH.
+to 0.5 nH with VDD on 2 nH, in every mode.
 
 ## Results
 
-Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 907380d
-on 2026-12-24 (signoff 1.6c), unless a row names another run. Every row simulates the signed-off
-view of lna_core (Magic's extraction of its layout with pre_layout=1 put back on every MOS, which
-`make layout` writes), with lna_buffer, the coils, the top level's rsil and MIM and the bench parts
-from their schematics. signoff's own table says "met on the schematic" for every row, as it does
-whenever a listed block (here lna_buffer) has no layout. Both configurations ended SIGNOFF PASS.
-The commits after 907380d change documents, plots, the plots' label in doc/plots.py and a project
-row of signoff/pending (model:iip3_error, a key of the project's own, which signoff does not judge);
-no row reads any of them.
+Every figure below is from the full run of `make test` (the test command that .ci/run calls) at
+commit 59ea565 on 2026-12-24 (signoff 1.6c), unless a row names another run. Every row simulates the
+signed-off view of lna_core (Magic's extraction of its layout with pre_layout=1 put back on every
+MOS, which `make layout` writes), with lna_buffer, the coils, the top level's rsil and MIM and the
+bench parts from their schematics. signoff's own table says "met on the schematic" for every row,
+as it does whenever a listed block (here lna_buffer) has no layout. Both configurations ended
+SIGNOFF PASS, with 89 of 89 rows of signoff/lna.toml met and the three planted faults caught.
 
 | Figure | Limit | tt | Worst of five corners | Margin |
 |---|---|---|---|---|
-| S21, high gain | 12 dB min | 14.70 dB | 14.09 dB (ss_hot) | 2.09 dB |
-| S21, low power | 8 dB min | 13.56 dB | 12.99 dB (ss_hot) | 4.99 dB |
-| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.47 to 14.84 dB | | 2.47 dB |
-| NF, high gain | 4 dB max, 3 dB stretch at tt | 2.01 dB | 2.45 dB (ss_hot) | 1.55 dB |
-| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -19.9 dB | -19.1 dB (ss_hot) | 12.1 dB |
-| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -16.1 dB | -15.5 dB (ff_hot) | 9.5 dB |
-| IIP3, high gain | -12 dBm min | -9.03 dBm | -9.65 dBm (ss_cold) | 2.35 dB |
-| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.6 / 10.6 | 7.4 / 9.2 (ff_cold) | |
-| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.38 / 0.39 | 0.40 / 0.40 (ss_cold) | |
-| Supply power, high gain | 14 mW max | 8.13 mW | (set at tt only) | |
-| Supply power, low power | 10 mW max | 6.29 mW | (set at tt only) | |
-| Transient gain, high gain | 12 dB min | 14.60 dB | 14.01 dB (ss_hot) | 2.01 dB |
-| Transient gain, low power | 8 dB min | 13.46 dB | 12.92 dB (ss_hot) | 4.92 dB |
-| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.07 dB | 0.11 dB (ss_hot) | |
+| S21, high gain | 12 dB min | 14.55 dB | 13.92 dB (ss_hot) | 1.92 dB |
+| S21, low power | 8 dB min | 13.36 dB | 12.77 dB (ss_hot) | 4.77 dB |
+| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.41 to 14.69 dB | | 2.41 dB |
+| NF, high gain | 4 dB max, 3 dB stretch at tt | 2.17 dB | 2.65 dB (ss_hot) | 1.35 dB |
+| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -17.9 dB | -17.2 dB (ff_cold) | 10.2 dB |
+| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.0 dB | -14.4 dB (ff_cold) | 8.4 dB |
+| IIP3, high gain | -12 dBm min | -9.17 dBm | -9.81 dBm (ss_cold) | 2.19 dB |
+| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.3 / 10.3 | 7.2 / 8.9 (ff_cold) | |
+| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.37 / 0.38 | 0.39 / 0.39 (ss_cold) | |
+| Supply power, high gain | 14 mW max | 8.01 mW | (set at tt only) | |
+| Supply power, low power | 10 mW max | 6.18 mW | (set at tt only) | |
+| Transient gain, high gain | 12 dB min | 14.38 dB | 13.77 dB (ss_hot) | 1.77 dB |
+| Transient gain, low power | 8 dB min | 13.18 dB | 12.61 dB (ss_hot) | 4.61 dB |
+| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.08 dB | 0.16 dB (ss_hot) | |
 
 The project's own rows, at every corner:
 
 | Figure | Limit | Worst of five corners |
 |---|---|---|
-| S21, high gain (gain window) | 13 to 16 dB | 14.09 to 15.29 dB |
-| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.65 dBm (ss_cold) |
-| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 2.997 to 3.009 / 4.06 (ss_cold) |
-| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.92 / 12.80 dB (ss_hot, 2 nH) |
-| S11 with VDD through 0.25 to 2 nH, high gain / low power | -8 / -7 dB max | -18.5 / -15.2 dB (0.25 nH) |
-| K / delta with VDD through 0.25 to 2 nH, both modes | above 1 / below 1 | 5.9 (ff_cold, 2 nH) / 0.43 |
-| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.38 / 12.38 dB (ss_hot, 0.5 nH) |
-| S11 with the ground wires, high gain / low power | -8 / -7 dB max | -17.4 / -14.3 dB (ff_hot, 0.1 nH) |
-| K / delta with the ground wires, both modes | above 1 / below 1 | 3.0 (ff_cold, 0.5 nH) / 0.40 |
-| Supply current drop at the mode change (tran / mode bench) | 1.2 mA min | 1.44 / 1.44 mA (ss_cold) |
-| VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.41 / 0.36 mV (ff_hot) |
-| Settling of the supply current to 2 % after MODE falls / rises | 300 ns max | 192 / 168 ns (ff_hot) |
-| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 227 / 148 / 168 ns (ff_hot) |
-| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.30 % (VB2, ff_hot) |
-| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 298 ns (ss_hot) |
-| Least VDS - VDSAT of the stack, follower and sink (schematic) | 100 mV min | 135 mV (ss_cold) |
+| S21, high gain (gain window) | 13 to 16 dB | 13.92 to 15.14 dB |
+| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.81 dBm (ss_cold) |
+| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 2.998 to 3.009 / 4.09 (ss_cold) |
+| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.84 / 12.67 dB (ss_hot, 2 nH) |
+| S11 with VDD through 0.25 to 2 nH, high gain / low power / step | -8 / -7 / -7 dB max | -16.9 / -14.2 / -9.3 dB |
+| K / delta with VDD through 0.25 to 2 nH, every mode | above 1 / below 1 | 5.7 (ff_cold, 2 nH) / 0.42 |
+| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.37 / 12.29 dB (ss_hot, 0.5 nH) |
+| S11 with the ground wires, high gain / low power / step | -8 / -7 / -7 dB max | -15.7 / -13.3 / -9.3 dB |
+| K / delta with the ground wires, every mode | above 1 / below 1 | 2.86 (ff_cold, 0.5 nH, high gain) / 0.40 |
+| Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz | 15 dB min | 17.76 dB (ff_cold) |
+| S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 57.5 / 0.25 |
+| Gain at -12 dBm in the step against small signal | within 1 dB | 0.36 dB lower (ss_cold) |
+| IIP3 in the step / IM3 slope / sink margin | -2 dBm min / 2.7 to 3.3 / 1.5 min | +1.35 dBm (ss_cold) / 2.966 to 2.991 / 5.17 |
+| Supply current in the step less that in low power (mode bench) | 0 max | -0.42 mA (ss_cold) |
+| Supply current with EN low, IREF at 20 uA and at zero | 1 uA max | 0.35 uA (ff_hot) |
+| VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 685 ns (G1, ff_hot) |
+| Twin's gate on the way out of power-down / any gate group held off through a change | 100 mV max | 2.7 / 4.9 mV (ff_cold) |
+| Supply current drop at the mode change (tran / mode bench) | 1.2 mA min | 1.42 / 1.42 mA (ss_cold) |
+| VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.40 / 0.35 mV (ff_hot) |
+| Settling of the supply current to 2 % after a change between active states | 300 ns max | 218 ns (high gain to step, ff_hot) |
+| Settling after a change into / out of power-down | 1000 ns max | 351 / 656 ns (ff_hot) |
+| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 318 / 155 / 175 ns |
+| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.25 % (VB2, ff_hot) |
+| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 406 ns (ss_hot) |
+| Least VDS - VDSAT of the stack, follower and sink (schematic) | 100 mV min | 137 mV (ss_hot) |
 | M1's current in low power against high gain (schematic) | within 2 % | +0.59 % (ss_hot) |
 | Core port voltages, signed-off netlist against schematic | 5 mV max | 0.23 mV (ff_hot) |
 | Largest distance from N+ to a substrate tie (own rule script) | 20 um max | 12.03 um |
 | Wide-line spacing violations (own rule script) | 0 | 0 |
 
-signoff/lna_core.toml gave zero DRC errors, an LVS match (150 devices and 13 ports), 687 fF and
-36 resistors of extracted wiring, a cell of 9965 um2, and S21 of 14.09 to 15.29 dB around the
-signed-off core. The three planted faults were caught: follower_slip by s21_hg (4.79 dB at ss_hot
-against 12 dB, below it at all five corners), mode_slip by modebench_current_drop (0.069 mA at
-ff_hot against 1.2 mA), and layout_slip by LVS (an rsil split in two at a missing via, 25 nets in
-the layout against 24).
+signoff/lna_core.toml gave zero DRC errors, an LVS match (184 devices and 19 ports), 833 fF and
+36 resistors of extracted wiring, a cell of 10024 um2, and S21 of 13.92 to 15.14 dB around the
+signed-off core. The four planted faults were caught: follower_slip by s21_hg (4.82 dB at ss_hot against 12 dB, below
+it at all five corners), mode_slip by modebench_current_drop (0.069 mA at ff_hot against 1.2 mA),
+twin_slip by step_gain (the twin's drain on D, 5.09 dB at ff_cold against 15 dB), and layout_slip
+by LVS (an rsil split in two at a missing via).
 
-S22 and S12 are in the datasheet: S22 is -9.7 dB at worst (ss_cold, high gain) and S12 -41.3 dB.
+S22 and S12 are in the datasheet: S22 is -9.9 dB at worst (ss_cold, high gain) and S12 -40.1 dB.
 
-### Supply current against the budget
+### Supply current in each state
 
-From the mode bench at tt (`signoff sim signoff/lna.toml mode dc --corner tt --samples 0` at
-commit cc57497), against the budget of the plan at 1.2 V:
+From the mode bench at every corner (full run), against the budget of the plan at 1.2 V:
 
-| Mode | Measured | Budget | Over |
+| State | tt | Range over the corners | Budget at tt |
 |---|---|---|---|
-| High gain | 6.77 mA (8.13 mW in the CI run's tran) | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) | 0.97 mA |
-| Low power | 5.24 mA (6.29 mW) | 4.3 mA, 5.2 mW | 0.94 mA |
+| High gain | 6.68 mA | 6.12 to 7.22 mA | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) |
+| Low power | 5.15 mA | 4.70 to 5.58 mA | 4.3 mA, 5.2 mW |
+| Gain step | 4.68 mA | 4.28 to 5.06 mA | no more than low power |
+| Power-down | 0.018 uA | 0.008 to 0.35 uA | 1 uA |
 
-The branches run at their budget (M1 1.985 mA and M2 1.480 mA at tt, from the dc bench). Both
-differences are the follower's sink, 3.02 mA against 2.0 mA, which holds IIP3 at the highest gain
-of the range (the failure note on the gain spread). Both stay in signoff/pending as
-budget:follower_current and budget:supply_power. Both modes are well inside the specification's 14
-and 10 mW; at ff_cold high gain draws 9.67 mW.
+M1 runs at its budget (1.963 mA at tt from the dc bench). The excess
+of high gain and low power over their budgets is the follower's sink, 2.97 mA at tt against 2.0 mA,
+which holds IIP3 at the highest gain of the range (the failure note on the gain spread). Both stay
+in signoff/pending as budget:follower_current and budget:supply_power; tran reads 8.01 and 6.18 mW
+at tt, well inside the specification's 14 and 10 mW. The step sheds five of the sink's 30 fingers,
+since its output is 18 dB lower, and draws 0.42 to 0.52 mA less than low power. The power-down
+figures are from the power-down bench, 18 to 20 us after EN falls, and agree within 0.6 % with
+IREF at 20 uA and at zero.
 
 ### Schematic, Magic's netlist and the signed-off view
 
@@ -198,8 +234,11 @@ Corners and crossings:
   3100 ppm/K), which cancels the stack's loss of gain from cold to hot, in series with rppd
   (82 ohm, 170 ppm/K), whose smaller spread narrows the crossings. The failure note on the gain
   spread gives the mixes tried.
-- The drain tank is tuned by the cascode drains, the follower's gate and wiring alone, with Ld of
-  11.5 nH. Rd holds its Q near 1.3, so the MIM corners barely detune it.
+- The drain tank is the cascode drains, the follower's gate and wiring with Ld of 13.5 nH. Rd holds
+  its Q near 1.3, so the MIM corners barely detune it, and the coil's reactance at 2.4 GHz rather
+  than a resonance sets how much of Rd the drain sees. Ld went from 11.5 to 13.5 nH when the core
+  was redrawn for the gain step, whose wiring cost 0.4 dB of gain (the failure note on the gain
+  lost to the redrawn core).
 - Ls is 1.35 nH on chip and returns on GNDRF, whose nominal 0.25 nH adds to it. With one ground for
   Ls and the follower, the follower's RF current fed back into the source node (S11 -9.5 dB and K
   8.9 with 0.5 nH in VSS, as the design review found). Lg of 7.7 nH (off chip) centres the S11 null
@@ -213,8 +252,9 @@ Corners and crossings:
   crossing ss_wcs_cold, below the project's -11 dBm.
 - The spiral model's loss takes the top metal's 3900 ppm/K, so its Q of 10 at 27 C is 12 at -20 C
   and 8 at 85 C.
-- M3's gate CG1 is low-passed from VDD (1 kOhm, 3.9 pF to GNDRF) and the decoupling is damped
-  (23 pF behind 6 ohm), so K stays at 5.9 or more with 0.25 to 2 nH on VDD. The follower's drain
+- M3's gates are low-passed from VDD (1 kOhm to CGF, then a switch to CG1 with 3.9 pF to GNDRF)
+  and the decoupling is damped (23 pF behind 6 ohm), so K stays at 5.7 or more with 0.25 to 2 nH
+  on VDD. The follower's drain
   current returns through the decoupling, and 23 pF with 6 ohm halves the loss of gain on a long
   VDD wire against 11.7 pF with 9 ohm.
 - Cc2 is 0.35 pF, four times the gate capacitance of M2, so the step of VB2 at the mode change
@@ -228,6 +268,32 @@ Corners and crossings:
   capacitor. The shift was 26 kOhm until the crossing of slow transistors, high rsil and IREF
   10 % high took the PMOS units feeding T1 out of saturation (the failure note on the level
   shift's headroom).
+- The gain step takes about 5 dB ahead of M1 and 14 dB by steering. A shunt from G1 to S that
+  keeps the match cannot take more than about 5 dB of M1's current, because the off-chip gate coil
+  must still be resonated (the failure note on the input shunt's reach). The steering divides M1's
+  current by width among slices that share A1 and one gate voltage, so the step holds within
+  0.6 dB over the corners (17.76 to 18.38 dB). M1 still swings 1.19 to 1.32 times its bias at
+  -12 dBm and turns class AB, and the gain at that level stays within 0.36 dB of small signal.
+- Every switched cascode gate group (CG1, the steered slices' CGA, the twin's CGB) is an inverter
+  whose PMOS takes its source from the filtered rail, with a MIM of 2 pF or more to GNDRF after the
+  switch. noise_split on the schematic gives the switches 0.25 to 0.32 % of the added noise at
+  ss_hot and tt. On VSS the bypasses would cost K (case 46 of the design review).
+- The open shunt's far side is held at S by about 50 kOhm of rhigh. Left floating it kept the
+  charge that the last power-down pushed through the 2 pF, and closing the switch dropped G1 by
+  100 mV (the failure note on the input shunt's stale charge). It costs 0.04 dB of NF at ss_hot
+  and slows G1's wake-up to 685 ns at ff_hot.
+- In the step the twin takes four fifths of M1's current off Ld's DC drop, so D and OUTB rise by
+  16 mV and M6 drew more through its output conductance: the step drew 12 to 16 uA more than low
+  power. Five of M6's 30 fingers now stand on a footer of their own whose gate is CGA, so the
+  step sheds a sixth of the sink.
+- Power-down clamps PG to VDD and VB1 and VBF to VSS (VB2 through its pull-down), opens a switch
+  on the drain side of the turn-around leg MT so that IREF is not drawn from the clamped PG, and
+  grounds every cascode gate. M5's gate sits on D, which stays at VDD through Ld and Rd, so M5
+  would conduct whatever M6 leaks: M6 stands on an EN-driven footer, one 4 um finger per sink
+  finger, with a one-finger twin under M6R so that the mirror copies the 15 to 20 mV drop. The
+  LNA then draws 0.35 uA at ff_hot and 18 nA at tt. OUTB keeps charging through M5 after the
+  footer opens, so the current falls as the inverse of time and is read 18 to 20 us after EN
+  falls.
 - Some operating points still reach a solution only after a "singular matrix" on a net of the rsil
   bias chains and gmin stepping. Every variant tried ended at the same operating point; the item
   stays open in signoff/pending as review:case37_singular_matrix.
@@ -241,22 +307,38 @@ before signoff runs. No GDS or extraction is committed.
 
 ![lna_core](doc/lna_core_layout.png)
 
-- The cell is about 98 x 101 um (9965 um2 in signoff's figure). M1 and M2 share one Metal2 source bus beneath them, and each
-  RF column has a single via at its bus end so that source and drain Metal2 never run side by
-  side.
+- The cell is about 98 x 102 um (10024 um2 in signoff's figure). M1 and M2 share one Metal2
+  source bus beneath them, and each RF column has a single via at its bus end so that source and
+  drain Metal2 never run side by side.
 - Each replica is a finger of its own array's row, in the same diffusion and with the same finger
   width: the M1 row holds M1's 40 fingers, M1R's two and a tie-off finger (gate on VSS) that parts
-  them, and the M3, M2 and M4 rows hold 20 fingers, the replica's and a tie-off. Every row ends in
-  a dummy finger at each end, with gate, source and drain on one net. M6R sits with the reference
-  row, because M6 is in lna_buffer, which is not drawn.
+  them, and the M2 and M4 rows hold 20 fingers, the replica's and a tie-off. Every row ends in a
+  dummy finger at each end, with gate, source and drain on one net. M6R and its footer twin MF6R
+  sit with the reference row, because M6 is in lna_buffer, which is not drawn.
+- M3's row is one diffusion of 40 fingers: a dummy, M3R, the tie-off, the twin (16), the steered
+  slices (16), the kept slice (4) and a dummy. Every A1 column is shared by two fingers, so the
+  twin adds 8 A1 columns for its 16 fingers, the least possible. The twin's drains rise to a Metal2
+  VDD plate at the left, and the slices' drains meet M4's on a short D bus.
+- Each gate group of M3 is fed from both ends: the kept slice (CG1) by the end strap beyond the
+  dummy, CGA and CGB by Metal3 bars above and below the row, joined by a Metal4 spine to each
+  group's driver.
+- The shunt switch XMSH (4 fingers of 5 um) stands under the left end of the S bus, its sources
+  straight into S and its drains on an SHB bar below.
+- lna_mode, the EN2B inverter, the M2 leg switch and the clamps are one PMOS row (in the
+  distribution's well) and one NMOS row with a band of eight Metal3 tracks between them. MT's
+  series switch stands on MT's drain column in the reference row. The script stops without a GDS
+  when risers of two nets come too close.
 - RQ1 and RQ2 sit one under each end of the pair, joined on Metal3.
 - The PMOS distribution is three rows in one n-well, with the four groups spread along the rows by
   largest deficit and a dummy finger at each row end, every terminal on VDD. LVS drops the
   dummies as shorted devices.
 - The gates of M1 to M4 are contacted at both ends. The PMOS gates are fed from the top row only.
 - The level shift is 34 straight rsil pieces of 47.5 um in series (a bent rsil extracts wrongly).
-- Substrate ties run under the pair, under the reference row and above the mode switch. Our rule
+- Substrate ties run under the pair, under the reference row and above the mode strip. Our rule
   script measured 12.03 um as the largest distance from N+ to a tie.
+- The pins STEP and EN sit on the pull-downs' drain stacks at the top edge, MODE and CGF at the
+  mode strip's left end, and CGA, CGB, CG1 and SHB next to the gates and the switch that they
+  reach, where the bypass MIMs and the shunt join them. Not every pin is on the cell's edge.
 - Not drawn: common-centroid placement of the pair, a guard ring round it, or a shield under G1.
   The kit's antenna rules are not run (signoff runs none).
 
@@ -306,25 +388,30 @@ layout` has run, and `--schematic` runs it on the schematic.
 
 Every bench but dc and model is a plain ngspice deck in benches/ that includes cells/lna.spice and
 the bench parts in benches/board.spice: the off-chip gate coil with Q 30, the pads, the 20 uA
-reference with 1 MOhm across it, a kit inverter sg13g2_inv_1 on its own copy of VDD that drives
-MODE, and the three bond wires. The measurements are in rfmeas/, a Python package that reads the
+reference with 1 MOhm across it, kit inverters sg13g2_inv_1 on their own copy of VDD that drive
+MODE, STEP and EN, and the three bond wires. The measurements are in rfmeas/, a Python package that reads the
 data files that each deck writes and prints the figures, with tests on a matched attenuator and
 synthetic signals in tests/.
 
 | Bench | Analysis | Figures | CPU at tt |
 |---|---|---|---|
-| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, s22_max_db, s12_max_db, k_min, delta_max | 3.1 s, 3.4 s |
-| sp_supply_hg, sp_supply_lp | as sp_hg and sp_lp, VDD's wire at 0.25, 0.5, 1 and 2 nH | the same, at each inductance | 7.1 s, 9.2 s for the four |
-| sp_ground_hg, sp_ground_lp | as sp_hg and sp_lp, VDD's wire at 2 nH, both ground wires at 0.1, 0.25 and 0.5 nH | the same, at each inductance | 6.4 s, 7.5 s for the three |
-| noise_hg, noise_lp | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 2.6 s, 3.3 s |
-| noise_split | .noise at 2.4 GHz with a summary, as noise_hg | nf_db, each group's share of the added noise, nf_without_bias_db | 2.8 s |
-| dc | command: operating point in both modes on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), headroom_mv, i_m1_hg_ma, i_m1_lp_ma, m1_mode_shift_pct, all from the schematic; op_shift_mv and idd_shift_ua between the two | 3.9 s |
-| mode | .tran of 1.65 us without RF, MODE falls at 50 ns and rises at 850 ns, Gear integration | idd_hg_ma, idd_lp_ma, idd_drop_ma, vb2_lp_mv, cg2_lp_mv, settle_fall_ns, settle_rise_ns | 11.5 s |
-| bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 22 s |
-| iip3_hg | .tran at 8 ps, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 96 s |
-| tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 192 s |
-| model | command: the model's block benches on the signed-off core and the buffer in both modes, the fit, then sp_hg, sp_lp, noise_hg and noise_lp on the same netlist | s21_error_db, the model's and the transistors' S21 and NF in each mode, the model's IIP3 | 27 s |
-| noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | 2.9 s, 3.5 s |
+| sp_hg, sp_lp | .sp from 1 to 6 GHz in 10 MHz steps, MODE high or low | s21_db, s11_max_db, s22_max_db, s12_max_db, k_min, delta_max | 6.3 s, 7.8 s |
+| sp_step | .sp as sp_hg in high gain, then again with STEP high | the step's figures as sp_hg's, s21_hg_db, gain_step_db (least drop of S21 from high gain over 2.4 to 2.5 GHz) | 7.9 s |
+| sp_supply_hg, sp_supply_lp, sp_supply_step | as sp_hg, sp_lp and the step, VDD's wire at 0.25, 0.5, 1 and 2 nH | the same, at each inductance | 15.9 s, 19.8 s, 15.9 s for the four |
+| sp_ground_hg, sp_ground_lp, sp_ground_step | as sp_hg, sp_lp and the step, VDD's wire at 2 nH, both ground wires at 0.1, 0.25 and 0.5 nH | the same, at each inductance | 13.3 s, 16.7 s, 14.8 s for the three |
+| noise_hg, noise_lp, noise_step | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 5.5 s, 6.2 s, 5.9 s |
+| noise_split | .noise at 2.4 GHz with a summary, as noise_hg | nf_db, each group's share of the added noise (the switches of the gain step among them), nf_without_bias_db | 5.5 s |
+| dc | command: operating point in both modes on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), i_sink_ma, headroom_mv (M6 counted from OUTB to its footer), i_m1_hg_ma, i_m1_lp_ma, m1_mode_shift_pct, all from the schematic; op_shift_mv and idd_shift_ua between the two | 10.6 s |
+| mode | .tran of 12.95 us without RF through all twelve changes of MODE, STEP and EN, one pin at a time, Gear integration | each state's supply current, idd_drop_ma, step_over_lp_ma, vb2_lp_mv, cg2_lp_mv, gate_off_peak_mv, visit_spread_pct, and the settling of the supply current after each change | 93.7 s |
+| powerdown | .tran of 20 us: EN falls at 100 ns from high gain and IREF steps to the row's value, the current read from 18 to 20 us after | idd_pd_ua | 58.9 s for both IREF values |
+| wakeup | .tran from the power-down operating point, EN rises at 100 ns | time for VB1, VB2, VBF, G1 and G2 to stay within 1 % of their operating point, cgb_peak_mv | 22.5 s |
+| bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 66.7 s |
+| iip3_hg | .tran at 8 ps, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 202 s |
+| iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 185 s |
+| compression_step | .tran at 8 ps in the gain step, one tone at 2.44 GHz at -12 dBm and then at -32 dBm | gain_drop_db, m1_bias_ma, m1_peak_over_bias, m1_mean_rise_pct (M1's current from Ls's less the shunt's) | 144 s |
+| tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 381 s |
+| model | command: the model's block benches on the signed-off core and the buffer in all three modes, the fit, then sp_hg, sp_lp, sp_step and the three noise decks on the same netlist | s21_error_db (high gain and low power), the model's and the transistors' S21 and NF in each mode, s21_step_error_db, the model's IIP3 in high gain and in the step | 112 s |
+| noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | not timed in this run |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
 (benches/run_deck.py) that simulates the schematic of lna_core on purpose, with the corner's models
@@ -345,14 +432,19 @@ noise_split's figures at ss_hot.
 
 ### CI time
 
-The CI run named above took 445 s of wall time (7 minutes 25 s) and 2634 s of user CPU with 39 s
-of system CPU (45 CPU-minutes) on 8 cores, from the installs to the last verdict, measured with
-`/usr/bin/time -v`. CI runs every bench that a row uses at five corners, sp_hg ten more times for
-mismatch, the sp_supply benches at four inductances and the sp_ground benches at three, and each
-fault's build and row. The CPU times in the table are one run each of `signoff sim
-signoff/lna.toml BENCH --corner tt --samples 0 -j 1` at commit 907380d, four at a time, each
-the user and system CPU that `/usr/bin/time` measured, including the netlisting that each run
-makes.
+The full run of `make test` named above took 21 minutes 28 s of wall time and 7075 s of user CPU
+with 51 s of system CPU (119 CPU-minutes) on 8 cores, measured with `/usr/bin/time -v`, without
+.ci/run's installs. It was 45 CPU-minutes before the gain step and power-down: the new benches, the
+longer mode bench (twelve changes in place of two), the third mode of the model bench, the larger
+signed-off netlist (311 MOS against 259) and the fourth fault's build and row make the difference.
+CI runs every bench that a row uses at five corners, sp_hg ten more times for mismatch, the
+supply benches at four inductances, the ground benches at three, the power-down bench at two
+reference currents, and each fault's build and row. The CPU times in the table are one run each of
+`signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1` on the circuit of commit 59ea565,
+four at a time beside a crossings run of four more cases, each the user and system CPU that
+`/usr/bin/time` measured, including the netlisting that each run makes. A machine busy with eight
+runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four at commit
+907380d, on the smaller netlist.
 
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
@@ -360,8 +452,11 @@ The transients use the longest step whose figures hold, shown by a run at half t
 |---|---|---|---|
 | iip3_hg | 8 ps | 4 ps, schematic of commit 2abde08 (Rd 245 ohm, Cc2 1 pF), tt and ff_hot | 0.025 and 0.026 dB of IIP3 |
 | tran | 16 ps | 8 ps, Magic's netlist of the core at commit 14e6e29, tt | 0.028 dB of both gains |
+| iip3_step | 8 ps | 4 ps, schematic of commit 2fb7d4a, tt | 0.03 dB of IIP3 |
+| compression_step | 8 ps | 4 ps, schematic of commit 2fb7d4a, tt | 0.003 dB of the gain drop |
+| mode | 5 ns at most | 1 ns at most, schematic of commit 2fb7d4a, tt | 0.3 ns of the settling times, 1.8 ns of the wake-up times |
 
-Those half-step runs are of earlier circuits and were not repeated on the present one. The
+The runs of iip3_hg and tran are of earlier circuits and were not repeated on the present one. The
 extracted core once stopped tran at its first step with the trapezoidal rule, after a singular
 matrix in the Rb2 chain during the operating point. Gear integration ran, but read the gain
 0.15 dB low at 16 ps, so tran and iip3_hg keep the trapezoidal rule with 1 TOhm from every node to
@@ -401,14 +496,18 @@ known answer for each rule, on both sides of each limit.
 
 ## Open items
 
-signoff/pending lists what is not yet met or built, and `make test` prints it: the gain-step mode
-(gain_step), the follower's current and the supply power over their budgets, the model's IIP3
-error against the plan's 1 dB, and the "singular matrix" that some operating points still meet.
+signoff/pending lists what is not yet met or built, and `make test` prints it. Every row of the
+specification is built and met. Open are the follower's current and the supply power over their
+budgets, the model's IIP3 error against the plan's 1 dB (in high gain and in the step), the
+"singular matrix" that some operating points still meet, and the plan's next stage: IIP3 in
+low power and under mismatch, the sink mirror's ratio, the buffer's layout, the antenna deck and
+Touchstone views.
 
 ## Documents
 
-- Design review (doc/design_review.rst) holds the reviews of the plan, of the first cut and of the
-  drawn core: each failing case, its fix and the bench or run that covers it.
+- Design review (doc/design_review.rst) holds the reviews of the plan, of the first cut, of the
+  drawn core and of the signed-off view: each failing case, its fix and the bench or run that
+  covers it.
 - doc/failures/ holds a short note for each design failure met on the way, with cause and fix.
 - Corners and crossings (doc/corners.rst) holds the crossings run outside CI and the noise split of
   the gate bias.
