@@ -232,29 +232,34 @@ One rsil with its capacitance at the ends looks like the whole resistance from t
 distributed line conducts like a smaller resistor at 2.4 GHz and injects more noise current. The
 chain is kept.
 
-Share of each group of the added noise at ss_hot, the corner of the highest NF, at commit cc57497:
-``signoff sim signoff/lna.toml noise_split --corner ss_hot --samples 0``, on the signed-off view
-and with ``--schematic``:
+Share of each group of the added noise at ss_hot, the corner of the highest NF, on the circuit of
+commit 59ea565: ``signoff sim signoff/lna.toml noise_split --corner ss_hot --samples 0``, on the
+signed-off view and with ``--schematic``:
 
 ===========================  ==========  ================
 Share of the added noise     Schematic   Signed-off view
 ===========================  ==========  ================
-Rb1 and Rb2 chains           19.2 %      18.4 %
-lna_bias and lna_mode        0.45 %      (in the core)
-CG1 and CG2 filters          0.03 %      0.04 %
-Input pair and cascodes      32.0 %      33.4 % (whole core)
-Drain tank (Rd and Ld)       23.4 %      23.8 %
-Gate coil (off chip)         13.1 %      12.6 %
-Follower and sink            6.9 %       7.0 %
-Source coil                  3.4 %       3.1 %
-Decoupling and bond wires    1.4 %       1.5 %
-Other                        0.03 %      0.03 %
-NF                           2.38 dB     2.45 dB
-NF without the bias network  2.01 dB     2.09 dB
+Rb1 and Rb2 chains           18.3 %      17.1 %
+Gate-group and shunt         0.25 %      (in the core)
+switches
+lna_bias and lna_mode        1.43 %      (in the core)
+CG1 and CG2 filters          0.01 %      0.01 %
+Input shunt's resistors      1.64 %      2.03 %
+Input pair and cascodes      32.2 %      35.2 % (whole core)
+Drain tank (Rd and Ld)       22.9 %      23.4 %
+Gate coil (off chip)         12.3 %      11.4 %
+Follower and sink            6.3 %       6.6 %
+Source coil                  3.2 %       2.8 %
+Decoupling and bond wires    1.4 %       1.4 %
+Other                        0.04 %      0.03 %
+NF                           2.50 dB     2.65 dB
+NF without the bias network  2.10 dB     2.29 dB
 ===========================  ==========  ================
 
-The extraction flattens lna_core, so its bias devices are counted with the pair there. On the
-schematic the bias generator adds 0.45 % of the noise and the chains a fifth of it, which costs
-about 0.37 dB of NF. The specification's 4 dB leaves room for that, and the chains' resistance is
-set by the bias loops' settling (the failure note on VB1 settling). Rd (its PMOS, rsil and rppd)
-carries most of the tank's share.
+The extraction flattens lna_core, so its bias devices and switches are counted with the pair
+there. On the schematic the bias generator and the mode logic add 1.4 % of the noise, the
+switches of the gain step 0.25 % and the chains a fifth of it, which costs about 0.4 dB of NF. The
+input shunt's share is mostly the rhigh that holds the open switch's node at S. The
+specification's 4 dB leaves room for that, and the chains' resistance is set by the bias loops'
+settling (the failure note on VB1 settling). Rd (its PMOS, rsil and rppd) carries most of the
+tank's share.

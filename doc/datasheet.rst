@@ -2,7 +2,7 @@ bacoral LNA: 2.4 GHz split-branch cascode on IHP SG13G2
 =======================================================
 
 This is the low-noise amplifier of the Bluetooth Low Energy receiver of a wearable patch chip. It
-takes the antenna's signal through an off-chip gate coil and drives 50 ohm, with 14.1 to 15.3 dB
+takes the antenna's signal through an off-chip gate coil and drives 50 ohm, with 13.9 to 15.1 dB
 of gain at 2.4 GHz over its five corners (supply 1.08 to 1.32 V, -20 to 85 C). The input stage is
 a cascode with inductive source degeneration whose common-source device is split into a wide
 branch M1 (160 um, moderate inversion, for noise) and a narrow branch M2 (30 um, strong
@@ -12,6 +12,11 @@ the mode switch grounds M2's gate bias and cascode gate, and the input match hol
 gate capacitance. The drain load is a PMOS in triode in series with rsil and rppd, which holds the
 gain within 1.2 dB over the corners. A source follower with a mirrored sink of 3.0 mA drives the
 50 ohm load through 6 pF. The source coil returns on its own ground pin, GNDRF.
+
+For strong blockers the gain step (STEP high) drops the gain by about 18 dB and keeps the input
+matched: M2 is off, a switched shunt across M1's gate and source takes about 5 dB ahead of M1, and
+a fifth of M1's signal current reaches the drain tank while the rest is steered into VDD by a twin
+of the cascode. EN low powers the LNA down to below 1 uA.
 
 Every figure below says whether it comes from the signed-off view, the schematic or the model, and
 which run made it. The signed-off view is lna_core (the pair, the bias and the mode switch)
@@ -26,22 +31,26 @@ Block diagram
 .. code-block:: text
 
                VDD ──────┬──────────────────┬─────────────────────────┐
-                         Ld 11.5 nH         Rd: PMOS (51 ohm at tt)   M5 follower, drain on VDD
+                         Ld 13.5 nH         Rd: PMOS (51 ohm at tt)   M5 follower, drain on VDD
                          │                  + rsil 88 + rppd 82 ohm   │
                          └──────── D ───────┴───────────────── gate ──┤
-                        ┌──────────┴─────┐                            ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-              CG1 ── M3 cascode    M4 cascode ── CG2                  M6 sink 3.0 mA, gate on VBF through Rf, Cf
-                        │                │
-                G1 ── M1 wide      M2 narrow ── G2
-                        └────── S ───────┘
-                                Ls 1.35 nH
-                                GNDRF (own down-bond, 0.25 nH nominal)
+                 ┌───────────┬───┴──────────┐                         ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
+      CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.0 mA (25 + 5 fingers on footers),
+                 │           │              │           │             gate on VBF through Rf, Cf
+                 └─────┬─────┘              │    CGB ── M3T twin (16)
+                       A1 ──────────────────┼───────────┘
+                       │                    │
+              G1 ── M1 wide           M2 narrow ── G2
+                       └──────── S ─────────┘
+                                 Ls 1.35 nH
+                                 GNDRF (own down-bond, 0.25 nH nominal)
 
     50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
+    G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 50 kOhm ── S
     VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
-    VDD ── 1 kOhm ── CG1, 3.9 pF to GNDRF        CG2, 2 pF to GNDRF
+    VDD ── 1 kOhm ── CGF ── switch ── CG1 (3.9 pF), CG1 ── switches ── CGA, CGB (2 pF each), all to GNDRF
     VDD ── 6 ohm ── 23 pF to VSS (damped decoupling, the follower's return)
-    IREF ──> lna_bias ──> VB1, VB2, VBF          MODE ──> lna_mode ──> EN2, VB2 pull-down, CG2
+    IREF ──> lna_bias ──> VB1, VB2, VBF     MODE, STEP, EN ──> lna_mode ──> EN2, VB2, CG2, CG1, CGA, CGB, shunt
 
 .. list-table::
    :header-rows: 1
@@ -50,22 +59,24 @@ Block diagram
      - Contents
      - View
    * - lna_core
-     - lna_pair (M1, M2, cascodes M3 and M4, the replicas in their arrays), lna_bias (replica bias
-       and mirrors from IREF, level shift), lna_mode
+     - lna_pair (M1, M2, the slices of M3 and their twin, M4, the shunt switch, the replicas in
+       their arrays), lna_bias (replica bias and mirrors from IREF, level shift, power-down clamps),
+       lna_mode (decoding of MODE, STEP and EN and the gate drivers)
      - drawn (layout/lna_core.tcl), signed-off view
    * - lna_buffer
-     - follower M5, sink M6 with its bias filter
+     - follower M5, sink M6 on its two footers, its bias filter
      - schematic
    * - top level (cells/lna.spice)
-     - Cin, Cc2, Cout, Rb1, Rb2, Rd, the cascode gate filters, the damped decoupling, Ls and Ld
+     - Cin, Cc2, Cout, Rb1, Rb2, Rd, the input shunt's MIM and resistors, the cascode gate filter
+       and bypasses, the damped decoupling, Ls and Ld
      - schematic; Ls and Ld are spirals with a DC resistance and Q 10 at 2.4 GHz
    * - board
-     - gate coil Lg with Q 30, 150 fF pads, the three bond wires, the reference current, the MODE
-       driver
+     - gate coil Lg with Q 30, 150 fF pads, the three bond wires, the reference current, the MODE,
+       STEP and EN drivers
      - bench parts
 
-Pins
-----
+Pins and states
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +93,12 @@ Pins
    * - MODE
      - input
      - CMOS level: high (VDD) for high gain, low for low power
+   * - STEP
+     - input
+     - CMOS level: high for the gain step whatever MODE is; pulled low on chip when open
+   * - EN
+     - input
+     - CMOS level: low powers the LNA down; pulled low on chip when open
    * - IREF
      - input
      - 20 uA pushed into the pin, into an NMOS diode
@@ -93,7 +110,35 @@ Pins
      - substrate, bias, mode switch, follower and decoupling
    * - GNDRF
      - ground
-     - return of Ls and of the cascode gates' bypass capacitors, on its own down-bond
+     - return of Ls, of the input shunt and of the cascode gates' bypass capacitors, on its own
+       down-bond
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - STEP
+     - MODE
+     - State
+   * - 0
+     - x
+     - x
+     - power-down
+   * - 1
+     - 0
+     - 1
+     - high gain
+   * - 1
+     - 0
+     - 0
+     - low power
+   * - 1
+     - 1
+     - x
+     - gain step
+
+Every combination of the pins gives one of the four states. The on-chip pull-downs (0.15 by 10 um
+NMOS) draw about 0.1 uA from a driver that holds STEP or EN high.
 
 Bond wires allowed
 ------------------
@@ -111,11 +156,12 @@ figure of the specification, with the project's 1 dB of margin, over these range
    * - VDD
      - 0.25 to 2 nH
      - 0.5 nH
-     - sp_supply_hg and sp_supply_lp at 0.25, 0.5, 1 and 2 nH
+     - sp_supply_hg, sp_supply_lp and sp_supply_step at 0.25, 0.5, 1 and 2 nH
    * - VSS
      - 0.1 to 0.5 nH
      - 0.25 nH
-     - sp_ground_hg and sp_ground_lp at 0.1, 0.25 and 0.5 nH on both grounds, VDD on 2 nH
+     - sp_ground_hg, sp_ground_lp and sp_ground_step at 0.1, 0.25 and 0.5 nH on both grounds,
+       VDD on 2 nH
    * - GNDRF
      - 0.1 to 0.5 nH, on its own down-bond
      - 0.25 nH, counted in the degeneration with the on-chip 1.35 nH
@@ -124,8 +170,8 @@ figure of the specification, with the project's 1 dB of margin, over these range
 VSS and GNDRF must not share a wire: with one ground wire of 0.5 nH for Ls and the follower, the
 design review found S11 at -9.5 dB and K at 8.9 at ss_cold, as the follower's RF current fed back
 into the source node. GNDRF's wire sets the degeneration, so the match and gain move with it: at tt
-in high gain, S21 is 14.92, 14.54 and 13.96 dB and S11 -17.7, -20.8 and -24.0 dB with 0.1, 0.25
-and 0.5 nH on both grounds (VDD on 2 nH, run CI).
+in high gain, S21 is 14.81, 14.47 and 13.95 dB and S11 -16.3, -18.7 and -23.8 dB with 0.1, 0.25
+and 0.5 nH on both grounds (VDD on 2 nH, run full).
 
 Operating conditions
 --------------------
@@ -151,35 +197,31 @@ Runs
 ----
 
 Each figure names one of these runs. The circuit (cells/, layout/ and the bench decks' circuits)
-is the same in all of them: commits e4a3a06 to 907380d changed no circuit, only comments in cells/,
-two measurements in rfmeas/ (noise_split's groups and M6's mirror ratio), a fault patch, tests and
-notes.
+is the same in all of them, that of commit 59ea565. The commits after it changed documents,
+doc/tables.py, the crossings' bench list in the Makefile and signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - What was run
-   * - CI
-     - ``signoff run`` of both configurations by .ci/run on a clean clone of commit 907380d,
-       2026-12-24, every bench that a row uses at the five corners
+   * - full
+     - ``make test`` at commit 59ea565, 2026-12-24: the tests, the layout and ``signoff run`` of both
+       configurations, every bench that a row uses at the five corners
    * - views
-     - ``make views`` on the circuit of commit e4a3a06: sp_hg, sp_lp, noise_hg, noise_lp and
+     - ``make views`` on the circuit of commit 59ea565: sp_hg, sp_lp, noise_hg, noise_lp and
        iip3_hg at the five corners on the schematic, Magic's netlist and the signed-off view
    * - crossings
-     - ``make -j4 crossings`` on the circuit of commit e4a3a06 (the note Corners and crossings)
-   * - tt
-     - ``signoff sim signoff/lna.toml mode dc --corner tt --samples 0`` at commit cc57497
+     - ``make -j4 crossings`` on the circuit of commit 59ea565 (the note Corners and crossings)
    * - sweeps
-     - ``make sweeps`` at commit 907380d, whose working tree held only changes to documents
+     - ``make sweeps`` on the circuit of commit 59ea565
    * - plots
-     - ``make plots`` at commit 907380d, then ``python3 doc/plots.py`` again at commit 2a94856,
-       which changed only the plots' source label; each plot's footnote names its commit
+     - ``make plots`` on the circuit of commit 59ea565; each plot's footnote names its commit
 
 Electrical characteristics
 --------------------------
 
-At 2.4 GHz unless stated, on the signed-off view, run CI. Worst is the worst of the five corners.
+At 2.4 GHz unless stated, on the signed-off view, run full. Worst is the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -190,94 +232,130 @@ At 2.4 GHz unless stated, on the signed-off view, run CI. Worst is the worst of 
      - Worst
    * - S21, high gain
      - 12 dB min
-     - 14.70 dB
-     - 14.09 dB (ss_hot)
+     - 14.55 dB
+     - 13.92 dB (ss_hot)
    * - S21, low power
      - 8 dB min
-     - 13.56 dB
-     - 12.99 dB (ss_hot)
+     - 13.36 dB
+     - 12.77 dB (ss_hot)
+   * - S21, gain step
+     - none
+     - -3.77 dB
+     - -4.60 to -2.79 dB (ss_hot, ff_cold)
+   * - Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz
+     - 15 dB min (project)
+     - 18.16 dB
+     - 17.76 dB (ff_cold)
    * - S21, high gain, 10 mismatch samples
      - 12 dB min
-     - 14.47 to 14.84 dB
+     - 14.41 to 14.69 dB
      - (tt only)
    * - S11 worst from 2.4 to 2.5 GHz, high gain
      - -7 dB max
-     - -19.9 dB
-     - -19.1 dB (ss_hot)
+     - -17.9 dB
+     - -17.2 dB (ff_cold)
    * - S11 worst from 2.4 to 2.5 GHz, low power
      - -6 dB max
-     - -16.1 dB
-     - -15.5 dB (ff_hot)
-   * - S22 worst from 2.4 to 2.5 GHz, high gain / low power
+     - -15.0 dB
+     - -14.4 dB (ff_cold)
+   * - S11 worst from 2.4 to 2.5 GHz, gain step
+     - -6 dB max (project)
+     - -9.8 dB
+     - -9.3 dB (ss_cold)
+   * - S22 worst from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -10.6 / -10.8 dB
-     - -9.7 / -9.9 dB (ss_cold)
-   * - S12 greatest from 2.4 to 2.5 GHz, high gain / low power
+     - -10.8 / -11.0 / -12.8 dB
+     - -9.9 / -10.1 dB (ss_cold) / -11.7 dB (ff_cold)
+   * - S12 greatest from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -41.8 / -41.8 dB
-     - -41.3 / -41.4 dB (ff_cold)
+     - -40.6 / -40.7 / -43.0 dB
+     - -40.1 / -40.3 / -42.3 dB (ff_cold)
    * - NF, high gain
      - 4 dB max (3 dB stretch at tt)
-     - 2.01 dB
-     - 2.45 dB (ss_hot)
-   * - NF, low power (run views)
+     - 2.17 dB
+     - 2.65 dB (ss_hot)
+   * - NF, low power (model bench's own run)
      - none
-     - 2.20 dB
-     - 2.66 dB (ss_hot)
+     - 2.37 dB
+     - 2.87 dB (ss_hot)
+   * - NF, gain step (model bench's own run)
+     - none
+     - 13.3 dB
+     - 14.6 dB (ss_hot)
    * - IIP3, high gain, tones at 2.440 and 2.460 GHz
      - -12 dBm min
-     - -9.03 dBm
-     - -9.65 dBm (ss_cold)
-   * - Rollett K from 1 to 6 GHz, high gain / low power
+     - -9.17 dBm
+     - -9.81 dBm (ss_cold)
+   * - IIP3, gain step, same tones
+     - -2 dBm min (project)
+     - +3.09 dBm
+     - +1.35 dBm (ss_cold)
+   * - Gain at -12 dBm against small signal, gain step
+     - within 1 dB (project)
+     - 0.23 dB lower
+     - 0.36 dB lower (ss_cold)
+   * - Rollett K from 1 to 6 GHz, high gain / low power / step
      - above 1
-     - 8.6 / 10.6
-     - 7.4 / 9.2 (ff_cold)
-   * - Rollett delta from 1 to 6 GHz, high gain / low power
+     - 8.3 / 10.3 / 68
+     - 7.2 / 8.9 / 58 (ff_cold)
+   * - Rollett delta from 1 to 6 GHz, high gain / low power / step
      - below 1
-     - 0.38 / 0.39
-     - 0.40 / 0.40 (ss_cold)
+     - 0.37 / 0.38 / 0.24
+     - 0.39 / 0.39 (ss_cold) / 0.25 (ss_hot)
    * - Supply power, high gain
      - 14 mW max at tt
-     - 8.13 mW
-     - 9.67 mW (ff_cold, no limit there)
+     - 8.01 mW
+     - 9.52 mW (ff_hot, no limit there)
    * - Supply power, low power
      - 10 mW max at tt
-     - 6.29 mW
-     - 7.51 mW (ff_cold, no limit there)
+     - 6.18 mW
+     - 7.36 mW (ff_cold, no limit there)
+   * - Supply current, gain step (mode bench)
+     - low power's or less (project)
+     - 4.68 mA (0.47 mA below low power)
+     - 0.42 mA below low power (ss_cold)
+   * - Supply current, power-down, IREF at 20 uA or zero
+     - 1 uA max (project)
+     - 0.018 uA
+     - 0.35 uA (ff_hot)
    * - Transient gain of a 2.44 GHz tone, high gain / low power
      - 12 / 8 dB min
-     - 14.60 / 13.46 dB
-     - 14.01 / 12.92 dB (ss_hot)
+     - 14.38 / 13.18 dB
+     - 13.77 / 12.61 dB (ss_hot)
    * - S21 with VDD through 0.25 to 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 14.54 / 13.38 dB at 2 nH
-     - 13.92 / 12.80 dB (ss_hot, 2 nH)
+     - 14.47 / 13.25 dB at 2 nH
+     - 13.84 / 12.67 dB (ss_hot, 2 nH)
    * - S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 13.96 / 12.92 dB at 0.5 nH
-     - 13.38 / 12.38 dB (ss_hot, 0.5 nH)
-   * - K with any wire in range, high gain / low power
+     - 13.95 / 12.84 dB at 0.5 nH
+     - 13.37 / 12.29 dB (ss_hot, 0.5 nH)
+   * - K with any wire in range, high gain / low power / step
      - above 1
-     - 3.5 / 4.4 (grounds at 0.5 nH)
-     - 3.0 / 3.8 (ff_cold, grounds at 0.5 nH)
-   * - Supply current settling to 2 % after MODE falls / rises
+     - 3.4 / 4.1 (grounds at 0.5 nH) / 19 or more
+     - 2.9 / 3.6 (ff_cold, grounds at 0.5 nH) / 16.8
+   * - Supply current settling to 2 % after a change between active states
      - 300 ns max
-     - 147 / 129 ns
-     - 192 / 168 ns (ff_hot)
+     - 167 ns (high gain to step)
+     - 218 ns (high gain to step, ff_hot)
+   * - Wake-up after EN rises: G1 within 1 % of its operating point
+     - 1000 ns max
+     - 539 ns
+     - 685 ns (ff_hot)
    * - Start-up from a VDD ramp until the bias is within 1 %
      - 1000 ns max
-     - 286 ns
-     - 298 ns (ss_hot)
+     - 342 ns
+     - 406 ns (ss_hot)
    * - Least VDS - VDSAT of the stack, follower and sink (schematic)
      - 100 mV min
-     - 289 mV
-     - 135 mV (ss_cold)
-   * - Model S21 against the transistors, greater error of the two modes
+     - 291 mV
+     - 137 mV (ss_hot)
+   * - Model S21 against the transistors, greater error of high gain and low power
      - 1 dB max
-     - 0.07 dB
-     - 0.11 dB (ss_hot)
+     - 0.08 dB
+     - 0.16 dB (ss_hot)
 
-S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg and sp_lp print. S22 is set by the
+S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_step print. S22 is set by the
 follower's output resistance (about 1/gm at 3.0 mA) behind Cout, and is worst at ss_cold.
 
 The specification asks for IIP3 on schematic transistors. Our iip3_hg bench simulates the signed-off
@@ -342,40 +420,87 @@ README gives all five corners.
 Supply current
 --------------
 
-From the mode bench at tt (run tt), against the budget of the plan at 1.2 V:
+From the mode bench (run full), against the budget of the plan at 1.2 V:
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
-     - Measured
-     - Budget
-     - Difference
+   * - State
+     - tt
+     - Range over the five corners
+     - Budget at tt
    * - High gain
-     - 6.77 mA (8.13 mW in run CI's tran)
+     - 6.68 mA (8.01 mW in tran)
+     - 6.12 to 7.22 mA
      - 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias)
-     - +0.97 mA
    * - Low power
-     - 5.24 mA (6.29 mW)
+     - 5.15 mA (6.18 mW in tran)
+     - 4.70 to 5.58 mA
      - 4.3 mA, 5.2 mW
-     - +0.94 mA
+   * - Gain step
+     - 4.68 mA
+     - 4.28 to 5.06 mA
+     - no more than low power
+   * - Power-down (power-down bench, IREF at 20 uA or zero)
+     - 0.018 uA
+     - 0.008 to 0.35 uA
+     - 1 uA
 
-Both differences are the follower's sink, 3.02 mA against its budget of 2.0 mA (dc bench at tt).
-Below 3.0 mA the cascade's IIP3 fell under the project's -11 dBm at the slow crossing with high
-rsil (the failure note on the gain spread). The branches run at their budget: M1 carries 1.985 mA
-and M2 1.480 mA at tt, and M1's current moves by 0.59 % at most between the modes (ss_hot, run
-CI). Both modes stay well inside the power limits of 14 and 10 mW. The mode change removes
-1.54 mA at tt (M2 and its replica branch), and the row on it asks for 1.2 mA at every corner
-(1.44 mA at ss_cold).
+The excess of high gain and low power over their budgets is the follower's sink, 2.97 mA at tt
+against its budget of 2.0 mA (dc bench). Below 3.0 mA the cascade's IIP3 fell under the project's
+-11 dBm at the slow crossing with high rsil (the failure note on the gain spread). M1 carries
+1.963 mA at tt and moves by 0.59 % at most between the modes (ss_hot). Both modes stay well inside
+the power limits of 14 and 10 mW. The mode change removes 1.52 mA at tt (M2 and its replica
+branch), and the row on it asks for 1.2 mA at every corner (1.42 mA at ss_cold). The gain step
+sheds five of the sink's 30 fingers, since its output is 18 dB below high gain's, and draws 0.42
+to 0.52 mA less than low power. In power-down the current is M5 and M6's leakage through the open
+footer and the distribution's, largest at ff_hot, and it agrees within 0.6 % with IREF at 20 uA
+and at zero.
 
-Mode change
------------
+State changes
+-------------
 
-MODE falls from high gain to low power and rises back in the mode bench (1.65 us, no RF). The
-supply current is within 2 % of its final value 147 ns after MODE falls and 129 ns after it rises
-at tt, and 192 and 168 ns at ff_hot, the slowest corner (run CI). VB2 and CG2 sit within 0.41 mV of
-ground in low-power mode. The step of VB2 reaches G1 through Cc2, and G1 recovers through Rb1
-against its 6 pF, which sets the time.
+The mode bench runs without RF through all twelve changes between the four states, one pin at a
+time: high gain, low power, step, low power, power-down, low power, high gain, step, power-down,
+step, high gain, power-down and high gain. It reads the time until the supply current stays within
+2 % of its final value after each change, or below 1 uA after a change into power-down (run full):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Limit
+     - tt
+     - Worst (corner)
+   * - High gain to low power / back
+     - 300 ns
+     - 149 / 130 ns
+     - 193 / 166 ns (ff_hot)
+   * - High gain to step / back
+     - 300 ns
+     - 167 / 131 ns
+     - 218 / 167 ns (ff_hot)
+   * - Low power to step / back
+     - 300 ns
+     - 7 / 26 ns
+     - 10 ns (ss_hot) / 31 ns (ff_hot)
+   * - High gain, low power or step into power-down
+     - 1000 ns
+     - 196 to 198 ns
+     - 348 to 351 ns (ff_hot)
+   * - Power-down to high gain / low power / step
+     - 1000 ns
+     - 500 / 558 / 400 ns
+     - 584 / 656 / 490 ns (ff_hot)
+
+The step of VB2 at a change of M2's state reaches G1 through Cc2, and G1 recovers through Rb1
+against its 6 pF, which sets the time between high gain and the other active states. Between low
+power and the step only the cascode gates, the shunt and five sink fingers switch. After EN rises
+the bias settles first (VB1, VB2 and VBF within 1 % in 341 ns at most), and G1 last, within
+685 ns at ff_hot (wake-up bench). G1 charges through Rb1 and must also charge the shunt's 2 pF
+through the rhigh of about 50 kOhm that holds the shunt's far side at S. VB2 and CG2 sit within 0.40 mV of ground in low power, the twin's gate
+stays within 2.7 mV of ground on the way out of power-down, and every gate group held off
+through a change stays within 4.9 mV.
 
 .. image:: plot_mode.png
 
@@ -414,36 +539,40 @@ S-parameters
 The model
 ---------
 
-model/ holds the LNA's equations in Python. It is a nodal description of seven nodes (RFIN, G1,
-G2, S, D, the follower's output OUTB and the die's VDD behind its bond wire) whose admittances
-come from block simulations at the same corner, so the model follows the corner and the drawn
-core:
+model/ holds the LNA's equations in Python. It is a nodal description of eight nodes (RFIN, G1,
+G2, S, D, the follower's output OUTB, the die's VDD behind its bond wire, and SHB, the input
+shunt's switch) whose admittances come from block simulations at the same corner and state, so
+the model follows the corner, the mode and the drawn core:
 
 - benches/model_blocks.sp puts the signed-off lna_core and lna_buffer between bias tees and takes
-  their admittance at G1, G2, S, D, the follower's input and its output from 1 to 5 GHz. Each entry
-  is fitted as g + jwc + w^2 h.
+  their admittance at G1, G2, S, D, SHB, the core's own VDD pin, the follower's input and its
+  output from 1 to 5 GHz, with the cascode gates on their own MIMs. Each entry is fitted as
+  g + jwc + w^2 h.
 - benches/model_passives.sp gives the admittance of Cin, Cc2, Cout, Rd (its PMOS, rsil and rppd,
-  both ends at VDD), the damped decoupling and the Rb chains at the corner, with their sizes from
-  the top level.
+  both ends at VDD), the damped decoupling, the input shunt's MIM and rppd and the Rb chains at
+  the corner, with their sizes from the top level.
 - benches/model_poly.sp holds S and D at their operating levels and sweeps each gate, and sweeps
-  the follower's input and output, for the Taylor coefficients of the drain currents and of the
-  follower's current.
+  the follower's input and output, for the Taylor coefficients of M1's current into S, of the
+  drain currents and of the follower's current.
 - benches/model_noise.sp gives the short-circuit noise current at D and at the follower's output.
 
 From these the model gives Zin and S11, the voltage gain to the gates, the effective
 transconductance, the drain tank with Rd and the follower into 50 ohm, hence S21. Ls carries the
 nominal GNDRF wire, and the die's VDD the nominal VDD wire with the decoupling, through which the
-follower's drain current returns. NF is the sum of eleven sources referred to the output (the gate
-coil, Cin, Cc2, Rb1, Rb2, M1's and M2's gate resistance, the channels, Ls, Ld with Rd, and the
-follower). IIP3 is a Volterra series in the same network: the second-order currents of M1, M2 and
-the follower return to their controlling voltages at the tone spacing and at twice the tone, and
-mix with the tones again. The coils and thermal noise take the temperature, and the fitted
-parameters take the process, supply and temperature of their block run. Rd enters as a linear
-admittance: the PMOS's own nonlinearity is not in the Volterra series.
+follower's drain current and, in the gain step, the twin's share of M1's current return. NF is the
+sum of thirteen sources referred to the output (the gate coil, Cin, Cc2, Rb1, Rb2, M1's and M2's
+gate resistance, the channels, Ls, Ld with Rd, the follower, the input shunt and its switch).
+IIP3 is a Volterra series in the same network: M1's nonlinear current enters S and leaves D and
+VDD in the ratio of its fitted drain and source transconductances, and the second-order currents
+of M1, M2 and the follower return to their controlling voltages at the tone spacing and at twice
+the tone, and mix with the tones again. The coils and thermal noise take the temperature, and the
+fitted parameters take the process, supply and temperature of their block run. Rd enters as a
+linear admittance: the PMOS's own nonlinearity is not in the Volterra series.
 
-The model bench fits all of this, runs the whole LNA's sp_hg, sp_lp, noise_hg and noise_lp decks
-on the same netlist, and prints both. Its S21 is held to 1 dB of the transistors in both modes by
-the row model_s21 at every corner. Against the transistors (run CI):
+The model bench fits all of this in high gain, low power and the gain step, runs the whole LNA's
+sp_hg, sp_lp, sp_step and noise decks on the same netlist, and prints both. Its S21 is held to
+1 dB of the transistors in high gain and low power by the row model_s21 at every corner. Against
+the transistors (run full):
 
 .. list-table::
    :header-rows: 1
@@ -451,39 +580,53 @@ the row model_s21 at every corner. Against the transistors (run CI):
    * - Corner
      - S21 hg, model / transistors (dB)
      - S21 lp, model / transistors (dB)
+     - S21 step, model / transistors (dB)
      - NF hg, model / transistors (dB)
-     - IIP3, model / transistors (dBm)
+     - IIP3 hg, model / transistors (dBm)
+     - IIP3 step, model / transistors (dBm)
    * - tt
-     - 14.77 / 14.70
-     - 13.54 / 13.56
-     - 2.08 / 2.01
-     - -10.49 / -9.03
+     - 14.54 / 14.55
+     - 13.29 / 13.36
+     - -3.63 / -3.77
+     - 2.21 / 2.17
+     - -10.42 / -9.17
+     - +5.35 / +3.09
    * - ss_cold
-     - 14.38 / 14.30
-     - 13.25 / 13.25
-     - 1.86 / 1.85
-     - -10.69 / -9.65
+     - 14.19 / 14.22
+     - 13.04 / 13.11
+     - -4.01 / -4.21
+     - 1.97 / 1.99
+     - -10.61 / -9.81
+     - +3.67 / +1.35
    * - ss_hot
-     - 14.07 / 14.09
-     - 12.88 / 12.99
-     - 2.53 / 2.45
-     - -10.59 / -9.33
+     - 13.82 / 13.92
+     - 12.62 / 12.77
+     - -4.49 / -4.59
+     - 2.69 / 2.65
+     - -10.56 / -9.47
+     - +4.81 / +2.46
    * - ff_cold
-     - 15.40 / 15.29
-     - 14.18 / 14.16
-     - 1.73 / 1.67
-     - -9.97 / -8.67
+     - 15.16 / 15.14
+     - 13.91 / 13.95
+     - -2.64 / -2.79
+     - 1.84 / 1.81
+     - -9.92 / -8.87
+     - +4.94 / +2.82
    * - ff_hot
-     - 15.27 / 15.27
-     - 14.01 / 14.11
-     - 2.34 / 2.20
-     - -10.30 / -8.77
+     - 15.00 / 15.06
+     - 13.73 / 13.86
+     - -2.93 / -2.94
+     - 2.48 / 2.38
+     - -10.21 / -8.86
+     - +6.22 / +3.91
 
-The model's S21 is within 0.11 dB of the transistors' and its NF 0.01 to 0.14 dB above it. Its
-IIP3 reads 1.04 to 1.53 dB below the two-tone transient, more than the plan's 1 dB. That error is
-on the safe side for the sweeps below, and it is listed in signoff/pending as model:iip3_error
-until its project rows are built. The IIP3 column of the transistors is iip3_hg at the corner; the
-model's comes from the fit at the same corner.
+The model's S21 is within 0.16 dB of the transistors' in high gain and low power and within 0.21 dB
+in the step, and its NF in high gain 0.02 dB below to 0.10 dB above theirs. Its IIP3 reads 0.80 to
+1.35 dB below the two-tone transient in high gain, more than the plan's 1 dB, and 2.12 to 2.35 dB
+above it in the step. Both errors are listed in signoff/pending as model:iip3_error until their
+project rows are built. In the step the model's NF reads 0.53 to 0.98 dB below the transistors'
+(printed by the model bench, no row). The IIP3 columns of the transistors are iip3_hg and
+iip3_step at the corner; the model's come from the fit at the same corner.
 
 Sweeps
 ------
@@ -531,17 +674,23 @@ Layout
 
 .. image:: lna_core_layout.png
 
-lna_core as drawn by layout/lna_core.tcl passes the kit's DRC and LVS (150 devices, 13 ports) and
+lna_core as drawn by layout/lna_core.tcl passes the kit's DRC and LVS (184 devices, 19 ports) and
 our own rule script (largest distance from N+ to a substrate tie 12.03 um, no wide-line spacing
-violation), run CI. Each replica is a finger of its own array's row, parted from the array by a
-tie-off finger, and every row of M1 to M4 ends in a dummy finger at each end. The kit's antenna
-rules were not run: signoff runs none, and the antenna bench is not built yet.
+violation), run full. The cell is about 98 x 102 um. Each replica is a finger of its own array's
+row, parted from the array by a tie-off finger, and every row of M1 to M4 ends in a dummy finger at
+each end. M3's row holds the twin of the steered slices, the steered slices and the kept slice in
+one diffusion, with every A1 column shared by two fingers. The kit's antenna rules were not run:
+signoff runs none, and the antenna bench is not built yet.
 
 Not covered
 -----------
 
-- The gain-step mode for strong blockers and power-down are not built (signoff/pending, gain_step).
 - IIP3 in low-power mode has no limit and no transistor bench. iip3_hg has no mismatch samples.
+- The model's IIP3 is 0.80 to 1.35 dB low in high gain and 2.12 to 2.35 dB high in the step against
+  the transistors, and has no project row yet.
+- The sink mirror's ratio runs from 0.94 to 1.07 over the corners (dc) and has no row yet.
 - Noise in low-power mode, noise_split and the noise sweeps are not run by CI, since no row holds
   them.
-- lna_buffer is not drawn; it is simulated from its schematic.
+- lna_buffer is not drawn; it is simulated from its schematic. iip3_hg and iip3_step read the sink
+  current by device name, which an extraction of the buffer would rename.
+- No Touchstone file is written.

@@ -85,9 +85,10 @@ def band(axes):
 # S-PARAMETERS
 def plot_sparameters(corners, colours, source):
     figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 4))
-    for mode, (label, style) in MODES.items():
+    for mode, (label, style) in (MODES | {"step": ("gain step", ":")}).items():
         for corner in corners:
-            table = simulate(f"sp_{mode}", corner, "sp.dat")
+            # sp_step writes high gain and the step to files of their own
+            table = simulate(f"sp_{mode}", corner, "sp_step.dat" if mode == "step" else "sp.dat")
             frequency = sweep(table, 1e9, 6e9)
             s21 = table.column("s_2_1", complex_valued=True)
             s11 = table.column("s_1_1", complex_valued=True)
@@ -99,6 +100,7 @@ def plot_sparameters(corners, colours, source):
     gain.axhline(8, ls="--", color="0.5", lw=1, label="limit, low power")
     match.hlines(-7, 2.4, 2.5, ls="--", color="k", lw=2)
     match.hlines(-6, 2.4, 2.5, ls="--", color="0.5", lw=2)
+    gain.set_ylim(bottom=-10)
 
     gain.set_title("S21, limits at 2.4 GHz", fontsize=9)
     match.set_title("S11, limits from 2.4 to 2.5 GHz (shaded)", fontsize=9)
@@ -138,32 +140,34 @@ def plot_noise(corners, colours, source):
     save(figure, "plot_noise.png", source)
 
 
-# MODE CHANGE
+# STATE CHANGES
 def plot_mode(corner, source):
     table = simulate("mode", corner, "mode.dat")
     table.expect_scale("time")
     time = table.scale * 1e9
-    mode = table.column("v(mode)")
-    edges = crossings(time, mode, (mode.max() + mode.min()) / 2)
-    if [kind for _, kind in edges] != ["fall", "rise"]:
-        raise PlotError(f"{table.path}: MODE must fall once and then rise once, "
-                        f"found {[kind for _, kind in edges]}")
+    pins = {name: table.column(f"v({name})") for name in ("mode", "step", "en")}
+    edges = sorted((edge, name) for name, values in pins.items()
+                   for edge, _ in crossings(time, values, (values.max() + values.min()) / 2))
+    if len(edges) != 12:
+        raise PlotError(f"{table.path}: {len(edges)} pin edges, the mode bench makes 12 changes")
 
     traces = [
         (-1e3 * table.column("vdd#branch"), "Supply\ncurrent (mA)"),
-        (table.column("v(xdut.vb2)"), "VB2 (V)"),
+        (table.column("v(xdut.cga)"), "CGA (V)"),
+        (table.column("v(xdut.cgb)"), "CGB (V)"),
         (table.column("v(xdut.cg2)"), "CG2 (V)"),
-        (mode, "MODE (V)"),
-    ]
-    figure, panels = plt.subplots(len(traces), 1, sharex=True, figsize=(7, 5.5))
+    ] + [(values, f"{name.upper()} (V)") for name, values in pins.items()]
+    figure, panels = plt.subplots(len(traces), 1, sharex=True, figsize=(8, 7.5))
     for axes, (values, label) in zip(panels, traces):
-        axes.plot(time, values, color="tab:blue")
-        for edge, _ in edges:
-            axes.axvspan(edge, edge + 300, color="tab:orange", alpha=0.15, lw=0)
-        axes.set_ylabel(label, fontsize=9)
+        axes.plot(time, values, color="tab:blue", lw=1)
+        for edge, name in edges:
+            # A change into or out of power-down is held to 1000 ns, the others to 300 ns
+            window = 1000 if name == "en" else 300
+            axes.axvspan(edge, edge + window, color="tab:orange", alpha=0.15, lw=0)
+        axes.set_ylabel(label, fontsize=8)
         axes.grid(alpha=0.3)
-    panels[0].set_title(f"Mode change at {corner}, shaded: 300 ns settling window after each MODE edge",
-                        fontsize=9)
+    panels[0].set_title(f"State changes at {corner}, shaded: the settling window after each pin edge "
+                        "(300 ns, 1000 ns for EN)", fontsize=9)
     panels[-1].set_xlabel("Time (ns)")
     panels[-1].set_xlim(time[0], time[-1])
     figure.tight_layout(rect=(0, 0.02, 1, 1))
@@ -211,7 +215,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draws the datasheet's plots into doc/ from signoff sim runs.")
     parser.add_argument("--corners", default="tt,ss_hot,ff_cold",
                         help="corners of the S-parameter and noise plots, comma-separated (default tt,ss_hot,ff_cold)")
-    parser.add_argument("--mode-corner", default="tt", help="corner of the mode-change plot (default tt)")
+    parser.add_argument("--mode-corner", default="tt", help="corner of the state-change plot (default tt)")
     parser.add_argument("plots", nargs="*", metavar="PLOT",
                         help=f"plots to draw, of {', '.join(PLOTS)} (default all)")
     args = parser.parse_args()

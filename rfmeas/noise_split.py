@@ -12,6 +12,8 @@ GROUPS = [
     ("switches", r"xdut\.xcore\.(xmode\.xm[np](8|9|10)|xpair\.xmsh)\."),
     ("bias_generator", r"xdut\.xcore\.x(bias|mode)\.|xiref\."),
     ("cascode_gates", r"xdut\.(xrcg1|xccg)"),
+    # The input shunt's rppd and the rhigh that holds its switch's node at S
+    ("input_shunt", r"xdut\.(xrsh|xcsh)"),
     ("pair", r"xdut\.xcore\.xpair\."),
     # The extraction flattens the core and renumbers its devices, so pair and bias generator merge
     ("core_extracted", r"xdut\.xcore\."),

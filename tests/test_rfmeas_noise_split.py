@@ -86,6 +86,15 @@ class NoiseSplitTest(FigureCase):
         self.assertAlmostEqual(figures["pair_share_pct"], 100 * 9 / 20, places=3)
         self.assertAlmostEqual(figures["bias_share_pct"], 100 * 11 / 20, places=3)
 
+    def test_input_shunt_grouped(self):
+        devices = {"n.xdut.xrsh.nr1": 1e-10, "n.xdut.xrshb.nr1": 2e-10, "n.xdut.xrb1_3.nr1": 4e-10}
+        whole = sum(value ** 2 for value in devices.values())
+        self.write(devices=devices, output=math.sqrt(whole))
+        figures = self.measure("noise_split")
+        self.assertAlmostEqual(figures["input_shunt_share_pct"], 100 * 5 / 21, places=3)
+        self.assertAlmostEqual(figures["gate_bias_share_pct"], 100 * 16 / 21, places=3)
+        self.assertEqual(figures["other_share_pct"], 0)
+
     def test_missing_source_fails(self):
         devices = dict(DEVICES)
         del devices["n.xdut.xrb1_10.nr1"]
