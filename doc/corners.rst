@@ -240,8 +240,7 @@ signed-off view and with ``--schematic``:
 Share of the added noise     Schematic   Signed-off view
 ===========================  ==========  ================
 Rb1 and Rb2 chains           18.3 %      17.1 %
-Gate-group and shunt         0.25 %      (in the core)
-switches
+Gate-group, shunt switches   0.25 %      (in the core)
 lna_bias and lna_mode        1.43 %      (in the core)
 CG1 and CG2 filters          0.01 %      0.01 %
 Input shunt's resistors      1.64 %      2.03 %
