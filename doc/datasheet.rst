@@ -359,8 +359,9 @@ S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_st
 follower's output resistance (about 1/gm at 3.0 mA) behind Cout, and is worst at ss_cold.
 
 The specification asks for IIP3 on schematic transistors. Our iip3_hg bench simulates the signed-off
-view like every other bench. The schematic gives the same IIP3 within 0.03 dB at each corner (run
-views).
+view like every other bench. The schematic, with 0.32 to 0.47 dB more gain, gives 0.21 to 0.35 dB
+less IIP3 at each corner: -9.45 dBm at tt and -10.02 dBm at worst (ss_cold), 1.98 dB inside the
+specification's limit (run views).
 
 Crossings
 ---------
@@ -384,38 +385,39 @@ Run views, at tt and at the worst corner of the signed-off view for each figure:
      - Magic's netlist
      - Signed-off view
    * - S21 hg, tt / ss_hot (dB)
-     - 14.79 / 14.17
-     - 15.67 / 15.01
-     - 14.70 / 14.09
+     - 14.94 / 14.32
+     - 15.72 / 15.06
+     - 14.55 / 13.92
    * - S21 lp, tt / ss_hot (dB)
-     - 13.68 / 13.08
-     - 14.51 / 13.86
-     - 13.56 / 12.99
-   * - S11 hg, tt / ss_hot (dB)
-     - -19.9 / -17.5
-     - -10.5 / -9.7
-     - -19.9 / -19.1
-   * - S11 lp, tt / ff_hot (dB)
-     - -16.6 / -15.6
-     - -10.0 / -9.5
-     - -16.1 / -15.5
+     - 13.84 / 13.23
+     - 14.51 / 13.85
+     - 13.36 / 12.78
+   * - S11 hg, tt / ff_cold (dB)
+     - -22.5 / -22.0
+     - -12.4 / -13.5
+     - -17.9 / -17.2
+   * - S11 lp, tt / ff_cold (dB)
+     - -17.6 / -17.6
+     - -11.8 / -13.1
+     - -15.0 / -14.4
    * - NF hg, tt / ss_hot (dB)
-     - 1.96 / 2.38
-     - 1.83 / 2.25
-     - 2.01 / 2.45
+     - 2.05 / 2.50
+     - 1.93 / 2.38
+     - 2.17 / 2.65
    * - NF lp, tt / ss_hot (dB)
-     - 2.16 / 2.61
-     - 2.07 / 2.52
-     - 2.20 / 2.66
+     - 2.25 / 2.73
+     - 2.16 / 2.65
+     - 2.37 / 2.87
    * - IIP3 hg, tt / ss_cold (dBm)
-     - -9.03 / -9.62
-     - -10.02 / -10.59
-     - -9.03 / -9.65
+     - -9.45 / -10.02
+     - -10.36 / -10.93
+     - -9.17 / -9.81
 
 Magic's netlist drops the gate fringe and overlap that the kit's model takes out for pre_layout=0,
-so it reads about 1 dB more gain and a match off centre (S11 -9.0 dB in low power at ss_hot), and
-S21 in high gain leaves the project's 13 to 16 dB window at ff_cold and ff_hot (16.31 dB). The
-README gives all five corners.
+so it reads 1.10 to 1.25 dB more gain and a match off centre (S11 -10.7 dB in low power at
+ss_hot), and S21 in high gain leaves the project's 13 to 16 dB window at ff_cold and ff_hot
+(16.34 dB). The signed-off view reads 0.32 to 0.47 dB less gain in high gain than the schematic,
+with the extracted wiring of the redrawn core (833 fF). The README gives all five corners.
 
 Supply current
 --------------
@@ -520,13 +522,13 @@ high gain (run views, signed-off view):
      - ff_cold
      - ff_hot
    * - NF, low power
-     - 2.20 dB
-     - 1.99 dB
-     - 2.66 dB
-     - 1.83 dB
-     - 2.42 dB
+     - 2.37 dB
+     - 2.14 dB
+     - 2.87 dB
+     - 1.97 dB
+     - 2.61 dB
 
-Low power costs 0.14 to 0.22 dB of NF against high gain at the same corner, because M2's
+Low power costs 0.15 to 0.23 dB of NF against high gain at the same corner, because M2's
 transconductance is gone while the input network's losses stay.
 
 .. image:: plot_noise.png

@@ -180,36 +180,38 @@ IREF at 20 uA and at zero.
 
 `make views` runs sp_hg, sp_lp, noise_hg, noise_lp and iip3_hg at the five corners on each of the
 core's three netlists, and `python3 doc/tables.py views` prints the table. The run was of the
-circuit of commit e4a3a06 on 2026-12-24.
+circuit of commit 59ea565 on 2026-12-24.
 
 | View | Corner | S21 hg (dB) | S11 hg (dB) | S21 lp (dB) | S11 lp (dB) | NF hg (dB) | NF lp (dB) | IIP3 hg (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| Schematic | tt | 14.79 | -19.9 | 13.68 | -16.6 | 1.96 | 2.16 | -9.03 |
-| Schematic | ss_hot | 14.17 | -17.5 | 13.08 | -14.8 | 2.38 | 2.61 | -9.34 |
-| Schematic | ss_cold | 14.35 | -21.1 | 13.32 | -18.0 | 1.80 | 1.95 | -9.62 |
-| Schematic | ff_cold | 15.39 | -23.3 | 14.30 | -18.8 | 1.63 | 1.79 | -8.66 |
-| Schematic | ff_hot | 15.41 | -19.3 | 14.28 | -15.6 | 2.14 | 2.37 | -8.80 |
-| Magic's netlist | tt | 15.67 | -10.5 | 14.51 | -10.0 | 1.83 | 2.07 | -10.02 |
-| Magic's netlist | ss_hot | 15.01 | -9.7 | 13.86 | -9.0 | 2.25 | 2.52 | -10.28 |
-| Magic's netlist | ss_cold | 15.23 | -10.9 | 14.17 | -10.6 | 1.67 | 1.85 | -10.59 |
-| Magic's netlist | ff_cold | 16.31 | -11.5 | 15.18 | -11.2 | 1.51 | 1.69 | -9.68 |
-| Magic's netlist | ff_hot | 16.31 | -10.3 | 15.10 | -9.5 | 2.02 | 2.29 | -9.79 |
-| Signed-off view | tt | 14.70 | -19.9 | 13.56 | -16.1 | 2.01 | 2.20 | -9.03 |
-| Signed-off view | ss_hot | 14.09 | -19.1 | 12.99 | -15.9 | 2.45 | 2.66 | -9.33 |
-| Signed-off view | ss_cold | 14.30 | -20.5 | 13.26 | -16.9 | 1.85 | 1.99 | -9.65 |
-| Signed-off view | ff_cold | 15.29 | -19.6 | 14.16 | -15.8 | 1.67 | 1.83 | -8.67 |
-| Signed-off view | ff_hot | 15.27 | -19.3 | 14.11 | -15.5 | 2.20 | 2.42 | -8.77 |
+| Schematic | tt | 14.94 | -22.5 | 13.84 | -17.6 | 2.05 | 2.25 | -9.45 |
+| Schematic | ss_hot | 14.32 | -19.8 | 13.23 | -16.1 | 2.50 | 2.73 | -9.77 |
+| Schematic | ss_cold | 14.54 | -23.2 | 13.51 | -18.9 | 1.89 | 2.04 | -10.02 |
+| Schematic | ff_cold | 15.52 | -22.0 | 14.43 | -17.6 | 1.70 | 1.86 | -9.12 |
+| Schematic | ff_hot | 15.53 | -21.9 | 14.43 | -16.7 | 2.23 | 2.46 | -9.21 |
+| Magic's netlist | tt | 15.72 | -12.4 | 14.51 | -11.8 | 1.93 | 2.16 | -10.36 |
+| Magic's netlist | ss_hot | 15.06 | -11.5 | 13.85 | -10.7 | 2.38 | 2.65 | -10.64 |
+| Magic's netlist | ss_cold | 15.32 | -12.8 | 14.21 | -12.4 | 1.77 | 1.95 | -10.93 |
+| Magic's netlist | ff_cold | 16.34 | -13.5 | 15.17 | -13.1 | 1.59 | 1.77 | -10.07 |
+| Magic's netlist | ff_hot | 16.31 | -12.2 | 15.07 | -11.3 | 2.13 | 2.39 | -10.10 |
+| Signed-off view | tt | 14.55 | -17.9 | 13.36 | -15.0 | 2.17 | 2.37 | -9.17 |
+| Signed-off view | ss_hot | 13.92 | -18.3 | 12.78 | -15.6 | 2.65 | 2.87 | -9.47 |
+| Signed-off view | ss_cold | 14.22 | -18.1 | 13.11 | -15.6 | 1.99 | 2.14 | -9.81 |
+| Signed-off view | ff_cold | 15.14 | -17.2 | 13.95 | -14.4 | 1.81 | 1.97 | -8.87 |
+| Signed-off view | ff_hot | 15.06 | -17.7 | 13.86 | -14.7 | 2.38 | 2.61 | -8.86 |
 
 Magic's extraction gives every MOS pre_layout=0, with which the kit's model shortens the overlap and
 drops the gate fringe that it expects an extractor to add back, and Magic adds none of it. Its
-netlist is therefore lighter than silicon: on it S21 reads 0.87 to 1.04 dB higher, the match moves
-off centre (S11 -9.0 dB in low power at ss_hot), and S21 in high gain leaves the project's window
-at ff_cold and ff_hot (16.31 dB against 16), the one row that this run missed on that netlist. The
-signed-off view puts pre_layout=1 back and keeps Magic's wiring. It sits 0.05 to 0.17 dB below
-the schematic in S21 and 0.04 to 0.07 dB above it in NF at each corner, with the extracted wiring
-(687 fF and 36 resistors) and the drawn junction areas as the only differences, and the design is
-centred on it. The failure note on the input match after
-extraction tells how the first drawn core was tuned on Magic's netlist.
+netlist is therefore lighter than silicon: on it S21 in high gain reads 1.10 to 1.25 dB above the
+signed-off view, the match moves off centre (S11 -10.7 dB in low power at ss_hot), and S21 in high
+gain leaves the project's window at ff_cold and ff_hot (16.34 dB against 16), the one row that this
+run missed on that netlist. The signed-off view puts pre_layout=1 back and keeps Magic's wiring. It
+sits 0.32 to 0.47 dB below the schematic in S21 in high gain (0.40 to 0.57 dB in low power) and 0.10
+to 0.15 dB above it in NF at each corner, with the extracted wiring (833 fF and 36 resistors) and
+the drawn junction areas as the only differences, more than on the previous drawing because M3's row
+and the D and A1 wiring grew with the gain step. Its IIP3 is 0.21 to 0.35 dB above the schematic's,
+since its gain is lower. The design is centred on the signed-off view. The failure note on the input
+match after extraction tells how the first drawn core was tuned on Magic's netlist.
 
 ### Margins
 
