@@ -7,7 +7,8 @@ review. Each finding below is a case that failed on paper, the fix that the plan
 bench or run that now covers it. A second reading of the plan added case 13. Cases 14 and 15 were
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
-The review of the drawn core gave cases 27 to 42, in the last section.
+The review of the drawn core gave cases 27 to 42, and the review of the signed-off view with the
+real ground cases 43 to 46. The last two sections hold them.
 
 .. list-table::
    :header-rows: 1
