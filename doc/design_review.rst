@@ -8,7 +8,8 @@ bench or run that now covers it. A second reading of the plan added case 13. Cas
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
 The review of the drawn core gave cases 27 to 42, and the review of the signed-off view with the
-real ground cases 43 to 46. The last two sections hold them.
+real ground cases 43 to 46. The last two sections hold them, except cases 31, 32, 35, 40, 44 and
+45, which belong to IIP3 in every mode, the buffer's layout and the antennas, still to come.
 
 .. list-table::
    :header-rows: 1
