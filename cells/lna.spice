@@ -24,10 +24,10 @@ Xls S GNDRF spiral l=1.35n  ; real part of Zin near 45 ohm with the gate resista
 XCsh G1 SHA cap_cmim w=36.5u l=36.5u  ; 2 pF, blocks G1's bias
 XRsh SHA SHB VSS rppd w=4u l=2.4u  ; 175 ohm, with the switch about 200 ohm
 * The open switch leaves SHA and SHB floating, and they keep the charge that a power-down pushed
-* through the MIM, so closing the switch dropped G1 by 100 mV. XRshb holds them at S. Its value
-* trades 0.04 dB of NF at ss_hot (20 kOhm cost 0.09 dB) against G1's wake-up, which it slows
-* from 380 to 675 ns at ff_hot.
-XRshb SHB S VSS rhigh w=0.5u l=18u  ; about 50 kOhm
+* through the MIM, so closing the switch dropped G1 by 100 mV. XRshb holds them at S. G1 drags
+* the 2 pF through it, which slows VB1 and G1: with 50 kOhm VB1 took 524 ns to settle at the slow
+* crossing with high rsil and IREF 10 % high, against 500 ns. 20 kOhm costs 0.09 dB of NF at ss_hot.
+XRshb SHB S VSS rhigh w=0.5u l=7u  ; about 20 kOhm
 
 * GATE BIAS
 * At 2.4 GHz a long rsil line is a distributed RC and conducts like a much smaller resistor, while

@@ -14,8 +14,20 @@ Cause:
   lifts it back. SHA keeps whatever charge the last power-down left, until leakage drains it.
 - Closing the switch then pulls SHA to S at once, and the MIM carries that step into G1's 6 pF.
 
-Fix: an rhigh of about 50 kOhm holds SHB at S while the switch is open. High gain to step then
-settles in 211 ns at ff_hot. NF in high gain rose by 0.04 dB at ss_hot (2.479 to 2.515 dB) and
-0.02 dB at tt, and G1's wake-up after EN rises grew from 380 to 675 ns at ff_hot, inside the
-1000 ns row. 20 kOhm cost 0.09 dB of NF at ss_hot for a wake-up of 550 ns. These are
-noise_hg, mode and wakeup runs on the schematic.
+Fix: an rhigh holds SHB at S while the switch is open. G1 must then also charge the 2 pF through
+it, which slows G1's wake-up and VB1's settling through Rb1, so its value trades noise against
+time. Runs on the schematic (noise_hg, mode, wakeup) and at the crossing ss_wcs_hot with IREF at
+22 uA (bias on the signed-off view):
+
+============  ===============  ===================  ===================  ======================
+rhigh         NF hg, ss_hot    High gain to step,   G1 wake-up, ff_hot   VB1 settling, crossing
+                               ff_hot
+============  ===============  ===================  ===================  ======================
+none          2.479 dB         303.7 ns             380 ns               (not run)
+50 kOhm       2.515 dB         211 ns               675 ns               524 ns
+20 kOhm       2.568 dB         212 ns               550 ns               472 ns
+10 kOhm       (not run)        (not run)            (not run)            452 ns
+============  ===============  ===================  ===================  ======================
+
+50 kOhm was taken first and missed the bias row's 500 ns at that crossing in `make crossings`.
+The LNA keeps about 20 kOhm, and the cost is 0.09 dB of NF at ss_hot.
