@@ -280,10 +280,11 @@ Corners and crossings:
   whose PMOS takes its source from the filtered rail, with a MIM of 2 pF or more to GNDRF after the
   switch. noise_split on the schematic gives the switches 0.25 to 0.32 % of the added noise at
   ss_hot and tt. On VSS the bypasses would cost K (case 46 of the design review).
-- The open shunt's far side is held at S by about 50 kOhm of rhigh. Left floating it kept the
+- The open shunt's far side is held at S by about 20 kOhm of rhigh. Left floating it kept the
   charge that the last power-down pushed through the 2 pF, and closing the switch dropped G1 by
-  100 mV (the failure note on the input shunt's stale charge). It costs 0.04 dB of NF at ss_hot
-  and slows G1's wake-up to 685 ns at ff_hot.
+  100 mV (the failure note on the input shunt's stale charge). G1 must also charge the 2 pF
+  through it, so it slows G1's wake-up and VB1's settling. 50 kOhm let VB1 take 524 ns at the
+  slow crossing with high rsil and IREF 10 % high, and 20 kOhm costs 0.09 dB of NF at ss_hot.
 - In the step the twin takes four fifths of M1's current off Ld's DC drop, so D and OUTB rise by
   16 mV and M6 drew more through its output conductance: the step drew 12 to 16 uA more than low
   power. Five of M6's 30 fingers now stand on a footer of their own whose gate is CGA, so the
@@ -375,7 +376,7 @@ make gds         # draws lna_core with Magic into build/layout/lna_core.gds
 make layout      # the GDS, then the signed-off view build/signedoff/lna_core.spice
 make views       # five benches at five corners on the schematic, Magic's netlist and the signed-off view
 make -j4 crossings  # the short benches at the crossings of process, passives, supply and IREF
-make sweeps      # the model over mode, supply and temperature at each process, about 4 minutes
+make sweeps      # the model over mode, supply and temperature at each process, about 20 minutes
 make plots       # the sweeps, then the datasheet's plots into doc/ and the layout picture
 ```
 
