@@ -96,8 +96,8 @@ XMS VB1 IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one reference unit, 10 uA th
 * POWER-DOWN CLAMPS
 * EN low holds the distribution's gate at VDD and VB1 and VBF at VSS. VB2 is held by the
 * pull-down in lna_mode, whose gate is high in power-down.
-XMCP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMCB1 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMCBF VBF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; holds PG against the distribution's leakage only, so least size
+XMCB1 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; holds VB1 against the shift's leakage only
+XMCBF VBF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; holds VBF, with Rf and Cf behind it, against leakage only
 
 .ends lna_bias

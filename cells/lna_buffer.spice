@@ -19,7 +19,7 @@ XM6S OUT SINK_GATE FOOTS VSS sg13_lv_nmos w=30u l=0.5u ng=5  ; 5 fingers, off in
 * power-down, so M5 would otherwise conduct whatever M6 leaks. SINKON is the steered slices' gate
 * group CGA, which sits at the cascode rail exactly in high gain and low power.
 XMF FOOT EN VSS VSS sg13_lv_nmos w=100u l=0.13u ng=25  ; one 4 um finger per sink finger, as its twin under M6R: 15 mV at 3.0 mA
-XMFS FOOTS SINKON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5
+XMFS FOOTS SINKON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5  ; one 4 um finger per sink finger, as XMF
 
 * BIAS FILTER
 * Without this filter the replica's and the distribution's noise would reach OUT 30 times over.

@@ -2,14 +2,14 @@
 
 * PIN PULL-DOWNS
 * A floating EN powers the LNA down and a floating STEP leaves the gain step off, so an open pin
-* never gives a state outside the truth table. A driven pin pays about 0.1 uA into each.
-XMKE EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* never gives a state outside the truth table. A pin held high drives 2.3 uA into each at tt.
+XMKE EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1  ; long and narrow, 2.3 uA at tt from a driver that holds the pin high
 XMKS STEP VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * INPUT INVERTERS
 XMN4 ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; drives the bias clamps and the CG1 switch
 XMP4 ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMN5 STEPB STEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN5 STEPB STEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives the gates of two NANDs only
 XMP5 STEPB STEP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * M2 OFF: NAND OF EN, STEPB AND MODE
@@ -34,11 +34,11 @@ XMP3 CG2 M2OFF VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * STEERING DECODE
 * MAINOFF is low when the steered slices of M3 sit on D (high gain and low power), STEPOFF is low
 * in the gain step.
-XMN6A MAINOFF EN N6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN6A MAINOFF EN N6 VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; least size, drives one gate-group inverter
 XMN6B N6 STEPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP6A MAINOFF EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMP6B MAINOFF STEPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMN7A STEPOFF EN N7 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN7A STEPOFF EN N7 VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; least size, drives the CGB inverter and the shunt's inverter
 XMN7B N7 STEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP7A STEPOFF EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMP7B STEPOFF STEP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -48,15 +48,15 @@ XMP7B STEPOFF STEP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * so a group is either on CG1 or on VSS. Every group carries its own MIM to GNDRF outside the core,
 * which shorts the switch's noise at 2.4 GHz. CG1 itself is switched from CGF, the end of the
 * RC filter, so that power-down grounds every cascode gate without current in the filter.
-XMN8 CG1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN8 CG1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; grounds CG1's 3.9 pF in power-down, where no speed is needed
 XMP8 CG1 ENB CGF VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; about 60 ohm, small beside the filter's 1 kOhm
 XMN9 CGA MAINOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; discharges 2 pF within 10 ns
-XMP9 CGA MAINOFF CG1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMP9 CGA MAINOFF CG1 VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; twice its pull-down, as PMOS mobility is about half
 XMN10 CGB STEPOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMP10 CGB STEPOFF CG1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMP10 CGB STEPOFF CG1 VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMP9
 
 * INPUT SHUNT DRIVE
-XMN11 SHUNT STEPOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN11 SHUNT STEPOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives only the 20 um shunt switch's gate
 XMP11 SHUNT STEPOFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends lna_mode

@@ -17,8 +17,9 @@ signoff/crossings/lna_crossings.toml: ss_wcs_cold and ss_wcs_hot (slow transisto
 and MIM, 1.08 V) and ff_bcs_cold and ff_bcs_hot (fast transistors with low rsil and MIM, 1.32 V),
 at -20 and 85 C. The supply crossings use the corners of signoff/lna.toml with ``--at vdd=``, and
 the reference crossings set IREF 10 % low and high (``--at iref=18u`` and ``iref=22u``) at ff_hot
-and at ss_wcs_hot. One command runs sp_hg, sp_lp, sp_ground_hg, sp_ground_lp, noise_hg, dc, mode,
-bias and iip3_hg in all eleven cases, four cases at a time:
+and at ss_wcs_hot. One command runs sp_hg, sp_lp, sp_step, sp_ground_hg, sp_ground_lp, noise_hg,
+dc, mode, powerdown, wakeup, bias, iip3_hg, iip3_step and compression_step in all eleven cases, four
+cases at a time:
 
 .. code-block:: sh
 
@@ -27,9 +28,14 @@ bias and iip3_hg in all eleven cases, four cases at a time:
 
 The first calls ``signoff sim CONFIG BENCHES --corner C [--at NAME=VALUE] --samples 0 -j 1`` for
 each case and writes each case's lines of figures, and every row that it misses, to
-build/crossings/CASE.txt. The second prints the table below from those files, and lists every line
-that is not a line of figures. The table is the run of the circuit of commit e4a3a06 on
-2026-12-24, which missed no row of signoff/lna.toml in any case and printed no other line.
+build/crossings/CASE.txt. The second prints the two tables below from those files, and lists every
+line that is not a line of figures. The powerdown bench runs with IREF at its default of 20 uA.
+The tables are the run of the circuit of commit e3fb0b1 on 2026-12-24.
+
+A first run, of the circuit of commit 59ea565, missed one row: VB1 took 523.5 ns to settle after
+the IREF step at ss_wcs_hot with IREF at 22 uA, against 500 ns. The rhigh that holds the input
+shunt's switch node at S was then 50 kOhm, and G1 dragged the shunt's 2 pF through it. At 20 kOhm
+the same case gave 472 ns (the failure note on the input shunt's stale charge).
 
 Results
 -------

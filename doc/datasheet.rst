@@ -138,7 +138,8 @@ Pins and states
      - gain step
 
 Every combination of the pins gives one of the four states. The on-chip pull-downs (0.15 by 10 um
-NMOS) draw about 0.1 uA from a driver that holds STEP or EN high.
+NMOS) draw 2.3 uA at tt and 3.8 uA at ff_cold from a driver that holds STEP or EN high (an
+operating point on the schematic), and nothing with the pin low.
 
 Bond wires allowed
 ------------------

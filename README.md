@@ -77,8 +77,9 @@ the noise in low-power mode, the model, its sweeps over supply and temperature, 
 | 1 | 1 | x | gain step |
 
 lna_mode decodes the three pins with static CMOS gates, so every combination gives one of the four
-states. The pull-downs on STEP and EN (0.15 um by 10 um NMOS, gates on VDD) take about 0.1 uA from
-a driver that holds the pin high, and a floating pin gives power-down or no step.
+states. The pull-downs on STEP and EN (0.15 um by 10 um NMOS, gates on VDD) take 2.3 uA at tt and
+3.8 uA at ff_cold from a driver that holds the pin high (an operating point on the schematic), and
+nothing with the pin low, and a floating pin gives power-down or no step.
 
 The design counts on the package's bond wires. Every bench carries the nominal ones in
 benches/board.spice, each a series L with 0.1 ohm: 0.5 nH on VDD and 0.25 nH on each of VSS and
