@@ -46,7 +46,7 @@ Block diagram
                                  GNDRF (own down-bond, 0.25 nH nominal)
 
     50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
-    G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 50 kOhm ── S
+    G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 20 kOhm ── S
     VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
     VDD ── 1 kOhm ── CGF ── switch ── CG1 (3.9 pF), CG1 ── switches ── CGA, CGB (2 pF each), all to GNDRF
     VDD ── 6 ohm ── 23 pF to VSS (damped decoupling, the follower's return)
@@ -171,8 +171,8 @@ figure of the specification, with the project's 1 dB of margin, over these range
 VSS and GNDRF must not share a wire: with one ground wire of 0.5 nH for Ls and the follower, the
 design review found S11 at -9.5 dB and K at 8.9 at ss_cold, as the follower's RF current fed back
 into the source node. GNDRF's wire sets the degeneration, so the match and gain move with it: at tt
-in high gain, S21 is 14.81, 14.47 and 13.95 dB and S11 -16.3, -18.7 and -23.8 dB with 0.1, 0.25
-and 0.5 nH on both grounds (VDD on 2 nH, run full).
+in high gain, S21 is 14.79, 14.45 and 13.93 dB and S11 -16.5, -18.9 and -24.0 dB with 0.1, 0.25
+and 0.5 nH on both grounds (VDD on 2 nH, run CI).
 
 Operating conditions
 --------------------
@@ -198,31 +198,31 @@ Runs
 ----
 
 Each figure names one of these runs. The circuit (cells/, layout/ and the bench decks' circuits)
-is the same in all of them, that of commit 59ea565. The commits after it changed documents,
-doc/tables.py, the crossings' bench list in the Makefile and signoff/pending.
+is the same in all of them, that of commit e3fb0b1. The commits after it changed documents,
+comments in cells/ and signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - What was run
-   * - full
-     - ``make test`` at commit 59ea565, 2026-12-24: the tests, the layout and ``signoff run`` of both
-       configurations, every bench that a row uses at the five corners
+   * - CI
+     - ``signoff run`` of both configurations by .ci/run on a clean clone of commit e3fb0b1,
+       2026-12-24, every bench that a row uses at the five corners
    * - views
-     - ``make views`` on the circuit of commit 59ea565: sp_hg, sp_lp, noise_hg, noise_lp and
+     - ``make views`` on the circuit of commit e3fb0b1: sp_hg, sp_lp, noise_hg, noise_lp and
        iip3_hg at the five corners on the schematic, Magic's netlist and the signed-off view
    * - crossings
-     - ``make -j4 crossings`` on the circuit of commit 59ea565 (the note Corners and crossings)
+     - ``make -j4 crossings`` on the circuit of commit e3fb0b1 (the note Corners and crossings)
    * - sweeps
-     - ``make sweeps`` on the circuit of commit 59ea565
+     - ``make sweeps`` on the circuit of commit e3fb0b1
    * - plots
-     - ``make plots`` on the circuit of commit 59ea565; each plot's footnote names its commit
+     - ``make plots`` on the circuit of commit e3fb0b1; each plot's footnote names its commit
 
 Electrical characteristics
 --------------------------
 
-At 2.4 GHz unless stated, on the signed-off view, run full. Worst is the worst of the five corners.
+At 2.4 GHz unless stated, on the signed-off view, run CI. Worst is the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -233,71 +233,71 @@ At 2.4 GHz unless stated, on the signed-off view, run full. Worst is the worst o
      - Worst
    * - S21, high gain
      - 12 dB min
-     - 14.55 dB
-     - 13.92 dB (ss_hot)
+     - 14.53 dB
+     - 13.89 dB (ss_hot)
    * - S21, low power
      - 8 dB min
-     - 13.36 dB
-     - 12.77 dB (ss_hot)
+     - 13.34 dB
+     - 12.74 dB (ss_hot)
    * - S21, gain step
      - none
      - -3.77 dB
      - -4.60 to -2.79 dB (ss_hot, ff_cold)
    * - Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz
      - 15 dB min (project)
-     - 18.16 dB
+     - 18.15 dB
      - 17.76 dB (ff_cold)
    * - S21, high gain, 10 mismatch samples
      - 12 dB min
-     - 14.41 to 14.69 dB
+     - 14.39 to 14.67 dB
      - (tt only)
    * - S11 worst from 2.4 to 2.5 GHz, high gain
      - -7 dB max
-     - -17.9 dB
-     - -17.2 dB (ff_cold)
+     - -18.1 dB
+     - -17.4 dB (ff_cold)
    * - S11 worst from 2.4 to 2.5 GHz, low power
      - -6 dB max
-     - -15.0 dB
-     - -14.4 dB (ff_cold)
+     - -15.2 dB
+     - -14.5 dB (ff_cold)
    * - S11 worst from 2.4 to 2.5 GHz, gain step
      - -6 dB max (project)
      - -9.8 dB
      - -9.3 dB (ss_cold)
    * - S22 worst from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -10.8 / -11.0 / -12.8 dB
+     - -10.8 / -11.1 / -12.8 dB
      - -9.9 / -10.1 dB (ss_cold) / -11.7 dB (ff_cold)
    * - S12 greatest from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -40.6 / -40.7 / -43.0 dB
+     - -40.6 / -40.7 / -43.1 dB
      - -40.1 / -40.3 / -42.3 dB (ff_cold)
    * - NF, high gain
      - 4 dB max (3 dB stretch at tt)
-     - 2.17 dB
-     - 2.65 dB (ss_hot)
+     - 2.20 dB
+     - 2.70 dB (ss_hot)
    * - NF, low power (model bench's own run)
      - none
-     - 2.37 dB
-     - 2.87 dB (ss_hot)
+     - 2.40 dB
+     - 2.92 dB (ss_hot)
    * - NF, gain step (model bench's own run)
      - none
      - 13.3 dB
      - 14.6 dB (ss_hot)
    * - IIP3, high gain, tones at 2.440 and 2.460 GHz
      - -12 dBm min
-     - -9.17 dBm
-     - -9.81 dBm (ss_cold)
+     - -9.15 dBm
+     - -9.78 dBm (ss_cold)
    * - IIP3, gain step, same tones
      - -2 dBm min (project)
-     - +3.09 dBm
+     - +3.10 dBm
      - +1.35 dBm (ss_cold)
    * - Gain at -12 dBm against small signal, gain step
      - within 1 dB (project)
-     - 0.23 dB lower
+     - 0.22 dB lower
      - 0.36 dB lower (ss_cold)
    * - Rollett K from 1 to 6 GHz, high gain / low power / step
      - above 1
-     - 8.3 / 10.3 / 68
+     - 8.4 / 10.3 / 68
      - 7.2 / 8.9 / 58 (ff_cold)
    * - Rollett delta from 1 to 6 GHz, high gain / low power / step
      - below 1
@@ -310,7 +310,7 @@ At 2.4 GHz unless stated, on the signed-off view, run full. Worst is the worst o
    * - Supply power, low power
      - 10 mW max at tt
      - 6.18 mW
-     - 7.36 mW (ff_cold, no limit there)
+     - 7.35 mW (ff_cold, no limit there)
    * - Supply current, gain step (mode bench)
      - low power's or less (project)
      - 4.68 mA (0.47 mA below low power)
@@ -321,40 +321,40 @@ At 2.4 GHz unless stated, on the signed-off view, run full. Worst is the worst o
      - 0.35 uA (ff_hot)
    * - Transient gain of a 2.44 GHz tone, high gain / low power
      - 12 / 8 dB min
-     - 14.38 / 13.18 dB
-     - 13.77 / 12.61 dB (ss_hot)
+     - 14.36 / 13.16 dB
+     - 13.74 / 12.58 dB (ss_hot)
    * - S21 with VDD through 0.25 to 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 14.47 / 13.25 dB at 2 nH
-     - 13.84 / 12.67 dB (ss_hot, 2 nH)
+     - 14.45 / 13.23 dB at 2 nH
+     - 13.82 / 12.63 dB (ss_hot, 2 nH)
    * - S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 13.95 / 12.84 dB at 0.5 nH
-     - 13.37 / 12.29 dB (ss_hot, 0.5 nH)
+     - 13.93 / 12.82 dB at 0.5 nH
+     - 13.34 / 12.25 dB (ss_hot, 0.5 nH)
    * - K with any wire in range, high gain / low power / step
      - above 1
-     - 3.4 / 4.1 (grounds at 0.5 nH) / 19 or more
+     - 3.4 / 4.2 (grounds at 0.5 nH) / 19 or more
      - 2.9 / 3.6 (ff_cold, grounds at 0.5 nH) / 16.8
    * - Supply current settling to 2 % after a change between active states
      - 300 ns max
      - 167 ns (high gain to step)
-     - 218 ns (high gain to step, ff_hot)
+     - 219 ns (high gain to step, ff_hot)
    * - Wake-up after EN rises: G1 within 1 % of its operating point
      - 1000 ns max
-     - 539 ns
-     - 685 ns (ff_hot)
+     - 442 ns
+     - 560 ns (ff_hot)
    * - Start-up from a VDD ramp until the bias is within 1 %
      - 1000 ns max
-     - 342 ns
-     - 406 ns (ss_hot)
+     - 347 ns
+     - 403 ns (ss_hot)
    * - Least VDS - VDSAT of the stack, follower and sink (schematic)
      - 100 mV min
      - 291 mV
      - 137 mV (ss_hot)
    * - Model S21 against the transistors, greater error of high gain and low power
      - 1 dB max
-     - 0.08 dB
-     - 0.16 dB (ss_hot)
+     - 0.06 dB
+     - 0.12 dB (ss_hot)
 
 S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_step print. S22 is set by the
 follower's output resistance (about 1/gm at 3.0 mA) behind Cout, and is worst at ss_cold.
@@ -423,7 +423,7 @@ with the extracted wiring of the redrawn core (833 fF). The README gives all fiv
 Supply current
 --------------
 
-From the mode bench (run full), against the budget of the plan at 1.2 V:
+From the mode bench (run CI), against the budget of the plan at 1.2 V:
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +433,8 @@ From the mode bench (run full), against the budget of the plan at 1.2 V:
      - Range over the five corners
      - Budget at tt
    * - High gain
-     - 6.68 mA (8.01 mW in tran)
-     - 6.12 to 7.22 mA
+     - 6.67 mA (8.01 mW in tran)
+     - 6.12 to 7.21 mA
      - 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias)
    * - Low power
      - 5.15 mA (6.18 mW in tran)
@@ -456,9 +456,8 @@ against its budget of 2.0 mA (dc bench). Below 3.0 mA the cascade's IIP3 fell un
 the power limits of 14 and 10 mW. The mode change removes 1.52 mA at tt (M2 and its replica
 branch), and the row on it asks for 1.2 mA at every corner (1.42 mA at ss_cold). The gain step
 sheds five of the sink's 30 fingers, since its output is 18 dB below high gain's, and draws 0.42
-to 0.52 mA less than low power. In power-down the current is M5 and M6's leakage through the open
-footer and the distribution's, largest at ff_hot, and it agrees within 0.6 % with IREF at 20 uA
-and at zero.
+to 0.52 mA less than low power. The power-down current is largest at ff_hot, and it agrees within
+0.6 % with IREF at 20 uA and at zero.
 
 State changes
 -------------
@@ -466,7 +465,7 @@ State changes
 The mode bench runs without RF through all twelve changes between the four states, one pin at a
 time: high gain, low power, step, low power, power-down, low power, high gain, step, power-down,
 step, high gain, power-down and high gain. It reads the time until the supply current stays within
-2 % of its final value after each change, or below 1 uA after a change into power-down (run full):
+2 % of its final value after each change, or below 1 uA after a change into power-down (run CI):
 
 .. list-table::
    :header-rows: 1
@@ -477,33 +476,33 @@ step, high gain, power-down and high gain. It reads the time until the supply cu
      - Worst (corner)
    * - High gain to low power / back
      - 300 ns
-     - 149 / 130 ns
-     - 193 / 166 ns (ff_hot)
+     - 160 / 138 ns
+     - 207 / 177 ns (ff_hot)
    * - High gain to step / back
      - 300 ns
-     - 167 / 131 ns
-     - 218 / 167 ns (ff_hot)
+     - 167 / 139 ns
+     - 219 / 177 ns (ff_hot)
    * - Low power to step / back
      - 300 ns
-     - 7 / 26 ns
-     - 10 ns (ss_hot) / 31 ns (ff_hot)
+     - 7 / 25 ns
+     - 10 ns (ss_hot) / 29 ns (ff_hot)
    * - High gain, low power or step into power-down
      - 1000 ns
-     - 196 to 198 ns
+     - 197 to 199 ns
      - 348 to 351 ns (ff_hot)
    * - Power-down to high gain / low power / step
      - 1000 ns
-     - 500 / 558 / 400 ns
-     - 584 / 656 / 490 ns (ff_hot)
+     - 408 / 450 / 400 ns
+     - 488 / 542 / 490 ns (ff_hot)
 
 The step of VB2 at a change of M2's state reaches G1 through Cc2, and G1 recovers through Rb1
 against its 6 pF, which sets the time between high gain and the other active states. Between low
 power and the step only the cascode gates, the shunt and five sink fingers switch. After EN rises
-the bias settles first (VB1, VB2 and VBF within 1 % in 341 ns at most), and G1 last, within
-685 ns at ff_hot (wake-up bench). G1 charges through Rb1 and must also charge the shunt's 2 pF
-through the rhigh of about 50 kOhm that holds the shunt's far side at S. VB2 and CG2 sit within 0.40 mV of ground in low power, the twin's gate
-stays within 2.7 mV of ground on the way out of power-down, and every gate group held off
-through a change stays within 4.9 mV.
+the bias settles first (VB1, VB2 and VBF within 1 % in 327 ns at most), and G1 last, within 560 ns
+at ff_hot (wake-up bench). G1 charges through Rb1 and must also charge the shunt's 2 pF through the
+rhigh of about 20 kOhm that holds the shunt's far side at S. VB2 and CG2 sit within 0.40 mV of
+ground in low power, the twin's gate stays within 2.7 mV of ground on the way out of power-down, and
+every gate group held off through a change stays within 4.9 mV.
 
 .. image:: plot_mode.png
 
@@ -575,7 +574,7 @@ linear admittance: the PMOS's own nonlinearity is not in the Volterra series.
 The model bench fits all of this in high gain, low power and the gain step, runs the whole LNA's
 sp_hg, sp_lp, sp_step and noise decks on the same netlist, and prints both. Its S21 is held to
 1 dB of the transistors in high gain and low power by the row model_s21 at every corner. Against
-the transistors (run full):
+the transistors (run CI):
 
 .. list-table::
    :header-rows: 1
@@ -588,46 +587,46 @@ the transistors (run full):
      - IIP3 hg, model / transistors (dBm)
      - IIP3 step, model / transistors (dBm)
    * - tt
-     - 14.54 / 14.55
-     - 13.29 / 13.36
+     - 14.54 / 14.53
+     - 13.29 / 13.34
      - -3.63 / -3.77
-     - 2.21 / 2.17
-     - -10.42 / -9.17
-     - +5.35 / +3.09
+     - 2.21 / 2.20
+     - -10.42 / -9.15
+     - +5.35 / +3.10
    * - ss_cold
-     - 14.19 / 14.22
-     - 13.04 / 13.11
+     - 14.19 / 14.20
+     - 13.04 / 13.09
      - -4.01 / -4.21
-     - 1.97 / 1.99
-     - -10.61 / -9.81
+     - 1.97 / 2.02
+     - -10.61 / -9.78
      - +3.67 / +1.35
    * - ss_hot
-     - 13.82 / 13.92
-     - 12.62 / 12.77
-     - -4.49 / -4.59
-     - 2.69 / 2.65
-     - -10.56 / -9.47
-     - +4.81 / +2.46
+     - 13.82 / 13.89
+     - 12.62 / 12.74
+     - -4.49 / -4.60
+     - 2.69 / 2.70
+     - -10.56 / -9.44
+     - +4.81 / +2.47
    * - ff_cold
-     - 15.16 / 15.14
-     - 13.91 / 13.95
+     - 15.16 / 15.13
+     - 13.91 / 13.94
      - -2.64 / -2.79
-     - 1.84 / 1.81
-     - -9.92 / -8.87
-     - +4.94 / +2.82
+     - 1.84 / 1.82
+     - -9.92 / -8.86
+     - +4.94 / +2.83
    * - ff_hot
-     - 15.00 / 15.06
-     - 13.73 / 13.86
+     - 15.00 / 15.05
+     - 13.73 / 13.84
      - -2.93 / -2.94
-     - 2.48 / 2.38
-     - -10.21 / -8.86
-     - +6.22 / +3.91
+     - 2.48 / 2.41
+     - -10.21 / -8.84
+     - +6.22 / +3.92
 
-The model's S21 is within 0.16 dB of the transistors' in high gain and low power and within 0.21 dB
-in the step, and its NF in high gain 0.02 dB below to 0.10 dB above theirs. Its IIP3 reads 0.80 to
-1.35 dB below the two-tone transient in high gain, more than the plan's 1 dB, and 2.12 to 2.35 dB
+The model's S21 is within 0.12 dB of the transistors' in high gain and low power and within 0.21 dB
+in the step, and its NF in high gain 0.05 dB below to 0.08 dB above theirs. Its IIP3 reads 0.82 to
+1.37 dB below the two-tone transient in high gain, more than the plan's 1 dB, and 2.12 to 2.34 dB
 above it in the step. Both errors are listed in signoff/pending as model:iip3_error until their
-project rows are built. In the step the model's NF reads 0.53 to 0.98 dB below the transistors'
+project rows are built. In the step the model's NF reads 0.53 to 0.99 dB below the transistors'
 (printed by the model bench, no row). The IIP3 columns of the transistors are iip3_hg and
 iip3_step at the corner; the model's come from the fit at the same corner.
 
@@ -679,7 +678,7 @@ Layout
 
 lna_core as drawn by layout/lna_core.tcl passes the kit's DRC and LVS (184 devices, 19 ports) and
 our own rule script (largest distance from N+ to a substrate tie 12.03 um, no wide-line spacing
-violation), run full. The cell is about 98 x 102 um. Each replica is a finger of its own array's
+violation), run CI. The cell is about 98 x 102 um. Each replica is a finger of its own array's
 row, parted from the array by a tie-off finger, and every row of M1 to M4 ends in a dummy finger at
 each end. M3's row holds the twin of the steered slices, the steered slices and the kept slice in
 one diffusion, with every A1 column shared by two fingers. The kit's antenna rules were not run:
@@ -689,7 +688,7 @@ Not covered
 -----------
 
 - IIP3 in low-power mode has no limit and no transistor bench. iip3_hg has no mismatch samples.
-- The model's IIP3 is 0.80 to 1.35 dB low in high gain and 2.12 to 2.35 dB high in the step against
+- The model's IIP3 is 0.82 to 1.37 dB low in high gain and 2.12 to 2.34 dB high in the step against
   the transistors, and has no project row yet.
 - The sink mirror's ratio runs from 0.94 to 1.07 over the corners (dc) and has no row yet.
 - Noise in low-power mode, noise_split and the noise sweeps are not run by CI, since no row holds

@@ -316,8 +316,8 @@ Gain step and power-down
 Cases 33, 34, 38, 39 and 42 come from the review of the drawn core, and cases 43 and 46 from the
 review of the signed-off view with the real ground, which read the planned power-down clamps as
 ideal switches and moved the cascode-gate bypass onto VSS in a scratch run. The figures are from
-the full run of ``make test`` at commit 59ea565 on the signed-off view of the redrawn core, unless
-a row names another run.
+the CI run of commit e3fb0b1 on the signed-off view of the redrawn core, unless a row names another
+run.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ a row names another run.
      - An EN pin. EN low clamps PG to VDD and VB1, VB2 and VBF to VSS, and the sink's footer opens
        (case 43). The supply current with EN low is 0.008 to 0.35 uA over the corners (ff_hot
        worst) with IREF at 20 uA or at zero. After EN rises G1 is within 1 % of its operating
-       point in 438 to 685 ns, the bias in 341 ns at most.
+       point in 373 to 560 ns, the bias in 327 ns at most.
      - powerdown_current at both IREF values and wake_vb1, wake_vb2, wake_vbf, wake_g1 and
        wake_g2 (1000 ns) at every corner; the mode bench's changes into and out of power-down.
    * - 34
@@ -375,7 +375,7 @@ a row names another run.
      - serious
      - Each switched gate group (CG1, CGA, CGB) has its own MIM of 2 pF or more after its
        switch. noise_split on the schematic gives the switches 0.25 % of the added noise at
-       ss_hot and 0.32 % at tt. NF in high gain is 2.65 dB at ss_hot on the signed-off view.
+       ss_hot and 0.32 % at tt. NF in high gain is 2.70 dB at ss_hot on the signed-off view.
      - nf_hg at every corner; noise_split (not run by CI, since no row holds it).
    * - 43
      - With ideal clamps and IREF at 20 uA or zero, the LNA still drew 3.38 uA at ff_hot, 3.20 uA
@@ -393,4 +393,4 @@ a row names another run.
      - minor
      - The MIMs of CGA and CGB return on GNDRF, as CG1's and CG2's do.
      - ground_k_step, ground_k_hg and ground_k_lp at 0.1 to 0.5 nH on both grounds: K 16.8 at
-       worst in the step and 2.86 in high gain (ff_cold, 0.5 nH).
+       worst in the step and 2.87 in high gain (ff_cold, 0.5 nH).

@@ -48,7 +48,7 @@ the noise in low-power mode, the model, its sweeps over supply and temperature, 
                               GNDRF (own down-bond, 0.25 nH nominal)
 
  50 ohm ── Lg 7.7 nH (off chip) ── RFIN ── Cin 5 pF ── G1 ── Cc2 0.35 pF ── G2
- G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 50 kOhm ── S
+ G1 ── 2 pF ── 175 ohm ── SHB ── switch ── S (closed in the gain step), SHB ── 20 kOhm ── S
  VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
  VDD ── 1 kOhm ── CGF ── switch ── CG1 (3.9 pF), CG1 ── switches ── CGA, CGB (2 pF each), all to GNDRF
  VDD ── 6 ohm ── 23 pF to VSS (damped decoupling, the follower's return)
@@ -89,59 +89,60 @@ to 0.5 nH with VDD on 2 nH, in every mode.
 
 ## Results
 
-Every figure below is from the full run of `make test` (the test command that .ci/run calls) at
-commit 59ea565 on 2026-12-24 (signoff 1.6c), unless a row names another run. Every row simulates the
-signed-off view of lna_core (Magic's extraction of its layout with pre_layout=1 put back on every
-MOS, which `make layout` writes), with lna_buffer, the coils, the top level's rsil and MIM and the
-bench parts from their schematics. signoff's own table says "met on the schematic" for every row,
-as it does whenever a listed block (here lna_buffer) has no layout. Both configurations ended
-SIGNOFF PASS, with 89 of 89 rows of signoff/lna.toml met and the three planted faults caught.
+Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit e3fb0b1
+on 2026-12-24 (signoff 1.6c), unless a row names another run. The commits after e3fb0b1 change
+documents, comments in cells/ and signoff/pending, and no row reads any of them. Every row
+simulates the signed-off view of lna_core (Magic's extraction of its layout with pre_layout=1 put
+back on every MOS, which `make layout` writes), with lna_buffer, the coils, the top level's rsil and
+MIM and the bench parts from their schematics. signoff's own table says "met on the schematic" for
+every row, as it does whenever a listed block (here lna_buffer) has no layout. Both configurations
+ended SIGNOFF PASS, with 89 of 89 rows of signoff/lna.toml met and the planted faults caught.
 
 | Figure | Limit | tt | Worst of five corners | Margin |
 |---|---|---|---|---|
-| S21, high gain | 12 dB min | 14.55 dB | 13.92 dB (ss_hot) | 1.92 dB |
-| S21, low power | 8 dB min | 13.36 dB | 12.77 dB (ss_hot) | 4.77 dB |
-| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.41 to 14.69 dB | | 2.41 dB |
-| NF, high gain | 4 dB max, 3 dB stretch at tt | 2.17 dB | 2.65 dB (ss_hot) | 1.35 dB |
-| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -17.9 dB | -17.2 dB (ff_cold) | 10.2 dB |
-| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.0 dB | -14.4 dB (ff_cold) | 8.4 dB |
-| IIP3, high gain | -12 dBm min | -9.17 dBm | -9.81 dBm (ss_cold) | 2.19 dB |
-| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.3 / 10.3 | 7.2 / 8.9 (ff_cold) | |
+| S21, high gain | 12 dB min | 14.53 dB | 13.89 dB (ss_hot) | 1.89 dB |
+| S21, low power | 8 dB min | 13.34 dB | 12.74 dB (ss_hot) | 4.74 dB |
+| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.39 to 14.67 dB | | 2.39 dB |
+| NF, high gain | 4 dB max, 3 dB stretch at tt | 2.20 dB | 2.70 dB (ss_hot) | 1.30 dB |
+| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -18.1 dB | -17.4 dB (ff_cold) | 10.4 dB |
+| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.2 dB | -14.5 dB (ff_cold) | 8.5 dB |
+| IIP3, high gain | -12 dBm min | -9.15 dBm | -9.78 dBm (ss_cold) | 2.22 dB |
+| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.4 / 10.3 | 7.2 / 8.9 (ff_cold) | |
 | Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.37 / 0.38 | 0.39 / 0.39 (ss_cold) | |
 | Supply power, high gain | 14 mW max | 8.01 mW | (set at tt only) | |
 | Supply power, low power | 10 mW max | 6.18 mW | (set at tt only) | |
-| Transient gain, high gain | 12 dB min | 14.38 dB | 13.77 dB (ss_hot) | 1.77 dB |
-| Transient gain, low power | 8 dB min | 13.18 dB | 12.61 dB (ss_hot) | 4.61 dB |
-| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.08 dB | 0.16 dB (ss_hot) | |
+| Transient gain, high gain | 12 dB min | 14.36 dB | 13.74 dB (ss_hot) | 1.74 dB |
+| Transient gain, low power | 8 dB min | 13.16 dB | 12.58 dB (ss_hot) | 4.58 dB |
+| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.06 dB | 0.12 dB (ss_hot) | |
 
 The project's own rows, at every corner:
 
 | Figure | Limit | Worst of five corners |
 |---|---|---|
-| S21, high gain (gain window) | 13 to 16 dB | 13.92 to 15.14 dB |
-| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.81 dBm (ss_cold) |
-| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 2.998 to 3.009 / 4.09 (ss_cold) |
-| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.84 / 12.67 dB (ss_hot, 2 nH) |
-| S11 with VDD through 0.25 to 2 nH, high gain / low power / step | -8 / -7 / -7 dB max | -16.9 / -14.2 / -9.3 dB |
+| S21, high gain (gain window) | 13 to 16 dB | 13.89 to 15.13 dB |
+| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.78 dBm (ss_cold) |
+| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 2.999 to 3.011 / 4.10 (ss_cold) |
+| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.82 / 12.63 dB (ss_hot, 2 nH) |
+| S11 with VDD through 0.25 to 2 nH, high gain / low power / step | -8 / -7 / -7 dB max | -17.1 / -14.3 / -9.3 dB |
 | K / delta with VDD through 0.25 to 2 nH, every mode | above 1 / below 1 | 5.7 (ff_cold, 2 nH) / 0.42 |
-| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.37 / 12.29 dB (ss_hot, 0.5 nH) |
-| S11 with the ground wires, high gain / low power / step | -8 / -7 / -7 dB max | -15.7 / -13.3 / -9.3 dB |
-| K / delta with the ground wires, every mode | above 1 / below 1 | 2.86 (ff_cold, 0.5 nH, high gain) / 0.40 |
+| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.34 / 12.25 dB (ss_hot, 0.5 nH) |
+| S11 with the ground wires, high gain / low power / step | -8 / -7 / -7 dB max | -15.8 / -13.5 / -9.3 dB |
+| K / delta with the ground wires, every mode | above 1 / below 1 | 2.87 (ff_cold, 0.5 nH, high gain) / 0.40 |
 | Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz | 15 dB min | 17.76 dB (ff_cold) |
-| S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 57.5 / 0.25 |
+| S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 57.6 / 0.25 |
 | Gain at -12 dBm in the step against small signal | within 1 dB | 0.36 dB lower (ss_cold) |
 | IIP3 in the step / IM3 slope / sink margin | -2 dBm min / 2.7 to 3.3 / 1.5 min | +1.35 dBm (ss_cold) / 2.966 to 2.991 / 5.17 |
 | Supply current in the step less that in low power (mode bench) | 0 max | -0.42 mA (ss_cold) |
 | Supply current with EN low, IREF at 20 uA and at zero | 1 uA max | 0.35 uA (ff_hot) |
-| VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 685 ns (G1, ff_hot) |
+| VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 560 ns (G1, ff_hot) |
 | Twin's gate on the way out of power-down / any gate group held off through a change | 100 mV max | 2.7 / 4.9 mV (ff_cold) |
 | Supply current drop at the mode change (tran / mode bench) | 1.2 mA min | 1.42 / 1.42 mA (ss_cold) |
 | VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.40 / 0.35 mV (ff_hot) |
-| Settling of the supply current to 2 % after a change between active states | 300 ns max | 218 ns (high gain to step, ff_hot) |
-| Settling after a change into / out of power-down | 1000 ns max | 351 / 656 ns (ff_hot) |
-| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 318 / 155 / 175 ns |
-| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.25 % (VB2, ff_hot) |
-| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 406 ns (ss_hot) |
+| Settling of the supply current to 2 % after a change between active states | 300 ns max | 219 ns (high gain to step, ff_hot) |
+| Settling after a change into / out of power-down | 1000 ns max | 351 / 542 ns (ff_hot) |
+| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 308 / 154 / 175 ns |
+| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.30 % (VB2, ff_hot) |
+| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 403 ns (ss_hot) |
 | Least VDS - VDSAT of the stack, follower and sink (schematic) | 100 mV min | 137 mV (ss_hot) |
 | M1's current in low power against high gain (schematic) | within 2 % | +0.59 % (ss_hot) |
 | Core port voltages, signed-off netlist against schematic | 5 mV max | 0.23 mV (ff_hot) |
@@ -149,33 +150,34 @@ The project's own rows, at every corner:
 | Wide-line spacing violations (own rule script) | 0 | 0 |
 
 signoff/lna_core.toml gave zero DRC errors, an LVS match (184 devices and 19 ports), 833 fF and
-36 resistors of extracted wiring, a cell of 10024 um2, and S21 of 13.92 to 15.14 dB around the
-signed-off core. The four planted faults were caught: follower_slip by s21_hg (4.82 dB at ss_hot against 12 dB, below
-it at all five corners), mode_slip by modebench_current_drop (0.069 mA at ff_hot against 1.2 mA),
-twin_slip by step_gain (the twin's drain on D, 5.09 dB at ff_cold against 15 dB), and layout_slip
-by LVS (an rsil split in two at a missing via).
+36 resistors of extracted wiring, a cell of 10024 um2, and S21 of 13.89 to 15.13 dB around the
+signed-off core. The four planted faults were caught: follower_slip by s21_hg (4.79 dB at ss_hot
+against 12 dB, below it at all five corners), mode_slip by modebench_current_drop (0.069 mA at
+ff_hot against 1.2 mA), twin_slip by step_gain (the twin's drain on D, 5.08 dB at ff_cold against
+15 dB), and layout_slip by LVS (an rsil split in two at a missing via, 42 nets in the layout against
+41).
 
 S22 and S12 are in the datasheet: S22 is -9.9 dB at worst (ss_cold, high gain) and S12 -40.1 dB.
 
 ### Supply current in each state
 
-From the mode bench at every corner (full run), against the budget of the plan at 1.2 V:
+From the mode bench at every corner (run as above), against the budget of the plan at 1.2 V:
 
 | State | tt | Range over the corners | Budget at tt |
 |---|---|---|---|
-| High gain | 6.68 mA | 6.12 to 7.22 mA | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) |
+| High gain | 6.67 mA | 6.12 to 7.21 mA | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) |
 | Low power | 5.15 mA | 4.70 to 5.58 mA | 4.3 mA, 5.2 mW |
 | Gain step | 4.68 mA | 4.28 to 5.06 mA | no more than low power |
 | Power-down | 0.018 uA | 0.008 to 0.35 uA | 1 uA |
 
-M1 runs at its budget (1.963 mA at tt from the dc bench). The excess
-of high gain and low power over their budgets is the follower's sink, 2.97 mA at tt against 2.0 mA,
-which holds IIP3 at the highest gain of the range (the failure note on the gain spread). Both stay
-in signoff/pending as budget:follower_current and budget:supply_power; tran reads 8.01 and 6.18 mW
-at tt, well inside the specification's 14 and 10 mW. The step sheds five of the sink's 30 fingers,
-since its output is 18 dB lower, and draws 0.42 to 0.52 mA less than low power. The power-down
-figures are from the power-down bench, 18 to 20 us after EN falls, and agree within 0.6 % with
-IREF at 20 uA and at zero.
+M1 runs at its budget (1.963 mA at tt from the dc bench). The excess of high gain and low power
+over their budgets is the follower's sink, 2.97 mA at tt against 2.0 mA, which holds IIP3 at the
+highest gain of the range (the failure note on the gain spread). Both stay in signoff/pending as
+budget:follower_current and budget:supply_power; tran reads 8.01 and 6.18 mW at tt, well inside the
+specification's 14 and 10 mW. The step sheds five of the sink's 30 fingers, since its output is
+18 dB lower, and draws 0.42 to 0.52 mA less than low power. The power-down figures are from the
+power-down bench, 18 to 20 us after EN falls, and agree within 0.6 % with IREF at 20 uA and at
+zero.
 
 ### Schematic, Magic's netlist and the signed-off view
 
@@ -275,7 +277,7 @@ Corners and crossings:
   keeps the match cannot take more than about 5 dB of M1's current, because the off-chip gate coil
   must still be resonated (the failure note on the input shunt's reach). The steering divides M1's
   current by width among slices that share A1 and one gate voltage, so the step holds within
-  0.6 dB over the corners (17.76 to 18.38 dB). M1 still swings 1.19 to 1.32 times its bias at
+  0.6 dB over the corners (17.76 to 18.36 dB). M1 still swings 1.19 to 1.32 times its bias at
   -12 dBm and turns class AB, and the gain at that level stays within 0.36 dB of small signal.
 - Every switched cascode gate group (CG1, the steered slices' CGA, the twin's CGB) is an inverter
   whose PMOS takes its source from the filtered rail, with a MIM of 2 pF or more to GNDRF after the
@@ -436,19 +438,22 @@ noise_split's figures at ss_hot.
 
 ### CI time
 
-The full run of `make test` named above took 21 minutes 28 s of wall time and 7075 s of user CPU
-with 51 s of system CPU (119 CPU-minutes) on 8 cores, measured with `/usr/bin/time -v`, without
-.ci/run's installs. It was 45 CPU-minutes before the gain step and power-down: the new benches, the
-longer mode bench (twelve changes in place of two), the third mode of the model bench, the larger
-signed-off netlist (311 MOS against 259) and the fourth fault's build and row make the difference.
-CI runs every bench that a row uses at five corners, sp_hg ten more times for mismatch, the
-supply benches at four inductances, the ground benches at three, the power-down bench at two
-reference currents, and each fault's build and row. The CPU times in the table are one run each of
-`signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1` on the circuit of commit 59ea565,
-four at a time beside a crossings run of four more cases, each the user and system CPU that
-`/usr/bin/time` measured, including the netlisting that each run makes. A machine busy with eight
-runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four at commit
-907380d, on the smaller netlist.
+The CI run named above took 26 minutes 1 s of wall time and 6711 s of user CPU with 44 s of
+system CPU (113 CPU-minutes) on 8 cores, from the installs to the last verdict, measured with
+`/usr/bin/time -v`. It ran beside `make -j4 crossings`, which kept four more cores busy, so its wall
+time is longer than on an idle machine: a run of `make test` at commit 59ea565 beside lighter work
+took 21 minutes 28 s. It was 45 CPU-minutes before the gain step and power-down: the new benches,
+the longer mode bench (twelve changes in place of two), the third mode of the model bench, the
+larger signed-off netlist (311 MOS against 259) and the fourth fault's build and row make the
+difference. A 2-core machine would need about an hour. CI runs every bench that a row uses at five
+corners, sp_hg ten more times for mismatch, the supply benches at four inductances, the ground
+benches at three, the power-down bench at two reference currents, and each fault's build and row.
+The CPU times in the table are one run each of `signoff sim signoff/lna.toml BENCH --corner tt
+--samples 0 -j 1` on the circuit of commit 59ea565 (the shunt's rhigh then 50 kOhm), four at a time
+beside a crossings run of four more cases, each the user and system CPU that `/usr/bin/time`
+measured, including the netlisting that each run makes. A machine busy with eight runs reads higher
+CPU times than an idle one: iip3_hg took 96 s in a run of four at commit 907380d, on the smaller
+netlist.
 
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
