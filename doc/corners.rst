@@ -70,148 +70,288 @@ project's rows on the ground (13 and 9 dB), which keep 1 dB above the specificat
      - 1.2 min, 300 max
      - 500 max, 1000 max
    * - ss_wcs_cold
-     - 15.53 / 14.42
-     - 14.78 / 13.76
-     - -18.8 / -15.7
-     - 8.1 / 9.8
-     - 1.70
-     - -10.77
-     - 134
-     - -0.17
-     - 1.46, 150 / 131
-     - 180 / 122 / 136, 352
+     - 15.45 / 14.27
+     - 14.86 / 13.75
+     - -16.9 / -14.6
+     - 7.9 / 9.6
+     - 1.86
+     - -10.94
+     - 136
+     - -0.16
+     - 1.44, 160 / 137
+     - 249 / 128 / 143, 491
    * - ss_wcs_hot
-     - 15.31 / 14.15
-     - 14.46 / 13.38
-     - -18.2 / -15.1
-     - 9.5 / 11.4
-     - 2.28
-     - -10.46
-     - 147
-     - 0.01
-     - 1.47, 191 / 165
-     - 265 / 153 / 171, 448
-   * - ff_bcs_cold
-     - 13.88 / 12.83
-     - 13.21 / 12.26
-     - -21.6 / -17.2
-     - 8.1 / 9.9
-     - 1.82
-     - -7.40
-     - 422
-     - 0.42
-     - 1.62, 123 / 108
-     - 153 / 122 / 130, 256
-   * - ff_bcs_hot
-     - 13.89 / 12.81
-     - 13.16 / 12.18
-     - -20.0 / -16.5
-     - 9.3 / 11.2
-     - 2.37
-     - -7.51
-     - 339
-     - 0.79
-     - 1.63, 152 / 134
-     - 197 / 148 / 160, 275
-   * - ff_hot at 1.08 V
-     - 14.98 / 13.80
-     - 14.15 / 13.06
-     - -17.5 / -14.5
-     - 9.3 / 11.4
-     - 2.25
-     - -9.34
-     - 231
+     - 15.12 / 13.90
+     - 14.48 / 13.32
+     - -17.2 / -14.8
+     - 9.4 / 11.4
+     - 2.50
+     - -10.58
+     - 136
      - 0.02
-     - 1.55, 184 / 160
-     - 217 / 149 / 169, 325
+     - 1.45, 208 / 176
+     - 367 / 161 / 181, 616
+   * - ff_bcs_cold
+     - 13.70 / 12.60
+     - 13.12 / 12.11
+     - -18.9 / -15.8
+     - 7.8 / 9.6
+     - 1.99
+     - -7.56
+     - 417
+     - 0.42
+     - 1.60, 134 / 116
+     - 186 / 125 / 134, 276
+   * - ff_bcs_hot
+     - 13.67 / 12.55
+     - 13.05 / 12.02
+     - -19.6 / -16.2
+     - 9.0 / 11.0
+     - 2.60
+     - -7.58
+     - 331
+     - 0.80
+     - 1.62, 167 / 145
+     - 243 / 151 / 164, 310
+   * - ff_hot at 1.08 V
+     - 14.74 / 13.52
+     - 14.10 / 12.94
+     - -16.5 / -14.1
+     - 9.1 / 11.3
+     - 2.47
+     - -9.40
+     - 221
+     - 0.03
+     - 1.53, 197 / 168
+     - 287 / 156 / 177, 427
    * - tt at 1.08 V
-     - 14.63 / 13.50
-     - 13.91 / 12.87
-     - -18.9 / -15.6
-     - 8.9 / 10.9
-     - 2.03
-     - -9.49
-     - 180
-     - 0.18
-     - 1.49, 145 / 127
-     - 177 / 133 / 147, 304
-   * - tt at 1.32 V
-     - 14.77 / 13.64
-     - 14.02 / 12.99
-     - -20.8 / -16.6
-     - 8.4 / 10.4
-     - 2.00
-     - -8.67
-     - 398
-     - 0.21
-     - 1.58, 150 / 132
-     - 171 / 131 / 145, 279
-   * - ff_hot, IREF 18 uA
-     - 14.84 / 13.62
-     - 14.00 / 12.88
-     - -18.6 / -15.0
-     - 9.7 / 11.7
-     - 2.27
-     - -9.08
-     - 338
-     - 0.21
-     - 1.51, 200 / 175
-     - 244 / 156 / 176, 298
-   * - ff_hot, IREF 22 uA
-     - 15.65 / 14.54
-     - 14.76 / 13.73
-     - -20.1 / -16.0
-     - 8.0 / 9.8
-     - 2.14
-     - -8.47
-     - 337
-     - 0.15
-     - 1.81, 186 / 162
-     - 213 / 142 / 161, 293
-   * - ss_wcs_hot, IREF 18 uA
-     - 14.85 / 13.61
-     - 14.03 / 12.88
-     - -17.6 / -14.7
-     - 10.5 / 12.5
-     - 2.36
-     - -10.77
-     - 166
-     - -0.01
-     - 1.33, 193 / 168
-     - 238 / 157 / 177, 406
-   * - ss_wcs_hot, IREF 22 uA
-     - 15.68 / 14.58
-     - 14.81 / 13.79
-     - -18.8 / -15.6
-     - 8.7 / 10.5
+     - 14.48 / 13.29
+     - 13.90 / 12.78
+     - -17.3 / -14.8
+     - 8.7 / 10.7
      - 2.22
-     - -10.15
-     - 130
-     - 0.08
-     - 1.61, 196 / 165
-     - 343 / 156 / 172, 505
+     - -9.60
+     - 182
+     - 0.19
+     - 1.48, 158 / 136
+     - 225 / 139 / 153, 392
+   * - tt at 1.32 V
+     - 14.61 / 13.43
+     - 13.99 / 12.89
+     - -18.8 / -15.6
+     - 8.1 / 10.0
+     - 2.18
+     - -8.81
+     - 400
+     - 0.21
+     - 1.56, 163 / 141
+     - 213 / 136 / 150, 325
+   * - ff_hot, IREF 18 uA
+     - 14.59 / 13.34
+     - 13.92 / 12.74
+     - -17.3 / -14.5
+     - 9.4 / 11.5
+     - 2.48
+     - -9.13
+     - 331
+     - 0.22
+     - 1.50, 216 / 185
+     - 333 / 161 / 183, 413
+   * - ff_hot, IREF 22 uA
+     - 15.45 / 14.30
+     - 14.74 / 13.66
+     - -18.4 / -15.3
+     - 7.7 / 9.5
+     - 2.34
+     - -8.57
+     - 329
+     - 0.17
+     - 1.79, 199 / 170
+     - 286 / 147 / 168, 374
+   * - ss_wcs_hot, IREF 18 uA
+     - 14.65 / 13.36
+     - 14.03 / 12.80
+     - -16.7 / -14.4
+     - 10.4 / 12.4
+     - 2.58
+     - -10.85
+     - 158
+     - -0.00
+     - 1.31, 211 / 180
+     - 323 / 164 / 186, 560
+   * - ss_wcs_hot, IREF 22 uA
+     - 15.50 / 14.33
+     - 14.84 / 13.73
+     - -17.6 / -15.1
+     - 8.6 / 10.5
+     - 2.44
+     - -10.35
+     - 116
+     - 0.09
+     - 1.57, 212 / 176
+     - 472 / 164 / 182, 694
 
-Delta stayed at 0.43 or below and K at 7.9 or more in every case of sp_hg and sp_lp.
+Delta stayed at 0.42 or below and K at 7.7 or more in every case of sp_hg and sp_lp.
+
+The gain step and power-down in the same cases, with the powerdown bench at IREF 20 uA. The
+slowest change between active states is the worst of the six changes among high gain, low power
+and the step in the mode bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Gain step (dB)
+     - S11 step (dB)
+     - IIP3 step (dBm)
+     - Compression at -12 dBm (dB)
+     - Step less low power (mA)
+     - Power-down (uA)
+     - Wake-up G1 / VB1 (ns)
+     - Slowest change between active states (ns)
+     - Slowest change into / out of power-down (ns)
+   * - Limit
+     - 15 min
+     - -6 max
+     - -2 min
+     - -1 to 1
+     - 0 max
+     - 1 max
+     - 1000 max
+     - 300 max
+     - 1000 max
+   * - ss_wcs_cold
+     - 17.82
+     - -10.2
+     - 0.40
+     - 0.44
+     - -0.42
+     - 0.009
+     - 573 / 392
+     - 177
+     - 176 / 615
+   * - ss_wcs_hot
+     - 17.88
+     - -10.6
+     - 1.50
+     - 0.35
+     - -0.43
+     - 0.022
+     - 708 / 520
+     - 223
+     - 236 / 723
+   * - ff_bcs_cold
+     - 18.23
+     - -9.2
+     - 3.81
+     - 0.19
+     - -0.52
+     - 0.029
+     - 328 / 222
+     - 138
+     - 163 / 332
+   * - ff_bcs_hot
+     - 18.27
+     - -9.5
+     - 4.93
+     - 0.15
+     - -0.52
+     - 0.352
+     - 381 / 259
+     - 170
+     - 283 / 371
+   * - ff_hot at 1.08 V
+     - 17.73
+     - -10.7
+     - 3.08
+     - 0.24
+     - -0.47
+     - 0.311
+     - 585 / 343
+     - 209
+     - 336 / 570
+   * - tt at 1.08 V
+     - 18.08
+     - -9.9
+     - 2.42
+     - 0.27
+     - -0.45
+     - 0.016
+     - 468 / 301
+     - 166
+     - 199 / 477
+   * - tt at 1.32 V
+     - 18.19
+     - -9.7
+     - 3.58
+     - 0.20
+     - -0.50
+     - 0.021
+     - 433 / 257
+     - 170
+     - 199 / 439
+   * - ff_hot, IREF 18 uA
+     - 17.95
+     - -10.4
+     - 4.04
+     - 0.19
+     - -0.47
+     - 0.353
+     - 573 / 355
+     - 228
+     - 351 / 557
+   * - ff_hot, IREF 22 uA
+     - 17.65
+     - -10.5
+     - 3.82
+     - 0.20
+     - -0.56
+     - 0.353
+     - 550 / 304
+     - 211
+     - 351 / 531
+   * - ss_wcs_hot, IREF 18 uA
+     - 18.06
+     - -10.6
+     - 1.77
+     - 0.33
+     - -0.39
+     - 0.022
+     - 679 / 469
+     - 224
+     - 235 / 696
+   * - ss_wcs_hot, IREF 22 uA
+     - 17.73
+     - -10.7
+     - 1.37
+     - 0.36
+     - -0.46
+     - 0.022
+     - 757 / 594
+     - 228
+     - 236 / 768
 
 What the crossings found
 ------------------------
 
-- The run at commit 079e587, with the level shift at 26 kOhm, missed bias_overshoot_vb1 at
-  ss_wcs_hot with IREF at 22 uA: the PMOS units that feed T1 left saturation, and VB1 stepped the
-  wrong way. The shift is now 22 kOhm, and the failure note on the level shift's headroom gives
-  the cause and the runs. In this run that case settles VB1 in 343 ns, the slowest of the table
-  against 500 ns, and starts up in 505 ns against 1000 ns.
-- IIP3 is least at the slow crossings: -10.77 dBm at ss_wcs_cold and at ss_wcs_hot with IREF 10 %
-  low, 1.23 dB above the specification's limit and 0.23 dB above the project's -11 dBm. High rsil
-  gives the slow transistors their highest Rd there. The corners that CI runs keep 2.35 dB or more
-  (-9.65 dBm at ss_cold).
-- S21 in high gain spans 13.88 dB (ff_bcs_cold) to 15.68 dB (ss_wcs_hot, IREF 22 uA) over the
-  crossings, and 14.09 to 15.29 dB over the five corners. The least S21 with the ground wires is
-  13.16 dB in high gain at ff_bcs_hot and 12.18 dB in low power at ff_bcs_cold, where low rsil
-  takes Rd down. Both keep the project's 13 and 9 dB.
-- Headroom is least with slow transistors at 1.08 V (130 mV at ss_wcs_hot with IREF 22 uA, 134 mV
-  at ss_wcs_cold), as at the corners (135 mV or more).
-- M1's current moves between the modes by 0.79 % at most (ff_bcs_hot), against the project's 2 %.
+- The first run, of the circuit of commit 59ea565, missed bias_settle_vb1 at ss_wcs_hot with IREF
+  at 22 uA (523.5 ns against 500 ns), which the shunt's rhigh at 20 kOhm mended (472 ns in this
+  run). An earlier run, at commit 079e587 with the level shift at 26 kOhm, missed
+  bias_overshoot_vb1 in the same case (the failure note on the level shift's headroom). That case
+  is also the slowest to start up (694 ns against 1000 ns) and to wake G1 (757 ns against
+  1000 ns), and has the least headroom (116 mV against 100 mV).
+- IIP3 in high gain is least at the slow crossing with high rsil: -10.94 dBm at ss_wcs_cold,
+  1.06 dB above the specification's limit and only 0.06 dB above the project's -11 dBm. High rsil
+  gives the slow transistors their highest Rd there. The corners that CI runs keep 2.22 dB or more
+  (-9.78 dBm at ss_cold). This case had -10.77 dBm on the previous drawing.
+- S21 in high gain spans 13.67 dB (ff_bcs_hot) to 15.50 dB (ss_wcs_hot, IREF 22 uA) over the
+  crossings, and 13.89 to 15.13 dB over the five corners. The least S21 with the ground wires is
+  13.05 dB in high gain and 12.02 dB in low power, both at ff_bcs_hot, where low rsil takes Rd
+  down. Both keep the project's 13 and 9 dB, the first by 0.05 dB.
+- The gain step holds 17.65 to 18.27 dB, its S11 -9.2 dB at worst (ff_bcs_cold), its IIP3
+  +0.40 dBm at worst (ss_wcs_cold) and its gain at -12 dBm within 0.44 dB of small signal. It
+  draws 0.39 mA or more below low power, and power-down 0.35 uA at most (ff_hot).
+- M1's current moves between the modes by 0.80 % at most (ff_bcs_hot), against the project's 2 %.
 
 Noise of the gate bias
 ----------------------

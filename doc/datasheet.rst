@@ -360,8 +360,8 @@ S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_st
 follower's output resistance (about 1/gm at 3.0 mA) behind Cout, and is worst at ss_cold.
 
 The specification asks for IIP3 on schematic transistors. Our iip3_hg bench simulates the signed-off
-view like every other bench. The schematic, with 0.32 to 0.47 dB more gain, gives 0.21 to 0.35 dB
-less IIP3 at each corner: -9.45 dBm at tt and -10.02 dBm at worst (ss_cold), 1.98 dB inside the
+view like every other bench. The schematic, with 0.32 to 0.46 dB more gain, gives 0.22 to 0.35 dB
+less IIP3 at each corner: -9.42 dBm at tt and -10.00 dBm at worst (ss_cold), 2.00 dB inside the
 specification's limit (run views).
 
 Crossings
@@ -386,38 +386,38 @@ Run views, at tt and at the worst corner of the signed-off view for each figure:
      - Magic's netlist
      - Signed-off view
    * - S21 hg, tt / ss_hot (dB)
-     - 14.94 / 14.32
-     - 15.72 / 15.06
-     - 14.55 / 13.92
+     - 14.92 / 14.29
+     - 15.70 / 15.02
+     - 14.53 / 13.89
    * - S21 lp, tt / ss_hot (dB)
-     - 13.84 / 13.23
-     - 14.51 / 13.85
-     - 13.36 / 12.78
+     - 13.81 / 13.19
+     - 14.48 / 13.81
+     - 13.34 / 12.74
    * - S11 hg, tt / ff_cold (dB)
-     - -22.5 / -22.0
+     - -22.8 / -22.3
      - -12.4 / -13.5
-     - -17.9 / -17.2
+     - -18.1 / -17.4
    * - S11 lp, tt / ff_cold (dB)
-     - -17.6 / -17.6
-     - -11.8 / -13.1
-     - -15.0 / -14.4
+     - -17.9 / -17.8
+     - -11.8 / -13.2
+     - -15.2 / -14.5
    * - NF hg, tt / ss_hot (dB)
-     - 2.05 / 2.50
-     - 1.93 / 2.38
-     - 2.17 / 2.65
+     - 2.08 / 2.55
+     - 1.97 / 2.44
+     - 2.20 / 2.70
    * - NF lp, tt / ss_hot (dB)
-     - 2.25 / 2.73
-     - 2.16 / 2.65
-     - 2.37 / 2.87
+     - 2.28 / 2.78
+     - 2.20 / 2.70
+     - 2.40 / 2.92
    * - IIP3 hg, tt / ss_cold (dBm)
-     - -9.45 / -10.02
-     - -10.36 / -10.93
-     - -9.17 / -9.81
+     - -9.42 / -10.00
+     - -10.33 / -10.90
+     - -9.15 / -9.78
 
 Magic's netlist drops the gate fringe and overlap that the kit's model takes out for pre_layout=0,
-so it reads 1.10 to 1.25 dB more gain and a match off centre (S11 -10.7 dB in low power at
+so it reads 1.09 to 1.24 dB more gain and a match off centre (S11 -10.8 dB in low power at
 ss_hot), and S21 in high gain leaves the project's 13 to 16 dB window at ff_cold and ff_hot
-(16.34 dB). The signed-off view reads 0.32 to 0.47 dB less gain in high gain than the schematic,
+(16.33 dB). The signed-off view reads 0.32 to 0.46 dB less gain in high gain than the schematic,
 with the extracted wiring of the redrawn core (833 fF). The README gives all five corners.
 
 Supply current
@@ -522,11 +522,11 @@ high gain (run views, signed-off view):
      - ff_cold
      - ff_hot
    * - NF, low power
-     - 2.37 dB
-     - 2.14 dB
-     - 2.87 dB
-     - 1.97 dB
-     - 2.61 dB
+     - 2.40 dB
+     - 2.17 dB
+     - 2.92 dB
+     - 1.99 dB
+     - 2.64 dB
 
 Low power costs 0.15 to 0.23 dB of NF against high gain at the same corner, because M2's
 transconductance is gone while the input network's losses stay.

@@ -183,36 +183,36 @@ zero.
 
 `make views` runs sp_hg, sp_lp, noise_hg, noise_lp and iip3_hg at the five corners on each of the
 core's three netlists, and `python3 doc/tables.py views` prints the table. The run was of the
-circuit of commit 59ea565 on 2026-12-24.
+circuit of commit e3fb0b1 on 2026-12-24.
 
 | View | Corner | S21 hg (dB) | S11 hg (dB) | S21 lp (dB) | S11 lp (dB) | NF hg (dB) | NF lp (dB) | IIP3 hg (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| Schematic | tt | 14.94 | -22.5 | 13.84 | -17.6 | 2.05 | 2.25 | -9.45 |
-| Schematic | ss_hot | 14.32 | -19.8 | 13.23 | -16.1 | 2.50 | 2.73 | -9.77 |
-| Schematic | ss_cold | 14.54 | -23.2 | 13.51 | -18.9 | 1.89 | 2.04 | -10.02 |
-| Schematic | ff_cold | 15.52 | -22.0 | 14.43 | -17.6 | 1.70 | 1.86 | -9.12 |
-| Schematic | ff_hot | 15.53 | -21.9 | 14.43 | -16.7 | 2.23 | 2.46 | -9.21 |
-| Magic's netlist | tt | 15.72 | -12.4 | 14.51 | -11.8 | 1.93 | 2.16 | -10.36 |
-| Magic's netlist | ss_hot | 15.06 | -11.5 | 13.85 | -10.7 | 2.38 | 2.65 | -10.64 |
-| Magic's netlist | ss_cold | 15.32 | -12.8 | 14.21 | -12.4 | 1.77 | 1.95 | -10.93 |
-| Magic's netlist | ff_cold | 16.34 | -13.5 | 15.17 | -13.1 | 1.59 | 1.77 | -10.07 |
-| Magic's netlist | ff_hot | 16.31 | -12.2 | 15.07 | -11.3 | 2.13 | 2.39 | -10.10 |
-| Signed-off view | tt | 14.55 | -17.9 | 13.36 | -15.0 | 2.17 | 2.37 | -9.17 |
-| Signed-off view | ss_hot | 13.92 | -18.3 | 12.78 | -15.6 | 2.65 | 2.87 | -9.47 |
-| Signed-off view | ss_cold | 14.22 | -18.1 | 13.11 | -15.6 | 1.99 | 2.14 | -9.81 |
-| Signed-off view | ff_cold | 15.14 | -17.2 | 13.95 | -14.4 | 1.81 | 1.97 | -8.87 |
-| Signed-off view | ff_hot | 15.06 | -17.7 | 13.86 | -14.7 | 2.38 | 2.61 | -8.86 |
+| Schematic | tt | 14.92 | -22.8 | 13.81 | -17.9 | 2.08 | 2.28 | -9.42 |
+| Schematic | ss_hot | 14.29 | -20.2 | 13.19 | -16.5 | 2.55 | 2.78 | -9.73 |
+| Schematic | ss_cold | 14.52 | -23.7 | 13.48 | -19.3 | 1.92 | 2.07 | -10.00 |
+| Schematic | ff_cold | 15.51 | -22.3 | 14.42 | -17.8 | 1.72 | 1.88 | -9.11 |
+| Schematic | ff_hot | 15.51 | -22.2 | 14.40 | -16.9 | 2.27 | 2.50 | -9.19 |
+| Magic's netlist | tt | 15.70 | -12.4 | 14.48 | -11.8 | 1.97 | 2.20 | -10.33 |
+| Magic's netlist | ss_hot | 15.02 | -11.5 | 13.81 | -10.8 | 2.44 | 2.70 | -10.60 |
+| Magic's netlist | ss_cold | 15.29 | -12.8 | 14.17 | -12.5 | 1.80 | 1.98 | -10.90 |
+| Magic's netlist | ff_cold | 16.33 | -13.5 | 15.15 | -13.2 | 1.61 | 1.80 | -10.05 |
+| Magic's netlist | ff_hot | 16.29 | -12.2 | 15.04 | -11.4 | 2.16 | 2.43 | -10.08 |
+| Signed-off view | tt | 14.53 | -18.1 | 13.34 | -15.2 | 2.20 | 2.40 | -9.15 |
+| Signed-off view | ss_hot | 13.89 | -18.7 | 12.74 | -15.9 | 2.70 | 2.92 | -9.44 |
+| Signed-off view | ss_cold | 14.20 | -18.3 | 13.09 | -15.8 | 2.02 | 2.17 | -9.78 |
+| Signed-off view | ff_cold | 15.13 | -17.4 | 13.94 | -14.5 | 1.82 | 1.99 | -8.86 |
+| Signed-off view | ff_hot | 15.05 | -17.9 | 13.84 | -14.9 | 2.41 | 2.64 | -8.84 |
 
 Magic's extraction gives every MOS pre_layout=0, with which the kit's model shortens the overlap and
 drops the gate fringe that it expects an extractor to add back, and Magic adds none of it. Its
-netlist is therefore lighter than silicon: on it S21 in high gain reads 1.10 to 1.25 dB above the
-signed-off view, the match moves off centre (S11 -10.7 dB in low power at ss_hot), and S21 in high
-gain leaves the project's window at ff_cold and ff_hot (16.34 dB against 16), the one row that this
+netlist is therefore lighter than silicon: on it S21 in high gain reads 1.09 to 1.24 dB above the
+signed-off view, the match moves off centre (S11 -10.8 dB in low power at ss_hot), and S21 in high
+gain leaves the project's window at ff_cold and ff_hot (16.33 dB against 16), the one row that this
 run missed on that netlist. The signed-off view puts pre_layout=1 back and keeps Magic's wiring. It
-sits 0.32 to 0.47 dB below the schematic in S21 in high gain (0.40 to 0.57 dB in low power) and 0.10
+sits 0.32 to 0.46 dB below the schematic in S21 in high gain (0.39 to 0.56 dB in low power) and 0.10
 to 0.15 dB above it in NF at each corner, with the extracted wiring (833 fF and 36 resistors) and
 the drawn junction areas as the only differences, more than on the previous drawing because M3's row
-and the D and A1 wiring grew with the gain step. Its IIP3 is 0.21 to 0.35 dB above the schematic's,
+and the D and A1 wiring grew with the gain step. Its IIP3 is 0.22 to 0.35 dB above the schematic's,
 since its gain is lower. The design is centred on the signed-off view. The failure note on the input
 match after extraction tells how the first drawn core was tuned on Magic's netlist.
 
