@@ -220,16 +220,19 @@ match after extraction tells how the first drawn core was tuned on Magic's netli
 
 Every row of the specification keeps 1 dB of margin or more at every corner on the signed-off
 view, with the supply and ground wires of the project's rows, and at every crossing of the note
-Corners and crossings:
+Corners and crossings (run of the circuit of commit e3fb0b1):
 
-- S21 in high gain is least with both grounds on 0.5 nH and VDD on 2 nH: 13.38 dB at ss_hot
-  (1.38 dB above 12 dB) and 13.16 dB at the crossing ff_bcs_hot.
-- IIP3 is least at the slow crossings with high rsil: -10.77 dBm at ss_wcs_cold and at ss_wcs_hot
-  with IREF 10 % low (1.23 dB). The corners keep 2.35 dB.
-- NF at ss_hot is 2.45 dB against the plan's 3 dB, and 2.37 dB at most at the crossings.
-- S11 is -14.3 dB or lower in both modes at every corner and wire, against -7 and -6 dB.
-- S21 in high gain spans 14.09 to 15.29 dB over the corners (1.2 dB) and 13.88 to 15.68 dB with
+- S21 in high gain is least with both grounds on 0.5 nH and VDD on 2 nH: 13.34 dB at ss_hot
+  (1.34 dB above 12 dB) and 13.05 dB at the crossing ff_bcs_hot, 0.05 dB above the project's row.
+- IIP3 in high gain is least at the slow crossing with high rsil: -10.94 dBm at ss_wcs_cold
+  (1.06 dB, and 0.06 dB above the project's -11 dBm). The corners keep 2.22 dB.
+- NF at ss_hot is 2.70 dB against the plan's 3 dB, and 2.60 dB at most at the crossings.
+- S11 is -13.5 dB or lower in high gain and low power at every corner and wire, against -7 and
+  -6 dB, and -9.2 dB or lower in the step against -6 dB.
+- S21 in high gain spans 13.89 to 15.13 dB over the corners (1.2 dB) and 13.67 to 15.50 dB with
   the crossings.
+- The gain step keeps 17.65 dB or more, its IIP3 +0.40 dBm or more and its compression at -12 dBm
+  0.44 dB or less over the corners and crossings.
 
 ## Design notes
 
