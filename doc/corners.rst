@@ -348,7 +348,7 @@ What the crossings found
   crossings, and 13.89 to 15.13 dB over the five corners. The least S21 with the ground wires is
   13.05 dB in high gain and 12.02 dB in low power, both at ff_bcs_hot, where low rsil takes Rd
   down. Both keep the project's 13 and 9 dB, the first by 0.05 dB.
-- The gain step holds 17.65 to 18.27 dB, its S11 -9.2 dB at worst (ff_bcs_cold), its IIP3
+- The gain step holds 17.65 to 18.27 dB, its S11 -9.15 dB at worst (ff_bcs_cold), its IIP3
   +0.40 dBm at worst (ss_wcs_cold) and its gain at -12 dBm within 0.44 dB of small signal. It
   draws 0.39 mA or more below low power, and power-down 0.35 uA at most (ff_hot).
 - M1's current moves between the modes by 0.80 % at most (ff_bcs_hot), against the project's 2 %.

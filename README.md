@@ -228,7 +228,7 @@ Corners and crossings (run of the circuit of commit e3fb0b1):
   (1.06 dB, and 0.06 dB above the project's -11 dBm). The corners keep 2.22 dB.
 - NF at ss_hot is 2.70 dB against the plan's 3 dB, and 2.60 dB at most at the crossings.
 - S11 is -13.5 dB or lower in high gain and low power at every corner and wire, against -7 and
-  -6 dB, and -9.2 dB or lower in the step against -6 dB.
+  -6 dB, and -9.1 dB or lower in the step against -6 dB.
 - S21 in high gain spans 13.89 to 15.13 dB over the corners (1.2 dB) and 13.67 to 15.50 dB with
   the crossings.
 - The gain step keeps 17.65 dB or more, its IIP3 +0.40 dBm or more and its compression at -12 dBm
