@@ -368,10 +368,13 @@ Crossings
 ---------
 
 The note Corners and crossings holds the crossings of process with passives, supply and IREF that
-the corners leave out (run crossings). Over those eleven cases S21 in high gain spans 13.88 to
-15.68 dB, IIP3 is -10.77 dBm at worst (ss_wcs_cold, and ss_wcs_hot with IREF at 18 uA), NF 2.37 dB at
-worst, S21 with the ground wires 13.16 dB at worst in high gain and 12.18 dB in low power, and no
-row of the specification or of the project is missed.
+the corners leave out (run crossings). Over those eleven cases S21 in high gain spans 13.67 to
+15.50 dB, IIP3 in high gain is -10.94 dBm at worst (ss_wcs_cold, 0.06 dB above the project's
+-11 dBm), NF 2.60 dB at worst, and S21 with the ground wires 13.05 dB at worst in high gain and
+12.02 dB in low power (ff_bcs_hot). The gain step holds 17.65 dB or more with IIP3 of +0.40 dBm
+or more, and power-down draws 0.35 uA at most. No row of the specification or of the project is
+missed. A first run, with the shunt's rhigh at 50 kOhm, missed the settling of VB1 at ss_wcs_hot
+with IREF at 22 uA, which 20 kOhm mended.
 
 Schematic, Magic's netlist and the signed-off view
 --------------------------------------------------
