@@ -84,7 +84,7 @@ def band(axes):
 
 # S-PARAMETERS
 def plot_sparameters(corners, colours, source):
-    figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 4))
+    figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 4.6))
     for mode, (label, style) in (MODES | {"step": ("gain step", ":")}).items():
         for corner in corners:
             # sp_step writes high gain and the step to files of their own
@@ -111,8 +111,8 @@ def plot_sparameters(corners, colours, source):
         axes.set_xlabel("Frequency (GHz)")
         axes.set_xlim(1, 6)
         axes.grid(alpha=0.3)
-    figure.legend(loc="lower center", bbox_to_anchor=(0.5, 0.03), ncol=4, fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0.12, 1, 1))
+    figure.legend(loc="lower center", bbox_to_anchor=(0.5, 0.01), ncol=4, fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.2, 1, 1))
     save(figure, "plot_sparameters.png", source)
 
 
