@@ -639,7 +639,8 @@ Sweeps
 ``make sweeps`` fits the model at nine points of each process (1.08, 1.2 and 1.32 V at -20, 27 and
 85 C) through the model bench, with the passives of the process's hot corner (tt's, ss_hot's and
 ff_hot's), and runs the model at 7 supplies from 1.08 to 1.32 V and 15 temperatures from -20 to
-85 C in both modes. Each fitted parameter is quadratic in supply and temperature between the
+85 C in high gain and low power. The gain step is fitted too (the model bench's three modes) but
+not swept. Each fitted parameter is quadratic in supply and temperature between the
 fitted points. Every point is held to the specification's limits. The sweeps pair ss only with low
 passives and ff only with high, so they do not cover the crossings; the note Corners and crossings
 covers those with the transistors. The run (run sweeps) gave, over 315 points in each mode:
@@ -653,24 +654,25 @@ covers those with the transistors. The run (run sweeps) gave, over 315 points in
      - Points that miss
    * - S21, high gain
      - 12 dB min
-     - 14.07 dB (ss, 1.08 V, 85 C)
+     - 13.82 dB (ss, 1.08 V, 85 C)
      - none
    * - S21, low power
      - 8 dB min
-     - 12.88 dB (ss, 1.08 V, 85 C)
+     - 12.62 dB (ss, 1.08 V, 85 C)
      - none
    * - NF, high gain
      - 4 dB max
-     - 2.53 dB (ss, 1.08 V, 85 C)
+     - 2.69 dB (ss, 1.08 V, 85 C)
      - none
    * - IIP3, high gain
      - -12 dBm min
-     - -10.96 dBm (tt, 1.08 V, 32.5 C)
+     - -10.87 dBm (tt, 1.08 V, 32.5 C)
      - none
 
-The model's IIP3 is least at tt and 1.08 V, where the transistors give -9.49 dBm (tt at 1.08 V and
-27 C, run crossings): the model's own error of about 1.5 dB at tt sets that worst point, not the
-circuit. The transistors' least IIP3 is at the slow crossings with high rsil (-10.77 dBm).
+The model's IIP3 is least at tt and 1.08 V, where the transistors give -9.60 dBm (tt at 1.08 V and
+27 C, run crossings): the model's own error of about 1.1 dB at tt sets that worst point, not the
+circuit. The transistors' least IIP3 is at the slow crossing with high rsil (-10.94 dBm at
+ss_wcs_cold).
 
 .. image:: plot_model.png
 
