@@ -21,11 +21,12 @@ temperature. A source follower with a mirrored sink of 3.0 mA drives 50 ohm thro
 capacitor.
 
 In the gain step M2 is off as in low power. A switch closes a shunt of 2 pF and 175 ohm across M1's
-gate and source, which takes about 5 dB ahead of M1 while S11 stays at -9.3 dB or less, and M1's signal
-current is steered: the cascode M3 is cut into a slice of 4 fingers that always feeds D and 16
-fingers that swap with a twin whose drain is VDD, so a fifth of M1's signal reaches the tank. Each
-switched cascode gate group has its own MIM on GNDRF after its switch. In power-down EN low clamps
-the bias, grounds every cascode gate and opens footers under the follower's sink and its replica.
+gate and source, which takes about 5 dB ahead of M1 while S11 stays at -9.3 dB or less, and M1's
+signal current is steered: the cascode M3 is cut into a slice of 4 fingers that feeds D in every
+active state and 16 fingers that swap with a twin whose drain is VDD, so a fifth of M1's signal
+reaches the tank. Each switched cascode gate group has its own MIM on GNDRF after its switch. In
+power-down EN low clamps the bias, grounds every cascode gate and opens footers under the follower's
+sink and its replica.
 
 The datasheet (doc/datasheet.rst) gives every figure with its limit, its source and the run that
 made it: the supply current in each state, the allowed bond wires, S22 and S12, the state changes,
