@@ -92,7 +92,8 @@ to 0.5 nH with VDD on 2 nH, in every mode.
 
 Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit e3fb0b1
 on 2026-12-24 (signoff 1.6c), unless a row names another run. The commits after e3fb0b1 change
-documents, comments in cells/ and signoff/pending, and no row reads any of them. Every row
+documents, plots, comments in cells/ and signoff/pending, and no row reads any of them; a second
+CI run at commit 5a5e49c printed every figure within 0.01 %. Every row
 simulates the signed-off view of lna_core (Magic's extraction of its layout with pre_layout=1 put
 back on every MOS, which `make layout` writes), with lna_buffer, the coils, the top level's rsil and
 MIM and the bench parts from their schematics. signoff's own table says "met on the schematic" for
@@ -442,22 +443,22 @@ noise_split's figures at ss_hot.
 
 ### CI time
 
-The CI run named above took 26 minutes 1 s of wall time and 6711 s of user CPU with 44 s of
-system CPU (113 CPU-minutes) on 8 cores, from the installs to the last verdict, measured with
-`/usr/bin/time -v`. It ran beside `make -j4 crossings`, which kept four more cores busy, so its wall
-time is longer than on an idle machine: a run of `make test` at commit 59ea565 beside lighter work
-took 21 minutes 28 s. It was 45 CPU-minutes before the gain step and power-down: the new benches,
-the longer mode bench (twelve changes in place of two), the third mode of the model bench, the
-larger signed-off netlist (311 MOS against 259) and the fourth fault's build and row make the
-difference. A 2-core machine would need about an hour. CI runs every bench that a row uses at five
-corners, sp_hg ten more times for mismatch, the supply benches at four inductances, the ground
-benches at three, the power-down bench at two reference currents, and each fault's build and row.
-The CPU times in the table are one run each of `signoff sim signoff/lna.toml BENCH --corner tt
---samples 0 -j 1` on the circuit of commit 59ea565 (the shunt's rhigh then 50 kOhm), four at a time
-beside a crossings run of four more cases, each the user and system CPU that `/usr/bin/time`
-measured, including the netlisting that each run makes. A machine busy with eight runs reads higher
-CPU times than an idle one: iip3_hg took 96 s in a run of four at commit 907380d, on the smaller
-netlist.
+A second clean-clone run of .ci/run, of commit 5a5e49c (whose circuit is that of e3fb0b1) on an
+otherwise idle machine, took 17 minutes 56 s of wall time and 6256 s of user CPU with 42 s of system
+CPU (105 CPU-minutes) on 8 cores, measured with `/usr/bin/time -v`, and printed every figure within
+0.01 % of the first run's. The run of e3fb0b1 that the tables quote took 26 minutes 1 s and 113 CPU-
+minutes beside `make -j4 crossings`. CI took 45 CPU-minutes before the gain step and power-down: the
+new benches, the longer mode bench (twelve changes in place of two), the third mode of the model
+bench, the larger signed-off netlist (311 MOS against 259) and the fourth fault's build and row make
+the difference. By that CPU time a 2-core machine would need about an hour. CI runs every bench that
+a row uses at five corners, sp_hg ten more times for mismatch, the supply benches at four
+inductances, the ground benches at three, the power-down bench at two reference currents, and each
+fault's build and row. The CPU times in the table are one run each of `signoff sim signoff/lna.toml
+BENCH --corner tt --samples 0 -j 1` on the circuit of commit 59ea565 (the shunt's rhigh then 50
+kOhm), four at a time beside a crossings run of four more cases, each the user and system CPU that
+`/usr/bin/time` measured, including the netlisting that each run makes. A machine busy with eight
+runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four at commit 907380d,
+on the smaller netlist.
 
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
