@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rfmeas.modechange import settle_name  # noqa: E402
+
 CASES = [
     ("lna_crossings_ss_wcs_cold", "ss_wcs_cold"),
     ("lna_crossings_ss_wcs_hot", "ss_wcs_hot"),
@@ -77,17 +81,15 @@ STEP_HEADER = ["Case", "Gain step (dB)", "S11 step (dB)", "IIP3 step (dBm)", "Co
 STEP_LIMITS = ["Limit", "15 min", "-6 max", "-2 min", "-1 to 1", "0 max", "1 max", "1000 max", "300 max",
                "1000 max"]
 
-ACTIVE = ("hg_lp", "lp_hg", "hg_step", "step_hg", "lp_step", "step_lp")
-STATES = ("hg", "lp", "step")
+ACTIVE = ("hg", "lp", "step")
 
 
 def step_row(name, figures):
     one = {bench: runs[0] for bench, runs in figures.items()}
     mode, wake = one["mode"], one["wakeup"]
-    settle = {"hg_lp": mode["settle_fall_ns"], "lp_hg": mode["settle_rise_ns"]}
-    settle |= {change: mode[f"settle_{change}_ns"] for change in ACTIVE if change not in settle}
-    into = max(mode[f"settle_{state}_pd_ns"] for state in STATES)
-    out = max(mode[f"settle_pd_{state}_ns"] for state in STATES)
+    between = max(mode[settle_name(old, new)] for old in ACTIVE for new in ACTIVE if old != new)
+    into = max(mode[settle_name(state, "pd")] for state in ACTIVE)
+    out = max(mode[settle_name("pd", state)] for state in ACTIVE)
     return [
         name,
         f"{one['sp_step']['gain_step_db']:.2f}",
@@ -97,7 +99,7 @@ def step_row(name, figures):
         f"{mode['step_over_lp_ma']:.2f}",
         f"{one['powerdown']['idd_pd_ua']:.3f}",
         f"{wake['g1_wake_ns']:.0f} / {wake['vb1_wake_ns']:.0f}",
-        f"{max(settle.values()):.0f}",
+        f"{between:.0f}",
         f"{into:.0f} / {out:.0f}",
     ]
 

@@ -19,6 +19,10 @@ NODES = ("vb2", "cg2", "cga", "cgb")
 NAMES = {("hg", "lp"): "settle_fall_ns", ("lp", "hg"): "settle_rise_ns"}
 
 
+def settle_name(old, new):
+    return NAMES.get((old, new), f"settle_{old}_{new}_ns")
+
+
 def crossings(time, values, level):
     above = values > level
     changes = np.flatnonzero(above[1:] != above[:-1])
@@ -140,5 +144,5 @@ def measure(folder, final=100e-9, tolerance=0.02, pd_limit=1e-6, guard=5e-9, col
     for old in STATES:
         for new in STATES:
             if old != new:
-                figures[NAMES.get((old, new), f"settle_{old}_{new}_ns")] = settle[old, new]
+                figures[settle_name(old, new)] = settle[old, new]
     return figures
