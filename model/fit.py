@@ -176,12 +176,12 @@ def fit_polynomial(x, y, span):
     return Polynomial(*(float(value) for value in coefficients[1:4]))
 
 
-def read_drain_polynomial(path, column="i(vd)"):
+def read_drain_polynomial(path):
     """The drain current drawn from D against one gate's offset. The held drain source's
     current is the negative of it."""
     table = read_table(path)
     table.expect_scale("v-sweep")
-    return fit_polynomial(table.scale, -table.column(column), GATE_SPAN)
+    return fit_polynomial(table.scale, -table.column("i(vd)"), GATE_SPAN)
 
 
 def read_source_polynomial(path):
