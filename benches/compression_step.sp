@@ -34,8 +34,8 @@ set wr_vecnames
 * at tt its fundamental reads about 6 % above the sum of the schematic's 40 drain currents.
 save src out @r.xdut.xls.rdc[i] @r.xdut.xcsh.r1[i]
 
-* 30 ns window after 10 ns of settling. 8 ps moved the gain drop by 0.003 dB against 4 ps at tt.
-tran 8p 40n 9n 8p
+* 30 ns window after 10 ns of settling. Step against gain error: README, CI time
+tran 16p 40n 9n 16p
 let i_source = @r.xdut.xls.rdc[i]
 let i_shunt = @r.xdut.xcsh.r1[i]
 wrdata large.dat v(src) v(out) i_source i_shunt
@@ -44,7 +44,7 @@ alterparam tone=0.0158866
 reset
 * reset drops the saved device currents, which would then read as their operating point
 save src out @r.xdut.xls.rdc[i] @r.xdut.xcsh.r1[i]
-tran 8p 40n 9n 8p
+tran 16p 40n 9n 16p
 let i_source = @r.xdut.xls.rdc[i]
 let i_shunt = @r.xdut.xcsh.r1[i]
 wrdata small.dat v(src) v(out) i_source i_shunt

@@ -1,4 +1,4 @@
-tran: 2.44 GHz tone through the LNA, high-gain mode, then low-power mode after MODE falls at 100 ns
+tran: 2.44 GHz tone through the LNA, high-gain mode, then low-power mode after MODE falls at 80 ns
 .include ../cells/lna.spice
 .include board.spice
 
@@ -27,8 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save src out xdut.vb2 xdut.cg2 vdd vdd#branch
-* 16 ps moves the gains by 0.03 dB against 8 ps on the extracted core (README, CI time)
-tran 16p 500n 0 16p
+* Step against gain error: README, CI time
+tran 20p 430n 0 20p
 wrdata tran.dat v(src) v(out) v(xdut.vb2) v(xdut.cg2) v(vdd) vdd#branch
 .endc
 .end

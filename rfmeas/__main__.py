@@ -61,8 +61,8 @@ def parse(argv):
 
     tran = kinds.add_parser("tran", parents=[common], help="gain, power and bias in both modes from tran.dat")
     tran.add_argument("--freq", type=float, default=2.44e9)
-    tran.add_argument("--hg", type=span, default=(50e-9, 100e-9))
-    tran.add_argument("--lp", type=span, default=(450e-9, 500e-9))
+    tran.add_argument("--hg", type=span, default=(30e-9, 80e-9))
+    tran.add_argument("--lp", type=span, default=(380e-9, 430e-9))
     tran.add_argument("--vb2-column", default="v(vb2)", help="column of the M2 gate bias")
     tran.add_argument("--cg2-column", default="v(cg2)", help="column of the M2 cascode gate")
 

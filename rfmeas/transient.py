@@ -18,7 +18,7 @@ def whole_periods(window, frequency):
     return start, start + math.floor(cycles) / frequency
 
 
-def measure(folder, frequency=2.44e9, hg=(50e-9, 100e-9), lp=(450e-9, 500e-9),
+def measure(folder, frequency=2.44e9, hg=(30e-9, 80e-9), lp=(380e-9, 430e-9),
             vb2_column="v(vb2)", cg2_column="v(cg2)"):
     table = read_table(folder / "tran.dat")
     table.expect_scale("time")
