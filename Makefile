@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test check signoff tt pending gds layout plots crossings sweeps views
+.PHONY: test check signoff tt pending gds layout plots crossings sweeps views touchstone
 
 test: check pending signoff
 
@@ -93,3 +93,19 @@ $(VIEW_FILES): layout
 # through the model bench, with every point held to the specification's limits.
 sweeps: build/requirements.stamp layout
 	$(PYTHON) -m model sweeps --output build/sweeps.json | tee build/sweeps.txt
+
+# Touchstone views for integrators, outside CI: each mode at the five corners. Each bench's post
+# writes lna.s2p in its run folder, and the files are gathered under the mode's and corner's name.
+TOUCHSTONE_MODES := hg lp step
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+touchstone: build/requirements.stamp layout
+	rm -rf build/touchstone
+	mkdir -p build/touchstone
+	signoff sim signoff/lna.toml $(addprefix touchstone_,$(TOUCHSTONE_MODES)) --samples 0 -j 2 \
+	  --out build/touchstone/runs > build/touchstone/signoff.log 2>&1 || { tail -20 build/touchstone/signoff.log; exit 1; }
+	for mode in $(TOUCHSTONE_MODES); do for corner in $(CORNERS); do \
+	  cp build/touchstone/runs/spec/touchstone_$$mode/$$corner/lna.s2p build/touchstone/lna_$${mode}_$$corner.s2p || exit 1; \
+	done; done
+	grep -E "^touchstone_" build/touchstone/signoff.log
+	ls build/touchstone/*.s2p

@@ -686,8 +686,42 @@ our own rule script (largest distance from N+ to a substrate tie 12.03 um, no wi
 violation), run CI. The cell is about 98 x 102 um. Each replica is a finger of its own array's
 row, parted from the array by a tie-off finger, and every row of M1 to M4 ends in a dummy finger at
 each end. M3's row holds the twin of the steered slices, the steered slices and the kept slice in
-one diffusion, with every A1 column shared by two fingers. The kit's antenna rules were not run:
-signoff runs none, and the antenna bench is not built yet.
+one diffusion, with every A1 column shared by two fingers.
+
+signoff runs no antenna rules, so the bench antenna runs the kit's KLayout deck
+(rule_decks/antenna.drc, rules Ant.a to Ant.i) on the GDS, and a project row holds its violations
+at zero. It finds none on lna_core. A second run of the same deck with every limit at zero lists
+each gate with its ratios. The worst cumulative metal-to-gate area ratio is 48.1 on a gate with no
+diode on its net (limit 200, 77 such gates) and 227 on one with a diode (limit 20000), and the
+worst via ratio is 0.82 (limit 20). These figures are from ``signoff sim signoff/lna_core.toml
+antenna`` on the layout of commit 272b780; CI has not run the bench yet.
+
+Touchstone views
+----------------
+
+``make touchstone`` writes the LNA's two-port S-parameters from 0.1 to 10 GHz in 10 MHz steps, one
+file for each mode at each of the five corners, as build/touchstone/lna_MODE_CORNER.s2p with MODE
+hg, lp or step. The files are built, never committed, and CI does not make them. The benches
+touchstone_hg, touchstone_lp and touchstone_step hold the circuit of sp_hg, sp_lp and sp_step
+(benches/lna_board.inc) with the wider sweep. ``signoff sim`` runs them on the netlists of every
+row, the signed-off view of lna_core and the schematic of the rest, and each run's post
+(python3 -m rfmeas.touchstone) writes the file from the run's sp.dat. The whole target took 54 s of
+CPU and 31 s of wall time with two runs at a time. At 2.4 GHz the files give the S21 of sp_hg,
+sp_lp and sp_step at the same corner (14.53, 13.34 and -3.77 dB at tt).
+
+Port 1 is a 50 ohm source on the board side of the off-chip gate coil and port 2 a 50 ohm load at
+RFOUT, so the data include the gate coil and the pad estimates but no board trace. The data follow
+the option line ``# HZ S RI R 50``, one frequency a line in ascending order with S11, S21, S12 and
+S22. The comment lines above it hold:
+
+- the mode and the levels of EN, STEP and MODE
+- the corner's name, process, supply, temperature and passive corners
+- the bond wires on VDD, VSS and GNDRF and the gate coil, each as its inductance and series
+  resistance, and the pad estimates, all read back from the simulated circuit
+- the commit (``git describe --always --dirty``) and the bench
+
+The wires are the nominal ones of every bench: 0.5 nH on VDD and 0.25 nH on VSS and on GNDRF, each
+with 0.1 ohm, and the gate coil of 7.7 nH with Q 30 at 2.4 GHz.
 
 Not covered
 -----------
@@ -700,4 +734,3 @@ Not covered
   them.
 - lna_buffer is not drawn; it is simulated from its schematic. iip3_hg and iip3_step read the sink
   current by device name, which an extraction of the buffer would rename.
-- No Touchstone file is written.
