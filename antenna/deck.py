@@ -115,6 +115,9 @@ def count(report, cell):
 def worst(report, cell):
     items = read(report, cell)
     figures = {"unprotected_gates": sum(name == RATIOS["max_metal_ratio"][0] for name, _ in items)}
+    protected = sum(name == RATIOS["max_metal_ratio_diode"][0] for name, _ in items)
+    if figures["unprotected_gates"] + protected == 0:
+        raise AntennaError(f"{report}: the survey listed no gate, so its zero limits were not applied")
     for figure, (category, key) in RATIOS.items():
         ratios = []
         for name, values in items:

@@ -103,6 +103,11 @@ class FailureTest(AntennaCase):
         stderr = self.assert_fails(self.draw(1), "--deck", str(CASES / "antenna_partial.drc"))
         self.assertIn("no category for Ant.b", stderr)
 
+    def test_empty_report(self):
+        # Every rule's category and no item, in the survey too
+        stderr = self.assert_fails(self.draw(1), "--deck", str(CASES / "antenna_empty.drc"))
+        self.assertIn("listed no gate", stderr)
+
     def test_missing_deck(self):
         self.assert_fails(self.draw(1), "--deck", str(self.folder / "absent.drc"))
 
