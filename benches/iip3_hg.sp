@@ -2,6 +2,9 @@ iip3_hg: two-tone intermodulation of the LNA in high-gain mode, tones at 2.440 a
 .include ../cells/lna.spice
 .include board.spice
 .param tone=6.3246e-3  ; EMF amplitude per tone for -40 dBm available from 50 ohm
+* The second level (-45 dBm) gives the IM3 slope. The model bench runs the first level alone.
+.param levels=2
+.csparam levels={levels}
 
 * SUPPLY, REFERENCE AND MODE
 Vdd rail 0 {vdd}
@@ -29,17 +32,17 @@ set wr_singlescale
 set wr_vecnames
 save src out
 
-op
-let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm6s.nsg13_lv_nmos[ids]
-wrdata sink.dat isink
-
-* Whole 50 ns window after 10 ns of settling. 8 ps moves IIP3 by 0.03 dB against 4 ps (README, CI time).
-tran 8p 60n 9n 8p
+* One 50 ns window after 5 ns of settling, at 16 ps. Against 8 ps and against 10 ns of settling
+* IIP3 moved by less than 0.01 dB (README, CI time).
+tran 16p 55n 4n 16p
 wrdata tone_a.dat v(src) v(out)
 
-alterparam tone=3.5566e-3
-reset
-tran 8p 60n 9n 8p
-wrdata tone_b.dat v(src) v(out)
+if levels > 1
+  alterparam tone=3.5566e-3
+  reset
+  save src out
+  tran 16p 55n 4n 16p
+  wrdata tone_b.dat v(src) v(out)
+end
 .endc
 .end

@@ -3,6 +3,10 @@ iip3_step: two-tone intermodulation of the LNA in the gain step, tones at 2.440 
 .include board.spice
 .param step_set=0  ; STEP high
 .param tone=0.035566  ; EMF amplitude per tone for -25 dBm available from 50 ohm
+* Tones at -25 and then -30 dBm, some 30 dB below the step's IIP3 as iip3_hg's are below its own.
+* The second level gives the IM3 slope. The model bench runs the first level alone.
+.param levels=2
+.csparam levels={levels}
 
 * SUPPLY, REFERENCE AND MODE
 Vdd rail 0 {vdd}
@@ -29,19 +33,16 @@ set wr_singlescale
 set wr_vecnames
 save src out
 
-op
-let isink = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm6s.nsg13_lv_nmos[ids]
-wrdata sink.dat isink
-
-* Tones at -25 and then -30 dBm, some 30 dB below the step's IIP3 as iip3_hg's are below its own.
-* 8 ps moved IIP3 by 0.03 dB against 4 ps at tt.
-tran 8p 60n 9n 8p
+* One 50 ns window after 5 ns of settling, at 16 ps, as in iip3_hg.
+tran 16p 55n 4n 16p
 wrdata tone_a.dat v(src) v(out)
 
-alterparam tone=0.02
-reset
-save src out
-tran 8p 60n 9n 8p
-wrdata tone_b.dat v(src) v(out)
+if levels > 1
+  alterparam tone=0.02
+  reset
+  save src out
+  tran 16p 55n 4n 16p
+  wrdata tone_b.dat v(src) v(out)
+end
 .endc
 .end

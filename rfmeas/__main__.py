@@ -53,7 +53,7 @@ def parse(argv):
     split.add_argument("--rs", type=float, default=50.0)
 
     iip3 = kinds.add_parser("iip3", parents=[common], help="two-tone IIP3 from tone_a.dat, tone_b.dat, sink.dat")
-    iip3.add_argument("--window", type=span, default=(10e-9, 60e-9))
+    iip3.add_argument("--window", type=span, default=twotone.WINDOW)
     iip3.add_argument("--f1", type=float, default=2.44e9)
     iip3.add_argument("--f2", type=float, default=2.46e9)
     iip3.add_argument("--rs", type=float, default=50.0)

@@ -41,23 +41,33 @@ def iip3(side):
     return side["pin"] + (side["fund"] - side["im3"]) / 2
 
 
-def measure(folder, window=(10e-9, 60e-9), f1=2.44e9, f2=2.46e9, rs=50.0, rl=50.0):
+WINDOW = (5e-9, 55e-9)
+
+
+def single(folder, name="tone_a.dat", window=WINDOW, f1=2.44e9, f2=2.46e9, rs=50.0, rl=50.0):
+    """IIP3 of the worse side from one run, and both sides' figures."""
     frequencies = [2 * f1 - f2, f1, f2, 2 * f2 - f1]
     check_whole_periods(window, frequencies)
-    run_a = read_run(folder, "tone_a.dat", window, frequencies)
-    run_b = read_run(folder, "tone_b.dat", window, frequencies)
+    run = read_run(folder, name, window, frequencies)
+    both = sides(run, window, f1, f2, rs, rl)
+    worse = min(both, key=lambda side: iip3(both[side]))
+    return run, both, worse
+
+
+def measure(folder, window=WINDOW, f1=2.44e9, f2=2.46e9, rs=50.0, rl=50.0):
+    run_a, a, worse = single(folder, "tone_a.dat", window, f1, f2, rs, rl)
+    _, b, _ = single(folder, "tone_b.dat", window, f1, f2, rs, rl)
 
     sink = read_table(folder / "sink.dat")
     isink = sink.single("isink")
+    if not isink > 0:
+        raise DataError(f"{sink.path}: sink current {isink:g} A is not positive")
 
-    a = sides(run_a, window, f1, f2, rs, rl)
-    b = sides(run_b, window, f1, f2, rs, rl)
-    worse = min(a, key=lambda name: iip3(a[name]))
     step = a[worse]["pin"] - b[worse]["pin"]
     if not abs(step) >= 1:
         raise DataError(f"runs a and b differ by {step:.2f} dB in input power, too little for a slope")
 
-    envelope = peak(run_a.scale, run_a.column("v(out)"), window, max(frequencies))
+    envelope = peak(run_a.scale, run_a.column("v(out)"), window, 2 * f2 - f1)
     return {
         "iip3_dbm": iip3(a[worse]),
         "iip3_lower_dbm": iip3(a["lower"]),

@@ -286,14 +286,31 @@ class BenchTest(unittest.TestCase):
         with self.assertRaises(simulate.SimulationError):
             simulate.run(CASES / "divider_unknown_cell.sp", "divider.dat", setting)
 
-    def test_top_needs_the_core_in_the_netlist(self):
+    def test_top_needs_a_cell_of_the_netlist(self):
         folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
         (folder / "header.spice").write_text("* corner\n")
-        (folder / "cells.spice").write_text(".subckt lna_buffer IN OUT VBF VDD VSS\n.ends\n")
+        (folder / "cells.spice").write_text(".subckt other A B\n.ends\n")
         setting = simulate.Setting(folder / "header.spice", folder / "cells.spice", folder)
         with self.assertRaises(simulate.SimulationError):
             setting.top()
 
+    def test_top_swaps_every_cell_of_the_netlist(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "header.spice").write_text("* corner\n")
+        (folder / "cells.spice").write_text(".subckt lna_core D\n.ends\n.subckt lna_buffer IN OUT\n.ends\n")
+        setting = simulate.Setting(folder / "header.spice", folder / "cells.spice", folder)
+        includes = [line for line in setting.top().read_text().splitlines() if line.startswith(".include")]
+        self.assertEqual([Path(line.split()[1]).name for line in includes], ["spiral.spice"])
+
+    def test_schematic_setting_keeps_the_top_level(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "header.spice").write_text("* corner\n.param vdd=1.2 iref=18u\n")
+        setting = simulate.Setting(folder / "header.spice", None, folder)
+        self.assertEqual(setting.top(), simulate.TOP)
+        text = simulate.deck_text(simulate.BENCHES / "iip3_hg.sp", setting, {"tone": "1e-3"})
+        body = text[text.index("board.spice"):text.index(".control")]
+        self.assertIn(".param vdd=1.2 iref=18u", body)
+        self.assertTrue(body.rstrip().endswith(".param tone=1e-3"))
 
 if __name__ == "__main__":
     unittest.main()

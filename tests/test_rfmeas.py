@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rfmeas import transient, waveform  # noqa: E402
-from rfmeas.reader import read_table  # noqa: E402
+from rfmeas import transient, twotone, waveform  # noqa: E402
+from rfmeas.reader import DataError, read_table  # noqa: E402
 
 RS = 50.0
 TWO_PI = 2 * np.pi
@@ -218,7 +218,7 @@ class TwoToneTest(FigureCase):
         self.write_cubic_run("tone_b.dat", -45, a1, a2, a3, uneven_times(60e-9, seed=2))
         self.write_sink(4e-3)
 
-        fine = np.linspace(10e-9, 60e-9, 2_000_001)
+        fine = np.linspace(5e-9, 55e-9, 2_000_001)
         source = tone(emf_for(-40), F1, fine) + tone(emf_for(-40), F2, fine, 0.7)
         envelope = np.max(abs(0.01 + a1 * source + a2 * source ** 2 + a3 * source ** 3))
 
@@ -277,7 +277,7 @@ class TwoToneTest(FigureCase):
         self.assertFails("iip3")
 
     def test_record_ending_early_fails(self):
-        times = uneven_times(55e-9)
+        times = uneven_times(50e-9)
         self.write_cubic_run("tone_a.dat", -40, 5.0, 0.0, -50.0, times)
         self.write_cubic_run("tone_b.dat", -45, 5.0, 0.0, -50.0, times)
         self.write_sink(4e-3)
@@ -289,6 +289,35 @@ class TwoToneTest(FigureCase):
         self.write_cubic_run("tone_b.dat", -45, 5.0, 0.0, -50.0, times)
         self.write_sink(4e-3)
         self.assertFails("iip3", "--window", "10e-9:55e-9")
+
+    def test_missing_second_level_fails(self):
+        self.write_cubic_run("tone_a.dat", -40, 5.0, 0.0, -50.0, uneven_times(60e-9))
+        self.write_sink(4e-3)
+        self.assertFails("iip3")
+
+    def test_sink_without_current_fails(self):
+        times = uneven_times(60e-9)
+        self.write_cubic_run("tone_a.dat", -40, 5.0, 0.0, -50.0, times)
+        self.write_cubic_run("tone_b.dat", -45, 5.0, 0.0, -50.0, times)
+        self.write_sink(-1e-9)
+        self.assertFails("iip3")
+
+    def test_single_level_in_both_orders(self):
+        for worse, lower_dbc, upper_dbc, expected in (("upper", 50, 40, -21.0), ("lower", 40, 50, -20.0)):
+            with self.subTest(worse=worse):
+                self.write_sided_run("tone_a.dat", -40, lower_dbc, upper_dbc, worse, 1.0)
+                _, sides, picked = twotone.single(self.folder)
+                self.assertEqual(picked, worse)
+                self.assertAlmostEqual(twotone.iip3(sides[picked]), expected, delta=0.01)
+
+    def test_single_level_of_a_cubic(self):
+        a1, iip3_dbm = 5.0, -8.0
+        a3 = -4 / 3 * a1 / emf_for(iip3_dbm) ** 2
+        self.write_cubic_run("tone_a.dat", -40, a1, 0.0, a3, uneven_times(60e-9))
+        _, sides, picked = twotone.single(self.folder)
+        self.assertAlmostEqual(twotone.iip3(sides[picked]), iip3_dbm, delta=0.05)
+        with self.assertRaises(DataError):
+            twotone.single(self.folder, "tone_b.dat")
 
 
 # TRANSIENT

@@ -77,7 +77,7 @@ class RunDeckTest(unittest.TestCase):
         netlist.write_text("* empty\n")
         result = self.run_deck("divider_op.sp", core="netlist", netlist=netlist)
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("no core", result.stderr)
+        self.assertIn("takes nothing from the netlist", result.stderr)
 
 
 PORTS = {"v(xdut.g1)": 0.52, "v(xdut.vb2)": 0.61, "vdd#branch": -7.2e-3}
