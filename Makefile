@@ -1,5 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sp_hg sp_lp sp_step sp_supply_hg sp_supply_lp sp_supply_step sp_ground_hg sp_ground_lp sp_ground_step noise_hg noise_lp noise_step noise_split dc mode powerdown wakeup bias model iip3_hg iip3_step compression_step tran
+BENCHES := sp_hg sp_lp sp_step sp_supply_hg sp_supply_lp sp_supply_step sp_ground_hg sp_ground_lp sp_ground_step noise_hg noise_lp noise_step noise_split dc mode powerdown wakeup bias model iip3_hg iip3_lp iip3_step compression_step tran
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -53,10 +53,11 @@ tt: build/requirements.stamp layout
 # case is CONFIG:CORNER[:PARAMETERS] and writes its benches' lines of figures, and every row that
 # they miss, to build/crossings/CASE.txt, so `make -j4 crossings` runs four cases at once.
 space := $(subst ,, )
-CROSSING_BENCHES := sp_hg sp_lp sp_step sp_ground_hg sp_ground_lp noise_hg dc mode powerdown wakeup bias iip3_hg iip3_step compression_step
+CROSSING_BENCHES := sp_hg sp_lp sp_step sp_ground_hg sp_ground_lp noise_hg dc mode powerdown wakeup bias iip3_hg iip3_lp iip3_step compression_step
 CROSSINGS := lna_crossings:ss_wcs_cold lna_crossings:ss_wcs_hot lna_crossings:ff_bcs_cold \
 	lna_crossings:ff_bcs_hot lna:ff_hot:vdd=1.08 lna:tt:vdd=1.08 lna:tt:vdd=1.32 \
-	lna:ff_hot:iref=18u lna:ff_hot:iref=22u lna_crossings:ss_wcs_hot:iref=18u lna_crossings:ss_wcs_hot:iref=22u
+	lna:ff_hot:iref=18u lna:ff_hot:iref=22u lna_crossings:ss_wcs_cold:iref=18u lna_crossings:ss_wcs_cold:iref=22u \
+	lna_crossings:ss_wcs_hot:iref=18u lna_crossings:ss_wcs_hot:iref=22u
 CROSSING_FILES := $(foreach case,$(CROSSINGS),build/crossings/$(subst =,-,$(subst :,_,$(case))).txt)
 
 crossings: $(CROSSING_FILES)
@@ -89,7 +90,7 @@ $(VIEW_FILES): layout
 	  || echo "signoff sim ended non-zero (a missed row or a failed run)" > $@.error
 	{ cat $@.error 2>/dev/null; grep -E "^($(subst $(space),|,$(VIEW_BENCHES))) |missed|not measured" $@.out; } > $@
 
-# The model over mode, supply and temperature at each process, fitted at nine points of each
-# through the model bench, with every point held to the specification's limits.
+# The model over mode, supply and temperature at each process with both passive extremes, fitted
+# at nine points of each through the model's fit bench, with every point held to the limits.
 sweeps: build/requirements.stamp layout
 	$(PYTHON) -m model sweeps --output build/sweeps.json | tee build/sweeps.txt

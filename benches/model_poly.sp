@@ -24,13 +24,14 @@ Vx1 g1 vb1 0
 Vx2 g2 vb2 0
 
 * FOLLOWER
-* Input and output are held at their levels plus an offset each, and both offsets are swept, so
-* the follower's current is known against its gate-source voltage and against the voltage of its
-* source, which the body, M5's drain and the sink see.
-Vin in0 0 {vd0}
-Vxin in in0 0
+* The output is held at its level plus an offset, and the input at the output plus its operating
+* gate-source voltage plus an offset of its own. Both offsets are swept, so the follower's current
+* is known against its gate-source voltage and against the voltage of its source, which the body,
+* M5's drain and the sink see.
 Vout out0 0 {vout0}
 Vxout out out0 0
+Vin in0 out {vd0 - vout0}
+Vxin in in0 0
 
 .control
 set num_threads=1
@@ -40,7 +41,7 @@ dc vx1 -0.1 0.1 0.005
 wrdata branch1.dat i(vd) i(vs)
 dc vx2 -0.1 0.1 0.005
 wrdata branch2.dat i(vd)
-dc vxin -0.15 0.15 0.015 vxout -0.15 0.15 0.015
+dc vxin -0.06 0.06 0.006 vxout -0.06 0.06 0.006
 wrdata follower.dat v(in) v(out) i(vout)
 .endc
 .end

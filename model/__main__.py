@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rfmeas import noise, sparams
+from rfmeas import noise, sparams, twotone
 from rfmeas.reader import DataError
 
 from . import fit, lna, sweeps
@@ -37,9 +37,10 @@ def fit_mode(setting, mode, passives, temp):
 
 
 def transistors(setting, mode):
-    """S21 and NF of the whole LNA on the same netlist, from the benches' own decks. sp_step runs
-    high gain and then the step, and writes each to its own file."""
-    folder = Setting(setting.header, setting.netlist, setting.folder / f"transistors_{mode}")
+    """S21, NF and IIP3 of the whole LNA on the same netlist, from the benches' own decks. sp_step
+    runs high gain and then the step, and writes each to its own file. The two-tone deck runs its
+    first level alone, since the model's IIP3 needs no slope."""
+    folder = setting.inside(f"transistors_{mode}")
     if mode == "step":
         run(BENCHES / "sp_step.sp", "sp_step.dat", folder)
         s21 = sparams.measure_step(folder.folder)["s21_db"]
@@ -47,7 +48,9 @@ def transistors(setting, mode):
         run(BENCHES / f"sp_{mode}.sp", "sp.dat", folder)
         s21 = sparams.measure(folder.folder)["s21_db"]
     run(BENCHES / f"noise_{mode}.sp", "noise.dat", folder)
-    return s21, noise.measure(folder.folder)["nf_db"]
+    run(BENCHES / f"iip3_{mode}.sp", "tone_a.dat", folder, levels=1)
+    _, sides, worse = twotone.single(folder.folder)
+    return s21, noise.measure(folder.folder)["nf_db"], float(twotone.iip3(sides[worse]))
 
 
 def bench(args):
@@ -64,20 +67,21 @@ def bench(args):
         model = fit_mode(setting, mode, passives, temp)
         s21 = float(lna.db(lna.response(lna.F0, model.blocks, passives, temp).s21[0]))
         nf = float(lna.noise_figure(lna.F0, model))
-        s21_transistors, nf_transistors = transistors(setting, mode)
-        if mode in HELD_MODES:
-            errors.append(abs(s21 - s21_transistors))
-        figures |= {f"s21_{mode}_db": s21, f"transistor_s21_{mode}_db": s21_transistors,
-                    f"nf_{mode}_db": nf, f"transistor_nf_{mode}_db": nf_transistors,
-                    f"nf_{mode}_error_db": nf - nf_transistors}
-        if mode == "hg":
-            figures["iip3_dbm"] = lna.iip3_dbm(model)
-        if mode == "step":
-            figures["s21_step_error_db"] = s21 - s21_transistors
-            figures["iip3_step_dbm"] = lna.iip3_dbm(model)
+        iip3 = float(lna.iip3_dbm(model))
+        figures |= {f"s21_{mode}_db": s21, f"nf_{mode}_db": nf, f"iip3_{mode}_dbm": iip3}
+        if not args.fit_only:
+            s21_transistors, nf_transistors, iip3_transistors = transistors(setting, mode)
+            if mode in HELD_MODES:
+                errors.append(abs(s21 - s21_transistors))
+            else:
+                figures["s21_step_error_db"] = s21 - s21_transistors
+            figures |= {f"transistor_s21_{mode}_db": s21_transistors, f"transistor_nf_{mode}_db": nf_transistors,
+                        f"nf_{mode}_error_db": nf - nf_transistors, f"transistor_iip3_{mode}_dbm": iip3_transistors,
+                        f"iip3_{mode}_error_db": iip3 - iip3_transistors}
         record[mode] = {name: fit.flatten(getattr(model, name))
                         for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise", "branch1_to_d")}
-    figures["s21_error_db"] = max(errors)
+    if errors:
+        figures["s21_error_db"] = max(errors)
 
     (setting.folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in figures.items():
@@ -87,7 +91,8 @@ def bench(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model", description="The LNA's model: fit, check and sweeps.")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench", help="signoff command bench: block simulations, fit, model against the transistors")
+    command = commands.add_parser("bench", help="signoff command bench: block simulations, fit, model against the transistors")
+    command.add_argument("--fit-only", action="store_true", help="the fit and the model's figures, without the transistors' runs")
     sweep = commands.add_parser("sweeps", help="the model over mode, supply and temperature at each process, against the limits")
     sweep.add_argument("--output", type=Path, default=Path("build/sweeps.json"))
     args = parser.parse_args(argv)

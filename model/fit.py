@@ -202,7 +202,10 @@ class Surface:
         return sum((value * x**i * y**j for (i, j), value in self.terms.items() if i + j == n), np.zeros_like(x))
 
 
-SURFACE_ORDER = 4
+# The follower's Taylor coefficients come from a fifth-order fit within +-60 mV of its operating
+# point on both voltages. Over +-0.3 V of gate-source voltage a fourth-order fit read the cubic
+# term 37 % low, and the model's IIP3 in high gain 0.9 dB low.
+SURFACE_SPAN, SURFACE_ORDER = 0.06, 5
 
 
 def read_follower_surface(path, operating):
@@ -212,12 +215,15 @@ def read_follower_surface(path, operating):
     source = table.column("v(out)") - operating.output
     gate = table.column("v(in)") - operating.drain - source
     current = table.column("i(vout)")
+    chosen = (np.abs(source) <= SURFACE_SPAN * (1 + 1e-6)) & (np.abs(gate) <= SURFACE_SPAN * (1 + 1e-6))
     for name, values in (("source", source), ("gate-source", gate)):
-        if values.min() > -0.1 or values.max() < 0.1:
-            raise DataError(f"{path}: the {name} offset does not cover +-0.1 V")
+        if values[chosen].min() > -0.9 * SURFACE_SPAN or values[chosen].max() < 0.9 * SURFACE_SPAN:
+            raise DataError(f"{path}: the {name} offset does not cover +-{SURFACE_SPAN:g} V")
     exponents = [(i, j) for i in range(SURFACE_ORDER + 1) for j in range(SURFACE_ORDER + 1 - i)]
-    basis = np.column_stack([gate**i * source**j for i, j in exponents])
-    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    if chosen.sum() < 2 * len(exponents):
+        raise DataError(f"{path}: {chosen.sum()} points within +-{SURFACE_SPAN:g} V, too few for the surface")
+    basis = np.column_stack([gate[chosen]**i * source[chosen]**j for i, j in exponents])
+    coefficients, *_ = np.linalg.lstsq(basis, current[chosen], rcond=None)
     return Surface({key: float(value) for key, value in zip(exponents, coefficients) if 1 <= sum(key) <= 3})
 
 

@@ -11,6 +11,7 @@ TNOM = 27.0
 # top metal's 3900 ppm/K. Pads are 150 fF at RFIN and RFOUT.
 LG, QG = 7.7e-9, 30.0
 LS, LD, QSPIRAL, TC_SPIRAL = 1.35e-9, 13.5e-9, 10.0, 3.9e-3
+RDC_PER_HENRY = 0.95e9
 CPAD = 150e-15
 
 # WIRE LOADS, NOMINAL
@@ -24,6 +25,19 @@ LSUP, LGND, RWIRE = 0.5e-9, 0.25e-9, 0.1
 
 def coil(omega, inductance, q, temp=TNOM, tc=0.0):
     return 1j * omega * inductance + 2 * np.pi * F0 * inductance / q * (1 + tc * (temp - TNOM))
+
+
+def spiral(omega, inductance, temp=TNOM):
+    """The spiral model of cells/spiral.spice: its DC resistance in series, and the rest of the loss
+    across an inductor that shorts it at DC, so that Q is 10 at 2.4 GHz. At the tones' spacing
+    the coil is its DC resistance, not the loss at 2.4 GHz, which is 1.6 times larger."""
+    scale = 1 + TC_SPIRAL * (temp - TNOM)
+    omega_q = 2 * np.pi * F0
+    rdc = RDC_PER_HENRY * inductance
+    rskin = 2 * (omega_q * inductance / QSPIRAL - rdc)
+    lskin = rskin / omega_q
+    skin = 1.0 / (1.0 / (rskin * scale) + 1.0 / (1j * omega * lskin))
+    return 1j * omega * (inductance - lskin / 2) + rdc * scale + skin
 
 
 @dataclass
@@ -85,8 +99,8 @@ def nodes(omega, blocks, passives, temp):
     y = {name: entry(omega) for name, entry in blocks.y.items()}
     wire = passives.wire_scale
     y_source = 1.0 / (RS + coil(omega, LG, QG))
-    y_ls = 1.0 / (coil(omega, LS, QSPIRAL, temp, TC_SPIRAL) + 1j * omega * LGND + RWIRE)
-    y_tank = 1.0 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL) + passives.rd(omega)
+    y_ls = 1.0 / (spiral(omega, LS, temp) + 1j * omega * LGND + RWIRE)
+    y_tank = 1.0 / spiral(omega, LD, temp) + passives.rd(omega)
     y_load, _ = output(omega, passives)
     y_vdd = passives.decoupling(omega) + 1.0 / (1j * omega * LSUP + RWIRE)
     g5 = -y["out_in"].real
@@ -185,8 +199,8 @@ def noise_sources(frequency, model):
         "M1 gate": thermal * rg1 * abs(gate_resistance("g1"))**2,
         "M2 gate": thermal * rg2 * abs(gate_resistance("g2"))**2,
         "channels": max(channel, 0.0) * abs(between(D, S))**2,
-        "Ls": thermal * (1 / coil(omega, LS, QSPIRAL, temp, TC_SPIRAL)).real * abs(between(S))**2,
-        "Ld and Rd": thermal * ((1 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL)).real + passives.rd(omega).real)
+        "Ls": thermal * (1 / spiral(omega, LS, temp)).real * abs(between(S))**2,
+        "Ld and Rd": thermal * ((1 / spiral(omega, LD, temp)).real + passives.rd(omega).real)
                      * abs(between(D, VDD))**2,
         "follower": model.follower_noise(frequency) * abs(between(OUTB))**2,
         "input shunt": thermal * passives.shunt(omega).real * abs(between(G1, SHB))**2,

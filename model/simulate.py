@@ -90,8 +90,8 @@ def deck_text(deck, setting, parameters):
         if not top and not setting.cells & {"lna_core", "lna_buffer"}:
             raise SimulationError(f"{deck} does not include {TOP.relative_to(ROOT)}, so it takes nothing from the netlist")
         cells = [f".include {setting.netlist.resolve()}"]
-        if "sg13g2_inv_1" not in setting.cells:
-            cells.append(f".include {STDCELLS}")
+    if "sg13g2_inv_1" not in setting.cells:
+        cells.append(f".include {STDCELLS}")
 
     # The deck's own defaults (board.spice's wires and reference) come first, so that the header's
     # values for a row or a crossing, and then the parameters given here, win.

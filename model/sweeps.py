@@ -11,41 +11,50 @@ from rfmeas.reader import DataError
 from . import fit, lna
 from .simulate import ROOT, SimulationError
 
-CONFIG = "signoff/lna.toml"
+CONFIG = ROOT / "signoff" / "lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
-RUNS = ROOT / "build" / "signoff" / "lna.sim.model" / "spec" / "model"
+RUNS = ROOT / "build" / "sweeps"
 
-# A corner for each process, which brings that process's passives. Its own supply and temperature
-# are replaced by the fitted grid.
-PROCESSES = {"tt": "tt", "ss": "ss_hot", "ff": "ff_hot"}
+# A corner for each process and passive extreme, which brings that process's passives. Its own
+# supply and temperature are replaced by the fitted grid. The locked corners pair slow transistors
+# with low passives and fast with high, and the crossings' configuration holds the other pairs.
+PROCESSES = {"tt": ("signoff/lna.toml", "tt"),
+             "ss_bcs": ("signoff/lna.toml", "ss_hot"), "ss_wcs": ("signoff/crossings/lna_crossings.toml", "ss_wcs_hot"),
+             "ff_bcs": ("signoff/crossings/lna_crossings.toml", "ff_bcs_hot"), "ff_wcs": ("signoff/lna.toml", "ff_hot")}
 FITTED_SUPPLIES = (1.08, 1.2, 1.32)
 FITTED_TEMPS = (-20.0, 27.0, 85.0)
 SUPPLIES = np.round(np.arange(1.08, 1.3201, 0.04), 2)
 TEMPS = np.arange(-20.0, 85.1, 7.5)
+MODES = ("hg", "lp", "step")
 
-# Rows of the specification that the sweep checks: figure of the model, row, mode
-CHECKS = [("s21_db", "s21_hg", "hg"), ("s21_db", "s21_lp", "lp"), ("nf_db", "nf_hg", "hg"), ("iip3_dbm", "iip3_hg", "hg")]
+# Rows that the sweep checks: figure of the model, row, mode. The IIP3 rows of low power and the
+# step are the project's own.
+CHECKS = [("s21_db", "s21_hg", "hg"), ("s21_db", "s21_lp", "lp"), ("nf_db", "nf_hg", "hg"), ("iip3_dbm", "iip3_hg", "hg"),
+          ("iip3_dbm", "iip3_lp", "lp"), ("iip3_dbm", "step_iip3", "step")]
 
 
 def limits():
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    rows = {}
+    for path in (LIMITS, CONFIG):
+        rows |= {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
     missing = [name for _, name, _ in CHECKS if name not in rows]
     if missing:
-        raise DataError(f"{LIMITS} has no row {', '.join(missing)}")
+        raise DataError(f"{LIMITS.name} and {CONFIG.name} have no row {', '.join(missing)}")
     return {name: (rows[name].get("min"), rows[name].get("max")) for _, name, _ in CHECKS}
 
 
 def fit_grid(process):
-    """The model bench at every fitted supply and temperature of one process, through signoff."""
-    corner = PROCESSES[process]
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
+    """The model's fit at every fitted supply and temperature of one process, through signoff."""
+    config, corner = PROCESSES[process]
+    folder = RUNS / process
+    command = ["signoff", "sim", config, "model_fit", "--corner", corner, "--samples", "0", "-j", "2", "--out", str(folder),
                "--at", "vdd=" + ",".join(map(str, FITTED_SUPPLIES)), "--at", "temp=" + ",".join(f"{t:g}" for t in FITTED_TEMPS)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"signoff sim ended {done.returncode} for {corner}: {done.stdout[-400:]}{done.stderr[-400:]}")
     records = {}
-    for path in sorted(RUNS.glob(f"{corner}_*/model_fit.json")):
+    for path in sorted((folder / "spec" / "model_fit").glob(f"{corner}_*/model_fit.json")):
         record = json.loads(path.read_text())
         records[(round(float(record["vdd"]), 2), round(float(record["temp"]), 1))] = record
     wanted = set(itertools.product([round(v, 2) for v in FITTED_SUPPLIES], FITTED_TEMPS))
@@ -112,7 +121,7 @@ def run(output):
     points = []
     for process in PROCESSES:
         records = fit_grid(process)
-        for mode, vdd, temp in itertools.product(("hg", "lp"), SUPPLIES, TEMPS):
+        for mode, vdd, temp in itertools.product(MODES, SUPPLIES, TEMPS):
             point = {"process": process, "mode": mode, "vdd": float(vdd), "temp": float(temp),
                      **figures(model_at(records, mode, vdd, temp))}
             point["missed"] = [row for figure, row, row_mode in CHECKS
@@ -123,7 +132,8 @@ def run(output):
     output.write_text(json.dumps({"source": commit, "points": points}, indent=1) + "\n")
 
     print(f"{len(points)} points, {len(SUPPLIES)} supplies from {SUPPLIES[0]} to {SUPPLIES[-1]} V, "
-          f"{len(TEMPS)} temperatures from {TEMPS[0]:g} to {TEMPS[-1]:g} C, both modes, processes {', '.join(PROCESSES)}")
+          f"{len(TEMPS)} temperatures from {TEMPS[0]:g} to {TEMPS[-1]:g} C, modes {', '.join(MODES)}, "
+          f"processes with passives {', '.join(PROCESSES)}")
     for figure, row, mode in CHECKS:
         chosen = [point for point in points if point["mode"] == mode]
         low, high = bounds[row]

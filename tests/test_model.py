@@ -132,19 +132,33 @@ class FitTest(unittest.TestCase):
         drain = fit.read_drain_polynomial(self.folder / "branch.dat")
         self.assertAlmostEqual(drain.first / found.first, 0.2, places=8)
 
+    def write_follower(self, current_of, span=0.06, step=0.006):
+        # Gate-source and output offsets on a grid, as the nested sweep writes them
+        grid = np.arange(-span, span + step / 2, step)
+        gate, out = (values.ravel() for values in np.meshgrid(grid, grid))
+        write_table(self.folder / "follower.dat", "v-sweep", gate,
+                    {"v(in)": gate + out + 1.1, "v(out)": out + 0.5, "i(vout)": current_of(gate, out)})
+        return fit.Operating(source=0.0, drain=1.1, output=0.5)
+
     def test_follower_surface_known_answer(self):
-        # Node offsets on a grid, as the nested sweep writes them, and a current with a cross term
-        grid = np.arange(-0.15, 0.1501, 0.015)
-        into, out = (values.ravel() for values in np.meshgrid(grid, grid))
-        gate = into - out
-        current = 0.034 * gate - 0.007 * out + 0.11 * gate**2 + 0.02 * gate * out - 0.1 * gate**3 + 0.05 * out**3
-        operating = fit.Operating(source=0.0, drain=1.1, output=0.5)
-        write_table(self.folder / "follower.dat", "v-sweep", into,
-                    {"v(in)": into + 1.1, "v(out)": out + 0.5, "i(vout)": current})
+        operating = self.write_follower(lambda gate, out: 0.034 * gate - 0.007 * out + 0.11 * gate**2 + 0.02 * gate * out
+                                        - 0.1 * gate**3 + 0.05 * out**3)
         found = fit.read_follower_surface(self.folder / "follower.dat", operating).terms
         for key, value in {(1, 0): 0.034, (0, 1): -0.007, (2, 0): 0.11, (1, 1): 0.02, (3, 0): -0.1, (0, 3): 0.05}.items():
             self.assertAlmostEqual(found[key], value, places=6, msg=key)
         self.assertAlmostEqual(found[(0, 2)], 0.0, places=6)
+
+    def test_follower_surface_gives_the_taylor_terms_of_a_steep_curve(self):
+        # An exponential in the gate-source voltage, which a wide fit of low order bends
+        operating = self.write_follower(lambda gate, out: 3e-3 * np.exp(gate / 0.06) * (1 - 0.2 * out))
+        found = fit.read_follower_surface(self.folder / "follower.dat", operating).terms
+        self.assertAlmostEqual(found[(3, 0)] / (3e-3 / 6 / 0.06**3), 1.0, delta=0.01)
+        self.assertAlmostEqual(found[(2, 1)] / (-0.2 * 3e-3 / 2 / 0.06**2), 1.0, delta=0.01)
+
+    def test_follower_surface_too_narrow_fails(self):
+        operating = self.write_follower(lambda gate, out: 0.03 * gate, span=0.03, step=0.003)
+        with self.assertRaises(DataError):
+            fit.read_follower_surface(self.folder / "follower.dat", operating)
 
     def test_short_sweep_fails(self):
         offset = np.arange(-0.05, 0.0501, 0.005)
@@ -242,6 +256,18 @@ class EquationTest(unittest.TestCase):
         high.blocks.y["s_s"] = fit.Admittance(0.04, 180e-15)
         s21 = [lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0]) for model in (low, high)]
         self.assertGreater(s21[1], s21[0] + 1.0)
+
+    def test_spiral_is_its_dc_resistance_at_low_frequency(self):
+        omega_q = 2 * np.pi * lna.F0
+        at_f0 = lna.spiral(omega_q, lna.LD)
+        self.assertAlmostEqual(at_f0.real, omega_q * lna.LD / lna.QSPIRAL, delta=1e-9)
+        self.assertAlmostEqual(at_f0.imag, omega_q * lna.LD, delta=1e-9)
+        low = lna.spiral(2 * np.pi * 20e6, lna.LD)
+        self.assertAlmostEqual(low.real, lna.RDC_PER_HENRY * lna.LD, delta=0.01)
+        hot = lna.spiral(1e3, lna.LD, temp=85.0)
+        self.assertAlmostEqual(hot.real, lna.RDC_PER_HENRY * lna.LD * (1 + lna.TC_SPIRAL * 58), delta=1e-6)
+        # Below the skin corner the skin inductor adds its half back.
+        self.assertAlmostEqual(low.imag / (2 * np.pi * 20e6 * lna.LD), 1.037, delta=0.002)
 
     def test_follower_draws_its_drain_current_from_vdd(self):
         # With the tank open, VDD moves only by the follower's drain current, gm5 times its
