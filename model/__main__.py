@@ -26,14 +26,12 @@ def fit_mode(setting, mode, passives, temp):
     run(BENCHES / "model_poly.sp", "follower.dat", setting, f"poly_{mode}", **levels,
         vs0=operating.source, vd0=operating.drain, vout0=operating.output)
     branch1 = fit.read_source_polynomial(setting.folder / "branch1.dat")
-    branch1_drain = fit.read_drain_polynomial(setting.folder / "branch1.dat")
     branch2 = fit.read_drain_polynomial(setting.folder / "branch2.dat")
     follower = fit.read_follower_surface(setting.folder / "follower.dat", operating)
     run(BENCHES / "model_noise.sp", "follower_noise.dat", setting, f"noise_{mode}", **levels)
     return lna.Model(blocks, passives, branch1, branch2, follower,
                      fit.read_noise_current(setting.folder / "drain_noise.dat"),
-                     fit.read_noise_current(setting.folder / "follower_noise.dat"), temp,
-                     branch1_to_d=branch1_drain.first / branch1.first)
+                     fit.read_noise_current(setting.folder / "follower_noise.dat"), temp)
 
 
 def transistors(setting, mode):
@@ -79,7 +77,7 @@ def bench(args):
                         f"nf_{mode}_error_db": nf - nf_transistors, f"transistor_iip3_{mode}_dbm": iip3_transistors,
                         f"iip3_{mode}_error_db": iip3 - iip3_transistors}
         record[mode] = {name: fit.flatten(getattr(model, name))
-                        for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise", "branch1_to_d")}
+                        for name in ("blocks", "branch1", "branch2", "follower", "drain_noise", "follower_noise")}
     if errors:
         figures["s21_error_db"] = max(errors)
 

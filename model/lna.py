@@ -44,8 +44,7 @@ def spiral(omega, inductance, temp=TNOM):
 class Model:
     """The LNA at one corner, mode, supply and temperature: the fitted blocks, the passives, the
     Taylor coefficients of M1's current into S, of M2's drain current and of the follower's current,
-    and the short-circuit noise currents of the core's drain and of the follower's output. Of M1's
-    current the share branch1_to_d comes from D, the rest from VDD through M3's twin."""
+    and the short-circuit noise currents of the core's drain and of the follower's output."""
     blocks: object
     passives: object
     branch1: object
@@ -54,7 +53,6 @@ class Model:
     drain_noise: object
     follower_noise: object
     temp: float
-    branch1_to_d: float = 1.0
 
 
 @dataclass
@@ -216,7 +214,8 @@ def noise_figure(frequency, model):
 
 def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     """Two-tone IIP3 by Volterra series in the linear network. M1's and M2's drain currents are
-    polynomials in their gate-source voltages and flow from D into S. The follower's current into
+    polynomials in their gate-source voltages and flow into S, and from D and VDD as their linear
+    currents do. The follower's current into
     OUTB is a polynomial in its gate-source voltage and in OUTB's own voltage. Second-order
     currents at f2 - f1, 2 f1, f1 + f2 and 2 f2 return to every controlling voltage through the
     network and mix with the tones once more, beside the third-order terms at 2 f1 - f2."""
@@ -231,28 +230,34 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     def polynomial(p):
         return lambda n, x: {2: p.second, 3: p.third}[n] * x**n
 
-    def share(p, fraction):
-        return lambda n, x: fraction * polynomial(p)(n, x)
+    def through_cascode(gate):
+        """Shares of a branch's current drawn from D and from VDD at each frequency: those of its
+        linear current, the core's transfer from the gate to each pin over the transconductance
+        that S sees. The rest charges the cascode's source node."""
+        gm = -blocks[f"s_{gate}"].g
+        if not gm > 1e-6:
+            return lambda omega: {D: 1.0}  # a branch that is off
+        return lambda omega: {D: blocks[f"d_{gate}"](omega) / gm, VDD: blocks[f"vdd_{gate}"](omega) / gm}
 
-    # (order n of the current against its controls, node the current leaves, node it enters,
-    # controls as pairs of plus and minus nodes). M1's current reaches S from D and, in the gain
-    # step, from VDD through the twin of M3.
-    to_d = model.branch1_to_d
-    sources = [(share(model.branch1, to_d), D, S, [(G1, S)]), (share(model.branch1, 1 - to_d), VDD, S, [(G1, S)]),
-               (polynomial(model.branch2), D, S, [(G2, S)]),
-               (model.follower.order, None, OUTB, [(D, OUTB), (OUTB, None)])]
+    # (order n of the current against its controls, shares of the nodes that the current leaves
+    # at an angular frequency, node it enters, controls as pairs of plus and minus nodes). The
+    # branches' currents reach S through their cascodes from D and, in the gain step, from VDD
+    # through the twin of M3.
+    sources = [(polynomial(model.branch1), through_cascode("g1"), S, [(G1, S)]),
+               (polynomial(model.branch2), through_cascode("g2"), S, [(G2, S)]),
+               (model.follower.order, lambda omega: {}, OUTB, [(D, OUTB), (OUTB, None)])]
 
     def node_voltages(index, currents=None):
-        frequency = index * step
-        matrix, y_source, _ = nodes(2 * np.pi * frequency, blocks, passives, temp)
+        omega = 2 * np.pi * index * step
+        matrix, y_source, _ = nodes(omega, blocks, passives, temp)
         injected = np.zeros(len(matrix), complex)
         if currents is None:
             injected[RFIN] = amplitude * y_source
         else:
             for (_, leaves, enters, _), current in zip(sources, currents):
                 injected[enters] += current
-                if leaves is not None:
-                    injected[leaves] -= current
+                for node, fraction in leaves(omega).items():
+                    injected[node] -= fraction * current
         return np.linalg.solve(matrix, injected)
 
     def waveforms(phasors):

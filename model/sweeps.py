@@ -91,8 +91,7 @@ def model_at(records, mode, vdd, temp):
     passives = blend([records[key]["passives"] for key in keys], coefficients)
     return lna.Model(fit.blocks_from(data["blocks"]), fit.passives_from(passives),
                      *(fit.Polynomial(**data[name]) for name in ("branch1", "branch2")), fit.surface_from(data["follower"]),
-                     fit.noise_from(data["drain_noise"]), fit.noise_from(data["follower_noise"]), float(temp),
-                     branch1_to_d=data["branch1_to_d"])
+                     fit.noise_from(data["drain_noise"]), fit.noise_from(data["follower_noise"]), float(temp))
 
 
 def figures(model):

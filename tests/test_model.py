@@ -220,16 +220,24 @@ class EquationTest(unittest.TestCase):
 
     def test_iip3_follows_the_share_of_m1_current_in_d(self):
         # Without second-order terms the product at OUTB is the cubic current times its transfer
-        # impedance. Drawing half of it from VDD instead of D takes the mean of the two transfers.
+        # impedance. With half of M1's linear current drawn from VDD, as in the gain step, the
+        # cubic current is shared alike, and the fundamental changes with the linear network.
         whole = simple_model(second=0.0)
         half = simple_model(second=0.0)
-        half.branch1_to_d = 0.5
-        matrix, _, _ = lna.nodes(2 * np.pi * 2.42e9, whole.blocks, whole.passives, 27.0)
-        impedance = np.linalg.inv(matrix)
-        from_d = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.D]
-        from_vdd = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.VDD]
-        expected = -10 * np.log10(abs(0.5 * from_d + 0.5 * from_vdd) / abs(from_d))
-        self.assertGreater(expected, 3.0)
+        half.blocks.y["d_g1"] = fit.Admittance(0.01, 0.0)
+        half.blocks.y["vdd_g1"] = fit.Admittance(0.01, 0.0)
+
+        def product_and_fundamental(model, share_d, share_vdd):
+            matrix, y_source, _ = lna.nodes(2 * np.pi * 2.42e9, model.blocks, model.passives, 27.0)
+            impedance = np.linalg.inv(matrix)
+            transfer = impedance[lna.OUTB, lna.S] - share_d * impedance[lna.OUTB, lna.D] - share_vdd * impedance[lna.OUTB, lna.VDD]
+            matrix, y_source, _ = lna.nodes(2 * np.pi * 2.44e9, model.blocks, model.passives, 27.0)
+            return abs(transfer), abs(np.linalg.solve(matrix, np.eye(len(matrix))[lna.RFIN] * y_source)[lna.OUTB])
+
+        product_whole, fundamental_whole = product_and_fundamental(whole, 1.0, 0.0)
+        product_half, fundamental_half = product_and_fundamental(half, 0.5, 0.5)
+        expected = 10 * np.log10(fundamental_half / fundamental_whole) - 10 * np.log10(product_half / product_whole)
+        self.assertGreater(abs(expected), 0.2)
         self.assertAlmostEqual(lna.iip3_dbm(half) - lna.iip3_dbm(whole), expected, places=4)
 
     def test_shunt_from_g1_to_its_switch_lowers_the_gain(self):
