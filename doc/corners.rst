@@ -17,9 +17,9 @@ signoff/crossings/lna_crossings.toml: ss_wcs_cold and ss_wcs_hot (slow transisto
 and MIM, 1.08 V) and ff_bcs_cold and ff_bcs_hot (fast transistors with low rsil and MIM, 1.32 V),
 at -20 and 85 C. The supply crossings use the corners of signoff/lna.toml with ``--at vdd=``, and
 the reference crossings set IREF 10 % low and high (``--at iref=18u`` and ``iref=22u``) at ff_hot
-and at ss_wcs_hot. One command runs sp_hg, sp_lp, sp_step, sp_ground_hg, sp_ground_lp, noise_hg,
-dc, mode, powerdown, wakeup, bias, iip3_hg, iip3_step and compression_step in all eleven cases, four
-cases at a time:
+and at ss_wcs_cold and ss_wcs_hot. One command runs sp_hg, sp_lp, sp_step, sp_ground_hg,
+sp_ground_lp, noise_hg, dc, mode, powerdown, wakeup, bias, iip3_hg, iip3_lp, iip3_step and
+compression_step in all thirteen cases, four cases at a time:
 
 .. code-block:: sh
 
@@ -30,7 +30,9 @@ The first calls ``signoff sim CONFIG BENCHES --corner C [--at NAME=VALUE] --samp
 each case and writes each case's lines of figures, and every row that it misses, to
 build/crossings/CASE.txt. The second prints the two tables below from those files, and lists every
 line that is not a line of figures. The powerdown bench runs with IREF at its default of 20 uA.
-The tables are the run of the circuit of commit e3fb0b1 on 2026-12-24.
+The tables are the run of the circuit of commit e3fb0b1 on 2026-12-24, of eleven cases, before
+IREF was moved at ss_wcs_cold and before iip3_lp was written. The two-tone runs at the reference
+crossings, below, are a later run of those benches alone.
 
 A first run, of the circuit of commit 59ea565, missed one row: VB1 took 523.5 ns to settle after
 the IREF step at ss_wcs_hot with IREF at 22 uA, against 500 ns. The rhigh that holds the input
@@ -352,6 +354,52 @@ What the crossings found
   +0.40 dBm at worst (ss_wcs_cold) and its gain at -12 dBm within 0.44 dB of small signal. It
   draws 0.39 mA or more below low power, and power-down 0.35 uA at most (ff_hot).
 - M1's current moves between the modes by 0.80 % at most (ff_bcs_hot), against the project's 2 %.
+
+Two-tone runs at the reference crossings
+----------------------------------------
+
+The M1 to M2 current ratio sets the IM3 cancellation, and the follower's sink follows IREF, so
+iip3_hg and iip3_lp were run with IREF 10 % low and high at ff_hot and at both slow crossings with
+high rsil: ``signoff sim CONFIG iip3_hg iip3_lp --corner C --at iref=18u,22u --samples 0 -j 2`` at
+commit b0bf0ad (circuit of commit e3fb0b1), with the two-tone benches at 16 ps. The nominal column
+of ff_hot is CI's corner from the same benches, and iip3_lp at the slow crossings with IREF at
+20 uA is a run of that bench alone. iip3_hg at ss_wcs_cold and ss_wcs_hot with IREF at 20 uA is
+from the table above (8 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - IIP3 hg, IREF 18 / 20 / 22 uA (dBm)
+     - IIP3 lp, IREF 18 / 20 / 22 uA (dBm)
+     - Least IM3 slope
+     - Least sink margin
+   * - Limit
+     - -12 min (-11 project)
+     - -12 min (project)
+     - 2.7 to 3.3
+     - 1.5 min
+   * - ff_hot
+     - -9.11 / -8.82 / -8.55
+     - -8.05 / -7.81 / -7.56
+     - 2.978
+     - 4.38
+   * - ss_wcs_cold
+     - -11.37 / -10.94 / -10.52
+     - -10.39 / -10.01 / -9.65
+     - 2.989
+     - 3.41
+   * - ss_wcs_hot
+     - -10.83 / -10.58 / -10.33
+     - -9.79 / -9.59 / -9.38
+     - 2.981
+     - 3.61
+
+IIP3 rises with IREF by 0.4 to 0.9 dB over the 20 % at each crossing, since both branches and the
+follower's sink follow it. High gain at ss_wcs_cold with IREF at 18 uA reads -11.37 dBm: it keeps
+0.63 dB above the specification's -12 dBm but falls 0.37 dB below the project's -11 dBm, so the
+1 dB of margin of the specification's row is not kept in that case. It is listed in
+signoff/pending. Low power keeps 1.6 dB or more over the same cases.
 
 Noise of the gate bias
 ----------------------

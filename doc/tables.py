@@ -18,12 +18,14 @@ CASES = [
     ("lna_tt_vdd-1.32", "tt at 1.32 V"),
     ("lna_ff_hot_iref-18u", "ff_hot, IREF 18 uA"),
     ("lna_ff_hot_iref-22u", "ff_hot, IREF 22 uA"),
+    ("lna_crossings_ss_wcs_cold_iref-18u", "ss_wcs_cold, IREF 18 uA"),
+    ("lna_crossings_ss_wcs_cold_iref-22u", "ss_wcs_cold, IREF 22 uA"),
     ("lna_crossings_ss_wcs_hot_iref-18u", "ss_wcs_hot, IREF 18 uA"),
     ("lna_crossings_ss_wcs_hot_iref-22u", "ss_wcs_hot, IREF 22 uA"),
 ]
 
 HEADER = ["Case", "S21 hg / lp (dB)", "S21 hg / lp, grounds 0.1 to 0.5 nH (dB)",
-          "S11 hg / lp (dB)", "K hg / lp", "NF hg (dB)", "IIP3 (dBm)", "Headroom (mV)",
+          "S11 hg / lp (dB)", "K hg / lp", "NF hg (dB)", "IIP3 hg / lp (dBm)", "Headroom (mV)",
           "M1 shift (%)", "Mode: drop (mA), settling fall / rise (ns)",
           "Bias: settling VB1 / VB2 / VBF, start-up (ns)"]
 
@@ -65,7 +67,7 @@ def row(name, figures):
         f"{one['sp_hg']['s11_max_db']:.1f} / {one['sp_lp']['s11_max_db']:.1f}",
         f"{one['sp_hg']['k_min']:.1f} / {one['sp_lp']['k_min']:.1f}",
         f"{one['noise_hg']['nf_db']:.2f}",
-        f"{one['iip3_hg']['iip3_dbm']:.2f}",
+        f"{one['iip3_hg']['iip3_dbm']:.2f} / {one['iip3_lp']['iip3_dbm']:.2f}",
         f"{one['dc']['headroom_mv']:.0f}",
         f"{one['dc']['m1_mode_shift_pct']:.2f}",
         f"{mode['idd_drop_ma']:.2f}, {mode['settle_fall_ns']:.0f} / {mode['settle_rise_ns']:.0f}",

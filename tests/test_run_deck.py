@@ -21,7 +21,7 @@ class RunDeckTest(unittest.TestCase):
         self.header = self.folder / "header.spice"
         self.header.write_text("* test corner\n.param vdd=1.2\n")
 
-    def run_deck(self, deck, data="divider.dat", core="schematic", header=True, netlist=None):
+    def run_deck(self, deck, data="divider.dat", core="schematic", header=True, netlist=None, options=()):
         env = dict(os.environ, SIGNOFF_DIR=str(self.folder))
         env.pop("SIGNOFF_HEADER", None)
         env.pop("SIGNOFF_NETLIST", None)
@@ -29,8 +29,19 @@ class RunDeckTest(unittest.TestCase):
             env["SIGNOFF_HEADER"] = str(self.header)
         if netlist:
             env["SIGNOFF_NETLIST"] = str(netlist)
-        return subprocess.run([sys.executable, "benches/run_deck.py", "--core", core, str(CASES / deck), data],
+        return subprocess.run([sys.executable, "benches/run_deck.py", "--core", core, *options, str(CASES / deck), data],
                               cwd=ROOT, env=env, capture_output=True, text=True)
+
+    def test_given_parameter_wins(self):
+        result = self.run_deck("divider_default_op.sp", options=("--param", "vdd=3"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = (self.folder / "divider.dat").read_text().split()
+        self.assertAlmostEqual(float(values[-1]), 1.5, places=6)
+
+    def test_garbled_parameter_fails(self):
+        result = self.run_deck("divider_op.sp", options=("--param", "vdd"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertFalse((self.folder / "divider.dat").exists())
 
     def test_divider_runs_with_the_header(self):
         result = self.run_deck("divider_op.sp")

@@ -134,6 +134,9 @@ The project's own rows, at every corner:
 | S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 57.6 / 0.25 |
 | Gain at -12 dBm in the step against small signal | within 1 dB | 0.36 dB lower (ss_cold) |
 | IIP3 in the step / IM3 slope / sink margin | -2 dBm min / 2.7 to 3.3 / 1.5 min | +1.35 dBm (ss_cold) / 2.966 to 2.991 / 5.17 |
+| IIP3 in low power / IM3 slope / sink margin (run of b0bf0ad) | -12 dBm min / 2.7 to 3.3 / 1.5 min | -8.99 dBm (ss_cold) / 2.984 to 3.002 / 4.72 |
+| IIP3 in high gain, 10 mismatch samples at tt (run of b0bf0ad) | -11 dBm min | -9.35 to -8.76 dBm |
+| Model IIP3 less the transistors', high gain / low power / step (run of b0bf0ad) | within 1 dB either way | -0.28 / +0.11 / +3.12 dB, the step missed at every corner |
 | Supply current in the step less that in low power (mode bench) | 0 max | -0.42 mA (ss_cold) |
 | Supply current with EN low, IREF at 20 uA and at zero | 1 uA max | 0.35 uA (ff_hot) |
 | VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 560 ns (G1, ff_hot) |
@@ -150,6 +153,12 @@ The project's own rows, at every corner:
 | Core port voltages, signed-off netlist against schematic | 5 mV max | 0.23 mV (ff_hot) |
 | Largest distance from N+ to a substrate tie (own rule script) | 20 um max | 12.03 um |
 | Wide-line spacing violations (own rule script) | 0 | 0 |
+
+The rows marked "run of b0bf0ad" are newer than the CI run. Their figures are from `signoff sim
+signoff/lna.toml iip3_hg iip3_lp iip3_step model` at the five corners and iip3_hg with 10 samples
+at tt, at commit b0bf0ad, whose circuit is that of e3fb0b1. The same runs read iip3_hg and
+iip3_step within 0.05 dB of the CI run with the two-tone benches' shorter step and settling. The
+model's row in the step is open (the failure note on the model's IIP3).
 
 signoff/lna_core.toml gave zero DRC errors, an LVS match (184 devices and 19 ports), 833 fF and
 36 resistors of extracted wiring, a cell of 10024 um2, and S21 of 13.89 to 15.13 dB around the
@@ -222,12 +231,16 @@ match after extraction tells how the first drawn core was tuned on Magic's netli
 
 Every row of the specification keeps 1 dB of margin or more at every corner on the signed-off
 view, with the supply and ground wires of the project's rows, and at every crossing of the note
-Corners and crossings (run of the circuit of commit e3fb0b1):
+Corners and crossings but one, IIP3 at ss_wcs_cold with IREF 10 % low (run of the circuit of
+commit e3fb0b1, and the later two-tone runs at the reference crossings):
 
 - S21 in high gain is least with both grounds on 0.5 nH and VDD on 2 nH: 13.34 dB at ss_hot
   (1.34 dB above 12 dB) and 13.05 dB at the crossing ff_bcs_hot, 0.05 dB above the project's row.
 - IIP3 in high gain is least at the slow crossing with high rsil: -10.94 dBm at ss_wcs_cold
-  (1.06 dB, and 0.06 dB above the project's -11 dBm). The corners keep 2.22 dB.
+  (1.06 dB, and 0.06 dB above the project's -11 dBm). The corners keep 2.22 dB. With IREF 10 %
+  low in the same case (a later run of the two-tone benches alone) it reads -11.37 dBm, 0.63 dB
+  above the specification's limit: that crossing does not keep the 1 dB, and is open in
+  signoff/pending. IIP3 in low power keeps 1.6 dB or more in the same cases.
 - NF at ss_hot is 2.70 dB against the plan's 3 dB, and 2.60 dB at most at the crossings.
 - S11 is -13.5 dB or lower in high gain and low power at every corner and wire, against -7 and
   -6 dB, and -9.1 dB or lower in the step against -6 dB.
@@ -417,11 +430,13 @@ synthetic signals in tests/.
 | powerdown | .tran of 20 us: EN falls at 100 ns from high gain and IREF steps to the row's value, the current read from 18 to 20 us after | idd_pd_ua | 58.9 s for both IREF values |
 | wakeup | .tran from the power-down operating point, EN rises at 100 ns | time for VB1, VB2, VBF, G1 and G2 to stay within 1 % of their operating point, cgb_peak_mv | 22.5 s |
 | bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 66.7 s |
-| iip3_hg | .tran at 8 ps, tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 10 ns | iip3_dbm, im3_slope, sink_margin | 202 s |
-| iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 185 s |
+| iip3_hg | command: an operating point of the schematics for the sink current (benches/sink_op.sp), then on the bench's netlist a .tran at 16 ps with tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 5 ns | iip3_dbm, im3_slope, sink_margin | 61 s |
+| iip3_lp | as iip3_hg in low-power mode | iip3_dbm, im3_slope, sink_margin | 59 s |
+| iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 106 s |
 | compression_step | .tran at 8 ps in the gain step, one tone at 2.44 GHz at -12 dBm and then at -32 dBm | gain_drop_db, m1_bias_ma, m1_peak_over_bias, m1_mean_rise_pct (M1's current from Ls's less the shunt's) | 144 s |
 | tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 381 s |
-| model | command: the model's block benches on the signed-off core and the buffer in all three modes, the fit, then sp_hg, sp_lp, sp_step and the three noise decks on the same netlist | s21_error_db (high gain and low power), the model's and the transistors' S21 and NF in each mode, s21_step_error_db, the model's IIP3 in high gain and in the step | 112 s |
+| model | command: the model's block benches on the signed-off core and the buffer in all three modes, the fit, then sp_hg, sp_lp, sp_step, the three noise decks and the first level of the three two-tone decks on the same netlist | s21_error_db (high gain and low power), the model's and the transistors' S21, NF and IIP3 in each mode, s21_step_error_db, iip3_hg_error_db, iip3_lp_error_db, iip3_step_error_db | 153 s |
+| model_fit | command: the model bench's block benches and fit alone, for `make sweeps` | the model's S21, NF and IIP3 in each mode | 83 s |
 | noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | not timed in this run |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
@@ -432,9 +447,19 @@ run on the bench's netlist of lna_core must agree within 5 mV at the core's port
 dc_netlist_shift). signoff refuses a command bench that never reads the netlist it is given, which
 is why dc runs both.
 
+The two-tone benches are command benches for the same reason. The sink current of the sink
+margin is read by device name (M6 and its footer's slice), which an extraction of lna_buffer would
+rename, so it comes from an operating point of the schematics in the bench's mode
+(benches/sink_op.sp), and the two tones then run on the bench's netlist. benches/run_deck.py and
+the model share one way of putting the netlist in place of the schematics (model/simulate.py):
+every cell that the netlist defines replaces its schematic in the top level, so a drawn lna_buffer
+will be taken from the netlist as lna_core is now. No deck that runs on the netlist reads a device
+by name.
+
 The model bench is python3 -m model bench (model/). Its decks are benches/model_*.sp, and it
 includes the kit's standard cells for the MODE driver of the whole-LNA decks, which signoff's
-netlist of a command bench does not hold.
+netlist of a command bench does not hold. model_fit runs the same command with `--fit-only` and
+holds no row, so CI skips it.
 
 noise_split, noise_lp and the noise sweeps hold no row, so `signoff run` skips them ("not run, as
 no row uses them") and CI does not run them. `make tt` runs noise_split and noise_lp, `make plots`
@@ -460,21 +485,35 @@ kOhm), four at a time beside a crossings run of four more cases, each the user a
 runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four at commit 907380d,
 on the smaller netlist.
 
+The CPU times of the two-tone and model benches are newer: one run each of the same command at
+commit b0bf0ad, two at a time on a machine shared with other runs (load near 6 on 8 cores). In the
+same way iip3_hg took 132 s at commit 272b780 with 8 ps and 10 ns of settling, the model bench
+70 s before it ran the two-tone decks, and the ten mismatch samples of iip3_hg 674 s. The new
+rows (iip3_lp at five corners, ten samples of iip3_hg, three two-tone runs in the model bench at
+each corner) and the cheaper two-tone benches add about 800 s of CPU to CI, which has not been
+run on a clean clone since.
+
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
 | Bench | Step | Half-step run | Moved by |
 |---|---|---|---|
-| iip3_hg | 8 ps | 4 ps, schematic of commit 2abde08 (Rd 245 ohm, Cc2 1 pF), tt and ff_hot | 0.025 and 0.026 dB of IIP3 |
+| iip3_hg | 16 ps | 8 ps, signed-off view of commit 272b780, tt, first level | 0.006 dB of IIP3 (0.034 dB on the better side) |
+| iip3_lp | 16 ps | 8 ps, signed-off view of commit b0bf0ad, tt, first level | 0.021 dB of IIP3 |
 | tran | 16 ps | 8 ps, Magic's netlist of the core at commit 14e6e29, tt | 0.028 dB of both gains |
-| iip3_step | 8 ps | 4 ps, schematic of commit 2fb7d4a, tt | 0.03 dB of IIP3 |
+| iip3_step | 16 ps | 8 ps, signed-off view of commit b0bf0ad, tt, first level | 0.042 dB of IIP3 |
 | compression_step | 8 ps | 4 ps, schematic of commit 2fb7d4a, tt | 0.003 dB of the gain drop |
 | mode | 5 ns at most | 1 ns at most, schematic of commit 2fb7d4a, tt | 0.3 ns of the settling times, 1.8 ns of the wake-up times |
 
-The runs of iip3_hg and tran are of earlier circuits and were not repeated on the present one. The
-extracted core once stopped tran at its first step with the trapezoidal rule, after a singular
-matrix in the Rb2 chain during the operating point. Gear integration ran, but read the gain
-0.15 dB low at 16 ps, so tran and iip3_hg keep the trapezoidal rule with 1 TOhm from every node to
-ground. mode, which measures no RF, uses Gear.
+The two-tone benches went from 8 to 16 ps and from 10 to 5 ns of settling ahead of their 50 ns
+window, which halved their CPU time (iip3_hg from 132 to 61 s at tt, measured as above). The window
+starting at 5 ns moved IIP3 in high gain by 0.007 dB against 10 ns, and at 3 ns by 0.003 dB. A
+longer step saves nothing, because ngspice's own step control already keeps the step near 16 ps: at
+24 and 32 ps the run took 31 s as at 16 ps, and the IIP3 of one side moved by 0.21 and 0.63 dB. The
+run of tran is of an earlier circuit and was not repeated on the present one. The extracted core
+once stopped tran at its first step with the trapezoidal rule, after a singular matrix in the Rb2
+chain during the operating point. Gear integration ran, but read the gain 0.15 dB low at 16 ps, so
+tran and the two-tone benches keep the trapezoidal rule with 1 TOhm from every node to ground.
+mode, which measures no RF, uses Gear.
 
 ### Layout rules
 
@@ -512,10 +551,10 @@ known answer for each rule, on both sides of each limit.
 
 signoff/pending lists what is not yet met or built, and `make test` prints it. Every row of the
 specification is built and met. Open are the follower's current and the supply power over their
-budgets, the model's IIP3 error against the plan's 1 dB (in high gain and in the step), the
-"singular matrix" that some operating points still meet, and the plan's next stage: IIP3 in
-low power and under mismatch, the sink mirror's ratio, the buffer's layout, the antenna deck and
-Touchstone views.
+budgets, the model's IIP3 in the gain step (2.0 to 3.1 dB above the transistors against the
+project's 1 dB), IIP3 in high gain at the slow crossing with IREF 10 % low (-11.37 dBm against the
+project's -11 dBm), the "singular matrix" that some operating points still meet, and the plan's
+next stage: the sink mirror's ratio, the buffer's layout, the antenna deck and Touchstone views.
 
 ## Documents
 
