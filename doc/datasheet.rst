@@ -219,7 +219,7 @@ comments in cells/ and signoff/pending.
        corners and iip3_hg with ``--samples 10`` at tt, at commit b0bf0ad, whose circuit is that of
        commit e3fb0b1, with the two-tone benches at 16 ps and 5 ns of settling
    * - sweeps
-     - ``make sweeps`` at commit @SWEEPCOMMIT@, whose circuit is that of commit e3fb0b1
+     - ``make sweeps`` at commit 857b5a4, whose circuit is that of commit e3fb0b1
    * - plots
      - ``make plots`` on the circuit of commit e3fb0b1; each plot's footnote names its commit
 
@@ -665,14 +665,15 @@ transistors' (printed by the model bench, no row).
 Sweeps
 ------
 
-``make sweeps`` fits the model at nine points of each process (1.08, 1.2 and 1.32 V at -20, 27 and
-85 C) through the model bench, with the passives of the process's hot corner (tt's, ss_hot's and
-ff_hot's), and runs the model at 7 supplies from 1.08 to 1.32 V and 15 temperatures from -20 to
-85 C in high gain and low power. The gain step is fitted too (the model bench's three modes) but
-not swept. Each fitted parameter is quadratic in supply and temperature between the
-fitted points. Every point is held to the specification's limits. The sweeps pair ss only with low
-passives and ff only with high, so they do not cover the crossings; the note Corners and crossings
-covers those with the transistors. The run (run sweeps) gave, over 315 points in each mode:
+``make sweeps`` fits the model at nine points (1.08, 1.2 and 1.32 V at -20, 27 and 85 C) of each
+process with each of its passive extremes: tt, ss with low and with high passives (the passives of
+ss_hot and of ss_wcs_hot), and ff with low and with high passives (ff_bcs_hot and ff_hot). It uses
+the bench model_fit, which is the model bench without the transistors' runs, and runs the model
+at 7 supplies from 1.08 to 1.32 V and 15 temperatures from -20 to 85 C in high gain, low power and
+the gain step. Each fitted parameter is quadratic in supply and temperature between the fitted
+points. Every point is held to the limits of the specification and, for IIP3 in low power and in
+the step, of the project's rows. The run (run sweeps) took 31 minutes on two cores and gave, over
+525 points in each mode:
 
 .. list-table::
    :header-rows: 1
@@ -683,25 +684,38 @@ covers those with the transistors. The run (run sweeps) gave, over 315 points in
      - Points that miss
    * - S21, high gain
      - 12 dB min
-     - 13.82 dB (ss, 1.08 V, 85 C)
+     - 13.41 dB (ff with low passives, 1.08 V, 85 C)
      - none
    * - S21, low power
      - 8 dB min
-     - 12.62 dB (ss, 1.08 V, 85 C)
+     - 12.19 dB (ff with low passives, 1.08 V, 85 C)
      - none
    * - NF, high gain
      - 4 dB max
-     - 2.69 dB (ss, 1.08 V, 85 C)
+     - 2.67 dB (ss with low passives, 1.08 V, 85 C)
      - none
    * - IIP3, high gain
      - -12 dBm min
-     - -10.87 dBm (tt, 1.08 V, 32.5 C)
+     - -11.27 dBm (ss with high passives, 1.08 V, 10 C)
+     - none
+   * - IIP3, low power
+     - -12 dBm min (project)
+     - -10.08 dBm (ss with high passives, 1.08 V, 2.5 C)
+     - none
+   * - IIP3, gain step
+     - -2 dBm min (project)
+     - +2.97 dBm (ss with high passives, 1.08 V, -20 C)
      - none
 
-The model's IIP3 is least at tt and 1.08 V, where the transistors give -9.60 dBm (tt at 1.08 V and
-27 C, run crossings): the model's own error of about 1.1 dB at tt sets that worst point, not the
-circuit. The transistors' least IIP3 is at the slow crossing with high rsil (-10.94 dBm at
-ss_wcs_cold).
+IIP3 is least with slow transistors, high passives and the lowest supply, in high gain and in low
+power alike. High rsil gives the slow transistors their highest Rd there, and so the highest gain
+ahead of the follower. Over temperature it moves by 0.3 dB at most at 1.08 V, and is least near
+10 C. The model reads 0.2 to 0.3 dB below the transistors in high gain, which give -10.94 dBm at
+ss_wcs_cold (run crossings). The step's figures carry the model's error of 2 to 3 dB in that mode
+and are not a claim.
+
+The plot below is of the earlier sweeps, which paired ss only with low passives and ff only with
+high, and of the model before its IIP3 was corrected. ``make plots`` was not run again.
 
 .. image:: plot_model.png
 

@@ -107,7 +107,9 @@ transistors' voltages at twice the tone fit M1's second-order current of the mod
 and turned by -32 degrees. A static polynomial gives a current in phase with the square of the gate
 voltage, and in the gain step, where M1's cubic term and its second-order current returned through S
 nearly cancel, a turn of that size decides the residue. A gate capacitance that rises with the gate
-voltage turns it, but the C-V of M1 at the operating point (389 fF rising by 390 fF/V, from AC runs
-of the polynomial bench at each gate offset) accounts for about a fifth of the turn. The next step
-is the second-order current of M1 taken at 4.9 GHz from a small-signal harmonic run of the core, in
-place of the DC sweep. The row model_iip3_step stays in signoff/pending.
+voltage would turn it. M1's C-V at the operating point (389 fF rising by 390 fF/V, from AC runs of
+the polynomial bench at each gate offset), put into the series as a charge between G1 and S on a
+scratch copy of the model, moved the step's figure from +5.56 to +6.44 dBm, further from the
+transistors. The next step is the second-order current of M1 taken at 4.9 GHz from a small-signal
+harmonic run of the core, in place of the DC sweep. The row model_iip3_step stays in
+signoff/pending.

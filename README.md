@@ -397,7 +397,7 @@ make gds         # draws lna_core with Magic into build/layout/lna_core.gds
 make layout      # the GDS, then the signed-off view build/signedoff/lna_core.spice
 make views       # five benches at five corners on the schematic, Magic's netlist and the signed-off view
 make -j4 crossings  # the short benches at the crossings of process, passives, supply and IREF
-make sweeps      # the model over mode, supply and temperature at each process, about 20 minutes
+make sweeps      # the model over mode, supply and temperature at each process and passive extreme, about 30 minutes
 make plots       # the sweeps, then the datasheet's plots into doc/ and the layout picture
 ```
 
@@ -448,7 +448,7 @@ dc_netlist_shift). signoff refuses a command bench that never reads the netlist 
 is why dc runs both.
 
 The two-tone benches are command benches for the same reason. The sink current of the sink
-margin is read by device name (M6 and its footer's slice), which an extraction of lna_buffer would
+margin is read by device name (M6 and M6S), which an extraction of lna_buffer would
 rename, so it comes from an operating point of the schematics in the bench's mode
 (benches/sink_op.sp), and the two tones then run on the bench's netlist. benches/run_deck.py and
 the model share one way of putting the netlist in place of the schematics (model/simulate.py):
