@@ -410,12 +410,12 @@ layout` has run, and `--schematic` runs it on the schematic.
 
 ## Benches
 
-Every bench but dc and model is a plain ngspice deck in benches/ that includes cells/lna.spice and
-the bench parts in benches/board.spice: the off-chip gate coil with Q 30, the pads, the 20 uA
-reference with 1 MOhm across it, kit inverters sg13g2_inv_1 on their own copy of VDD that drive
-MODE, STEP and EN, and the three bond wires. The measurements are in rfmeas/, a Python package that reads the
-data files that each deck writes and prints the figures, with tests on a matched attenuator and
-synthetic signals in tests/.
+Every bench but dc, the two-tone benches, model and model_fit is a plain ngspice deck in benches/
+that includes cells/lna.spice and the bench parts in benches/board.spice: the off-chip gate coil
+with Q 30, the pads, the 20 uA reference with 1 MOhm across it, kit inverters sg13g2_inv_1 on their
+own copy of VDD that drive MODE, STEP and EN, and the three bond wires. The measurements are in
+rfmeas/, a Python package that reads the data files that each deck writes and prints the figures,
+with tests on a matched attenuator and synthetic signals in tests/.
 
 | Bench | Analysis | Figures | CPU at tt |
 |---|---|---|---|
@@ -432,7 +432,7 @@ synthetic signals in tests/.
 | bias | .tran of 4 us with uic: VDD ramps from zero in 200 ns, IREF steps by 10 % at 2.5 us with a 1 ns edge | startup_ns, and for VB1, VB2 and VBF the step, overshoot and settling to 1 % of the step | 66.7 s |
 | iip3_hg | command: an operating point of the schematics for the sink current (benches/sink_op.sp), then on the bench's netlist a .tran at 16 ps with tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 5 ns | iip3_dbm, im3_slope, sink_margin | 61 s |
 | iip3_lp | as iip3_hg in low-power mode | iip3_dbm, im3_slope, sink_margin | 59 s |
-| iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 106 s |
+| iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 75 s |
 | compression_step | .tran at 8 ps in the gain step, one tone at 2.44 GHz at -12 dBm and then at -32 dBm | gain_drop_db, m1_bias_ma, m1_peak_over_bias, m1_mean_rise_pct (M1's current from Ls's less the shunt's) | 144 s |
 | tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 381 s |
 | model | command: the model's block benches on the signed-off core and the buffer in all three modes, the fit, then sp_hg, sp_lp, sp_step, the three noise decks and the first level of the three two-tone decks on the same netlist | s21_error_db (high gain and low power), the model's and the transistors' S21, NF and IIP3 in each mode, s21_step_error_db, iip3_hg_error_db, iip3_lp_error_db, iip3_step_error_db | 153 s |
@@ -447,14 +447,15 @@ run on the bench's netlist of lna_core must agree within 5 mV at the core's port
 dc_netlist_shift). signoff refuses a command bench that never reads the netlist it is given, which
 is why dc runs both.
 
-The two-tone benches are command benches for the same reason. The sink current of the sink
-margin is read by device name (M6 and M6S), which an extraction of lna_buffer would
-rename, so it comes from an operating point of the schematics in the bench's mode
-(benches/sink_op.sp), and the two tones then run on the bench's netlist. benches/run_deck.py and
-the model share one way of putting the netlist in place of the schematics (model/simulate.py):
-every cell that the netlist defines replaces its schematic in the top level, so a drawn lna_buffer
-will be taken from the netlist as lna_core is now. No deck that runs on the netlist reads a device
-by name.
+The two-tone benches are command benches for the same reason. The sink current of the sink margin is
+read by device name (M6 and M6S), which an extraction of lna_buffer would rename, so it comes from
+an operating point of the schematics in the bench's mode (benches/sink_op.sp), and the two tones
+then run on the bench's netlist. benches/run_deck.py and the model share one way of putting the
+netlist in place of the schematics (model/simulate.py): every cell that the netlist defines replaces
+its schematic in the top level, so a drawn lna_buffer will be taken from the netlist as lna_core is
+now. No deck that runs on the netlist reads a device by name (tests/test_bench_names.py checks every
+such deck). With XM6 and XM6S renamed in a copy of the netlist, as an extraction renames them,
+iip3_hg ran at tt and printed the same figures.
 
 The model bench is python3 -m model bench (model/). Its decks are benches/model_*.sp, and it
 includes the kit's standard cells for the MODE driver of the whole-LNA decks, which signoff's
@@ -486,12 +487,13 @@ runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four
 on the smaller netlist.
 
 The CPU times of the two-tone and model benches are newer: one run each of the same command at
-commit b0bf0ad, two at a time on a machine shared with other runs (load near 6 on 8 cores). In the
-same way iip3_hg took 132 s at commit 272b780 with 8 ps and 10 ns of settling, the model bench
-70 s before it ran the two-tone decks, and the ten mismatch samples of iip3_hg 674 s. The new
-rows (iip3_lp at five corners, ten samples of iip3_hg, three two-tone runs in the model bench at
-each corner) and the cheaper two-tone benches add about 800 s of CPU to CI, which has not been
-run on a clean clone since.
+commit b0bf0ad, two at a time on a machine shared with other runs (load 3 to 6 on 8 cores), so
+they vary by up to a third between runs (iip3_hg 61 and 80 s, iip3_step 75 and 106 s). Run beside
+the new iip3_hg under the same load, the deck of commit 272b780 (8 ps, 10 ns of settling, the sink
+read by name) took 157 s against 80 s. The model bench took 70 s before it ran the two-tone decks,
+and the ten mismatch samples of iip3_hg 674 s. The new rows (iip3_lp at five corners, ten samples
+of iip3_hg, three two-tone runs in the model bench at each corner) and the cheaper two-tone benches
+add about 800 s of CPU to CI, which has not been run on a clean clone since.
 
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
@@ -505,15 +507,15 @@ The transients use the longest step whose figures hold, shown by a run at half t
 | mode | 5 ns at most | 1 ns at most, schematic of commit 2fb7d4a, tt | 0.3 ns of the settling times, 1.8 ns of the wake-up times |
 
 The two-tone benches went from 8 to 16 ps and from 10 to 5 ns of settling ahead of their 50 ns
-window, which halved their CPU time (iip3_hg from 132 to 61 s at tt, measured as above). The window
-starting at 5 ns moved IIP3 in high gain by 0.007 dB against 10 ns, and at 3 ns by 0.003 dB. A
-longer step saves nothing, because ngspice's own step control already keeps the step near 16 ps: at
-24 and 32 ps the run took 31 s as at 16 ps, and the IIP3 of one side moved by 0.21 and 0.63 dB. The
-run of tran is of an earlier circuit and was not repeated on the present one. The extracted core
-once stopped tran at its first step with the trapezoidal rule, after a singular matrix in the Rb2
-chain during the operating point. Gear integration ran, but read the gain 0.15 dB low at 16 ps, so
-tran and the two-tone benches keep the trapezoidal rule with 1 TOhm from every node to ground.
-mode, which measures no RF, uses Gear.
+window, which halved their CPU time (iip3_hg from 157 to 80 s at tt in the paired run above). The
+window starting at 5 ns moved IIP3 in high gain by 0.007 dB against 10 ns, and at 3 ns by 0.003 dB.
+A longer step saves nothing, because ngspice's own step control already keeps the step near 16 ps:
+at 24 and 32 ps one level took 32 and 31 s against 33 s at 16 ps, and the IIP3 of one side moved by
+0.21 and 0.63 dB. The run of tran is of an earlier circuit and was not repeated on the present one.
+The extracted core once stopped tran at its first step with the trapezoidal rule, after a singular
+matrix in the Rb2 chain during the operating point. Gear integration ran, but read the gain 0.15 dB
+low at 16 ps, so tran and the two-tone benches keep the trapezoidal rule with 1 TOhm from every node
+to ground. mode, which measures no RF, uses Gear.
 
 ### Layout rules
 
