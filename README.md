@@ -555,8 +555,12 @@ signoff/pending lists what is not yet met or built, and `make test` prints it. E
 specification is built and met. Open are the follower's current and the supply power over their
 budgets, the model's IIP3 in the gain step (2.0 to 3.1 dB above the transistors against the
 project's 1 dB), IIP3 in high gain at the slow crossing with IREF 10 % low (-11.37 dBm against the
-project's -11 dBm), the "singular matrix" that some operating points still meet, and the plan's
-next stage: the sink mirror's ratio, the buffer's layout, the antenna deck and Touchstone views.
+project's -11 dBm), the "singular matrix" that some operating points still meet, and the plan's next
+stage: the sink mirror's ratio, the buffer's layout, the antenna deck and Touchstone views. The rows
+added after the CI run (iip3_lp and its slope and sink margin, iip3_mismatch, and the model's IIP3
+in each mode) were run with `signoff sim` only: all are met at every corner but model_iip3_step,
+which is listed, so a full `signoff run` should end SIGNOFF OPEN until the model's IIP3 in the step
+is mended.
 
 ## Documents
 
