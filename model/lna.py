@@ -216,9 +216,9 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     """Two-tone IIP3 by Volterra series in the linear network. M1's and M2's drain currents are
     polynomials in their gate-source voltages and flow into S, and from D and VDD as their linear
     currents do. The follower's current into OUTB is a polynomial in its gate-source voltage and in
-    OUTB's own voltage. Second-order
-    currents at f2 - f1, 2 f1, f1 + f2 and 2 f2 return to every controlling voltage through the
-    network and mix with the tones once more, beside the third-order terms at 2 f1 - f2."""
+    OUTB's own voltage. Second-order currents at f2 - f1, 2 f1, f1 + f2 and 2 f2 return to every
+    controlling voltage through the network and mix with the tones once more, beside the third-order
+    terms at 2 f1 - f2."""
     blocks, passives, temp = model.blocks, model.passives, model.temp
     step = f2 - f1
     bins = {"f1": round(f1 / step), "f2": round(f2 / step)}
