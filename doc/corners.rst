@@ -362,9 +362,10 @@ The M1 to M2 current ratio sets the IM3 cancellation, and the follower's sink fo
 iip3_hg and iip3_lp were run with IREF 10 % low and high at ff_hot and at both slow crossings with
 high rsil: ``signoff sim CONFIG iip3_hg iip3_lp --corner C --at iref=18u,22u --samples 0 -j 2`` at
 commit b0bf0ad (circuit of commit e3fb0b1), with the two-tone benches at 16 ps. The nominal column
-of ff_hot is CI's corner from the same benches, and those of the slow crossings are runs of the
-same benches alone, but for iip3_hg at ss_wcs_hot with IREF at 20 uA, which is from the table above
-(8 ps). At ss_wcs_cold the new iip3_hg reads -10.93 dBm against -10.94 dBm in that table.
+of ff_hot is from a run of the same benches at the five corners, and those of the slow crossings are
+runs of the same benches alone, but for iip3_hg at ss_wcs_hot with IREF at 20 uA, which is from the
+table above (8 ps). At ss_wcs_cold the new iip3_hg reads -10.93 dBm against -10.94 dBm in that
+table.
 
 .. list-table::
    :header-rows: 1
