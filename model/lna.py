@@ -11,6 +11,7 @@ TNOM = 27.0
 # top metal's 3900 ppm/K. Pads are 150 fF at RFIN and RFOUT.
 LG, QG = 7.7e-9, 30.0
 LS, LD, QSPIRAL, TC_SPIRAL = 1.35e-9, 13.5e-9, 10.0, 3.9e-3
+RDC_PER_HENRY = 0.95e9
 CPAD = 150e-15
 
 # WIRE LOADS, NOMINAL
@@ -26,12 +27,24 @@ def coil(omega, inductance, q, temp=TNOM, tc=0.0):
     return 1j * omega * inductance + 2 * np.pi * F0 * inductance / q * (1 + tc * (temp - TNOM))
 
 
+def spiral(omega, inductance, temp=TNOM):
+    """The spiral model of cells/spiral.spice: its DC resistance in series, and the rest of the loss
+    across an inductor that shorts it at DC, so that Q is 10 at 2.4 GHz. At the tones' spacing
+    the coil is its DC resistance, not the loss at 2.4 GHz, which is 1.6 times larger."""
+    scale = 1 + TC_SPIRAL * (temp - TNOM)
+    omega_q = 2 * np.pi * F0
+    rdc = RDC_PER_HENRY * inductance
+    rskin = 2 * (omega_q * inductance / QSPIRAL - rdc)
+    lskin = rskin / omega_q
+    skin = 1.0 / (1.0 / (rskin * scale) + 1.0 / (1j * omega * lskin))
+    return 1j * omega * (inductance - lskin / 2) + rdc * scale + skin
+
+
 @dataclass
 class Model:
     """The LNA at one corner, mode, supply and temperature: the fitted blocks, the passives, the
     Taylor coefficients of M1's current into S, of M2's drain current and of the follower's current,
-    and the short-circuit noise currents of the core's drain and of the follower's output. Of M1's
-    current the share branch1_to_d comes from D, the rest from VDD through M3's twin."""
+    and the short-circuit noise currents of the core's drain and of the follower's output."""
     blocks: object
     passives: object
     branch1: object
@@ -40,7 +53,6 @@ class Model:
     drain_noise: object
     follower_noise: object
     temp: float
-    branch1_to_d: float = 1.0
 
 
 @dataclass
@@ -85,8 +97,8 @@ def nodes(omega, blocks, passives, temp):
     y = {name: entry(omega) for name, entry in blocks.y.items()}
     wire = passives.wire_scale
     y_source = 1.0 / (RS + coil(omega, LG, QG))
-    y_ls = 1.0 / (coil(omega, LS, QSPIRAL, temp, TC_SPIRAL) + 1j * omega * LGND + RWIRE)
-    y_tank = 1.0 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL) + passives.rd(omega)
+    y_ls = 1.0 / (spiral(omega, LS, temp) + 1j * omega * LGND + RWIRE)
+    y_tank = 1.0 / spiral(omega, LD, temp) + passives.rd(omega)
     y_load, _ = output(omega, passives)
     y_vdd = passives.decoupling(omega) + 1.0 / (1j * omega * LSUP + RWIRE)
     g5 = -y["out_in"].real
@@ -185,8 +197,8 @@ def noise_sources(frequency, model):
         "M1 gate": thermal * rg1 * abs(gate_resistance("g1"))**2,
         "M2 gate": thermal * rg2 * abs(gate_resistance("g2"))**2,
         "channels": max(channel, 0.0) * abs(between(D, S))**2,
-        "Ls": thermal * (1 / coil(omega, LS, QSPIRAL, temp, TC_SPIRAL)).real * abs(between(S))**2,
-        "Ld and Rd": thermal * ((1 / coil(omega, LD, QSPIRAL, temp, TC_SPIRAL)).real + passives.rd(omega).real)
+        "Ls": thermal * (1 / spiral(omega, LS, temp)).real * abs(between(S))**2,
+        "Ld and Rd": thermal * ((1 / spiral(omega, LD, temp)).real + passives.rd(omega).real)
                      * abs(between(D, VDD))**2,
         "follower": model.follower_noise(frequency) * abs(between(OUTB))**2,
         "input shunt": thermal * passives.shunt(omega).real * abs(between(G1, SHB))**2,
@@ -202,10 +214,11 @@ def noise_figure(frequency, model):
 
 def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     """Two-tone IIP3 by Volterra series in the linear network. M1's and M2's drain currents are
-    polynomials in their gate-source voltages and flow from D into S. The follower's current into
-    OUTB is a polynomial in its gate-source voltage and in OUTB's own voltage. Second-order
-    currents at f2 - f1, 2 f1, f1 + f2 and 2 f2 return to every controlling voltage through the
-    network and mix with the tones once more, beside the third-order terms at 2 f1 - f2."""
+    polynomials in their gate-source voltages and flow into S, and from D and VDD as their linear
+    currents do. The follower's current into OUTB is a polynomial in its gate-source voltage and in
+    OUTB's own voltage. Second-order currents at f2 - f1, 2 f1, f1 + f2 and 2 f2 return to every
+    controlling voltage through the network and mix with the tones once more, beside the third-order
+    terms at 2 f1 - f2."""
     blocks, passives, temp = model.blocks, model.passives, model.temp
     step = f2 - f1
     bins = {"f1": round(f1 / step), "f2": round(f2 / step)}
@@ -217,28 +230,34 @@ def iip3_dbm(model, f1=2.44e9, f2=2.46e9, amplitude=1e-3):
     def polynomial(p):
         return lambda n, x: {2: p.second, 3: p.third}[n] * x**n
 
-    def share(p, fraction):
-        return lambda n, x: fraction * polynomial(p)(n, x)
+    def through_cascode(gate):
+        """Shares of a branch's current drawn from D and from VDD at each frequency: those of its
+        linear current, the core's transfer from the gate to each pin over the transconductance
+        that S sees. The rest charges the cascode's source node."""
+        gm = -blocks[f"s_{gate}"].g
+        if not gm > 1e-6:
+            return lambda omega: {D: 1.0}  # a branch that is off
+        return lambda omega: {D: blocks[f"d_{gate}"](omega) / gm, VDD: blocks[f"vdd_{gate}"](omega) / gm}
 
-    # (order n of the current against its controls, node the current leaves, node it enters,
-    # controls as pairs of plus and minus nodes). M1's current reaches S from D and, in the gain
-    # step, from VDD through the twin of M3.
-    to_d = model.branch1_to_d
-    sources = [(share(model.branch1, to_d), D, S, [(G1, S)]), (share(model.branch1, 1 - to_d), VDD, S, [(G1, S)]),
-               (polynomial(model.branch2), D, S, [(G2, S)]),
-               (model.follower.order, None, OUTB, [(D, OUTB), (OUTB, None)])]
+    # (order n of the current against its controls, shares of the nodes that the current leaves
+    # at an angular frequency, node it enters, controls as pairs of plus and minus nodes). The
+    # branches' currents reach S through their cascodes from D and, in the gain step, from VDD
+    # through the twin of M3.
+    sources = [(polynomial(model.branch1), through_cascode("g1"), S, [(G1, S)]),
+               (polynomial(model.branch2), through_cascode("g2"), S, [(G2, S)]),
+               (model.follower.order, lambda omega: {}, OUTB, [(D, OUTB), (OUTB, None)])]
 
     def node_voltages(index, currents=None):
-        frequency = index * step
-        matrix, y_source, _ = nodes(2 * np.pi * frequency, blocks, passives, temp)
+        omega = 2 * np.pi * index * step
+        matrix, y_source, _ = nodes(omega, blocks, passives, temp)
         injected = np.zeros(len(matrix), complex)
         if currents is None:
             injected[RFIN] = amplitude * y_source
         else:
             for (_, leaves, enters, _), current in zip(sources, currents):
                 injected[enters] += current
-                if leaves is not None:
-                    injected[leaves] -= current
+                for node, fraction in leaves(omega).items():
+                    injected[node] -= fraction * current
         return np.linalg.solve(matrix, injected)
 
     def waveforms(phasors):

@@ -132,19 +132,33 @@ class FitTest(unittest.TestCase):
         drain = fit.read_drain_polynomial(self.folder / "branch.dat")
         self.assertAlmostEqual(drain.first / found.first, 0.2, places=8)
 
+    def write_follower(self, current_of, span=0.06, step=0.006):
+        # Gate-source and output offsets on a grid, as the nested sweep writes them
+        grid = np.arange(-span, span + step / 2, step)
+        gate, out = (values.ravel() for values in np.meshgrid(grid, grid))
+        write_table(self.folder / "follower.dat", "v-sweep", gate,
+                    {"v(in)": gate + out + 1.1, "v(out)": out + 0.5, "i(vout)": current_of(gate, out)})
+        return fit.Operating(source=0.0, drain=1.1, output=0.5)
+
     def test_follower_surface_known_answer(self):
-        # Node offsets on a grid, as the nested sweep writes them, and a current with a cross term
-        grid = np.arange(-0.15, 0.1501, 0.015)
-        into, out = (values.ravel() for values in np.meshgrid(grid, grid))
-        gate = into - out
-        current = 0.034 * gate - 0.007 * out + 0.11 * gate**2 + 0.02 * gate * out - 0.1 * gate**3 + 0.05 * out**3
-        operating = fit.Operating(source=0.0, drain=1.1, output=0.5)
-        write_table(self.folder / "follower.dat", "v-sweep", into,
-                    {"v(in)": into + 1.1, "v(out)": out + 0.5, "i(vout)": current})
+        operating = self.write_follower(lambda gate, out: 0.034 * gate - 0.007 * out + 0.11 * gate**2 + 0.02 * gate * out
+                                        - 0.1 * gate**3 + 0.05 * out**3)
         found = fit.read_follower_surface(self.folder / "follower.dat", operating).terms
         for key, value in {(1, 0): 0.034, (0, 1): -0.007, (2, 0): 0.11, (1, 1): 0.02, (3, 0): -0.1, (0, 3): 0.05}.items():
             self.assertAlmostEqual(found[key], value, places=6, msg=key)
         self.assertAlmostEqual(found[(0, 2)], 0.0, places=6)
+
+    def test_follower_surface_gives_the_taylor_terms_of_a_steep_curve(self):
+        # An exponential in the gate-source voltage, which a wide fit of low order bends
+        operating = self.write_follower(lambda gate, out: 3e-3 * np.exp(gate / 0.06) * (1 - 0.2 * out))
+        found = fit.read_follower_surface(self.folder / "follower.dat", operating).terms
+        self.assertAlmostEqual(found[(3, 0)] / (3e-3 / 6 / 0.06**3), 1.0, delta=0.01)
+        self.assertAlmostEqual(found[(2, 1)] / (-0.2 * 3e-3 / 2 / 0.06**2), 1.0, delta=0.01)
+
+    def test_follower_surface_too_narrow_fails(self):
+        operating = self.write_follower(lambda gate, out: 0.03 * gate, span=0.03, step=0.003)
+        with self.assertRaises(DataError):
+            fit.read_follower_surface(self.folder / "follower.dat", operating)
 
     def test_short_sweep_fails(self):
         offset = np.arange(-0.05, 0.0501, 0.005)
@@ -206,16 +220,24 @@ class EquationTest(unittest.TestCase):
 
     def test_iip3_follows_the_share_of_m1_current_in_d(self):
         # Without second-order terms the product at OUTB is the cubic current times its transfer
-        # impedance. Drawing half of it from VDD instead of D takes the mean of the two transfers.
+        # impedance. With half of M1's linear current drawn from VDD, as in the gain step, the
+        # cubic current is shared alike, and the fundamental changes with the linear network.
         whole = simple_model(second=0.0)
         half = simple_model(second=0.0)
-        half.branch1_to_d = 0.5
-        matrix, _, _ = lna.nodes(2 * np.pi * 2.42e9, whole.blocks, whole.passives, 27.0)
-        impedance = np.linalg.inv(matrix)
-        from_d = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.D]
-        from_vdd = impedance[lna.OUTB, lna.S] - impedance[lna.OUTB, lna.VDD]
-        expected = -10 * np.log10(abs(0.5 * from_d + 0.5 * from_vdd) / abs(from_d))
-        self.assertGreater(expected, 3.0)
+        half.blocks.y["d_g1"] = fit.Admittance(0.01, 0.0)
+        half.blocks.y["vdd_g1"] = fit.Admittance(0.01, 0.0)
+
+        def product_and_fundamental(model, share_d, share_vdd):
+            matrix, y_source, _ = lna.nodes(2 * np.pi * 2.42e9, model.blocks, model.passives, 27.0)
+            impedance = np.linalg.inv(matrix)
+            transfer = impedance[lna.OUTB, lna.S] - share_d * impedance[lna.OUTB, lna.D] - share_vdd * impedance[lna.OUTB, lna.VDD]
+            matrix, y_source, _ = lna.nodes(2 * np.pi * 2.44e9, model.blocks, model.passives, 27.0)
+            return abs(transfer), abs(np.linalg.solve(matrix, np.eye(len(matrix))[lna.RFIN] * y_source)[lna.OUTB])
+
+        product_whole, fundamental_whole = product_and_fundamental(whole, 1.0, 0.0)
+        product_half, fundamental_half = product_and_fundamental(half, 0.5, 0.5)
+        expected = 10 * np.log10(fundamental_half / fundamental_whole) - 10 * np.log10(product_half / product_whole)
+        self.assertGreater(abs(expected), 0.2)
         self.assertAlmostEqual(lna.iip3_dbm(half) - lna.iip3_dbm(whole), expected, places=4)
 
     def test_shunt_from_g1_to_its_switch_lowers_the_gain(self):
@@ -242,6 +264,18 @@ class EquationTest(unittest.TestCase):
         high.blocks.y["s_s"] = fit.Admittance(0.04, 180e-15)
         s21 = [lna.db(lna.response(lna.F0, model.blocks, model.passives, 27.0).s21[0]) for model in (low, high)]
         self.assertGreater(s21[1], s21[0] + 1.0)
+
+    def test_spiral_is_its_dc_resistance_at_low_frequency(self):
+        omega_q = 2 * np.pi * lna.F0
+        at_f0 = lna.spiral(omega_q, lna.LD)
+        self.assertAlmostEqual(at_f0.real, omega_q * lna.LD / lna.QSPIRAL, delta=1e-9)
+        self.assertAlmostEqual(at_f0.imag, omega_q * lna.LD, delta=1e-9)
+        low = lna.spiral(2 * np.pi * 20e6, lna.LD)
+        self.assertAlmostEqual(low.real, lna.RDC_PER_HENRY * lna.LD, delta=0.01)
+        hot = lna.spiral(1e3, lna.LD, temp=85.0)
+        self.assertAlmostEqual(hot.real, lna.RDC_PER_HENRY * lna.LD * (1 + lna.TC_SPIRAL * 58), delta=1e-6)
+        # Below the skin corner the skin inductor adds its half back.
+        self.assertAlmostEqual(low.imag / (2 * np.pi * 20e6 * lna.LD), 1.037, delta=0.002)
 
     def test_follower_draws_its_drain_current_from_vdd(self):
         # With the tank open, VDD moves only by the follower's drain current, gm5 times its
@@ -286,14 +320,31 @@ class BenchTest(unittest.TestCase):
         with self.assertRaises(simulate.SimulationError):
             simulate.run(CASES / "divider_unknown_cell.sp", "divider.dat", setting)
 
-    def test_top_needs_the_core_in_the_netlist(self):
+    def test_top_needs_a_cell_of_the_netlist(self):
         folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
         (folder / "header.spice").write_text("* corner\n")
-        (folder / "cells.spice").write_text(".subckt lna_buffer IN OUT VBF VDD VSS\n.ends\n")
+        (folder / "cells.spice").write_text(".subckt other A B\n.ends\n")
         setting = simulate.Setting(folder / "header.spice", folder / "cells.spice", folder)
         with self.assertRaises(simulate.SimulationError):
             setting.top()
 
+    def test_top_swaps_every_cell_of_the_netlist(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "header.spice").write_text("* corner\n")
+        (folder / "cells.spice").write_text(".subckt lna_core D\n.ends\n.subckt lna_buffer IN OUT\n.ends\n")
+        setting = simulate.Setting(folder / "header.spice", folder / "cells.spice", folder)
+        includes = [line for line in setting.top().read_text().splitlines() if line.startswith(".include")]
+        self.assertEqual([Path(line.split()[1]).name for line in includes], ["spiral.spice"])
+
+    def test_schematic_setting_keeps_the_top_level(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "header.spice").write_text("* corner\n.param vdd=1.2 iref=18u\n")
+        setting = simulate.Setting(folder / "header.spice", None, folder)
+        self.assertEqual(setting.top(), simulate.TOP)
+        text = simulate.deck_text(simulate.BENCHES / "iip3_hg.sp", setting, {"tone": "1e-3"})
+        body = text[text.index("board.spice"):text.index(".control")]
+        self.assertIn(".param vdd=1.2 iref=18u", body)
+        self.assertTrue(body.rstrip().endswith(".param tone=1e-3"))
 
 if __name__ == "__main__":
     unittest.main()
