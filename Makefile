@@ -19,20 +19,28 @@ build/requirements.stamp: requirements.txt
 check: build/requirements.stamp
 	PDK=ihp-sg13g2 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# Magic goes on after a failed command, so the GDS must be there at the end. The folder is
-# emptied first because Magic loads a lna_core.mag left there and paints over it.
+# Magic goes on after a failed command, so each GDS must be there at the end. The folder is
+# emptied first because Magic loads a .mag left there and paints over it. Magic writes no EXTBlock
+# over the buffer's rppd, which layout/extblock.py adds.
+DRAWN := lna_core lna_buffer
+
 gds:
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/lna_core.gds"; exit 1; }
+	for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
+	done
+	$(PYTHON) layout/extblock.py build/layout/lna_buffer.gds
 
-# The signed-off view: Magic's extraction, which signoff extract makes only from a layout that
+# The signed-off views: Magic's extraction, which signoff extract makes only from a layout that
 # matches its schematic, with pre_layout=1 put back on every MOS.
 layout: gds
 	rm -rf build/extracted build/signedoff
-	signoff extract signoff/extract/lna_core.toml lna_core
-	$(PYTHON) layout/signed_off.py build/extracted/lna_core.spice build/signedoff/lna_core.spice
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/extract/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/signed_off.py build/extracted/$$cell.spice build/signedoff/$$cell.spice || exit 1; \
+	done
 
 plots: sweeps
 	$(PYTHON) doc/plots.py

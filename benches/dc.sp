@@ -17,7 +17,7 @@ let i_m1r = @n.xdut.xcore.xpair.xm1r.nsg13_lv_nmos[ids]
 let i_m2 = @n.xdut.xcore.xpair.xm4.nsg13_lv_nmos[ids]
 let i_m2r = @n.xdut.xcore.xpair.xm2r.nsg13_lv_nmos[ids]
 let i_m6 = @n.xdut.xbuf.xm6.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm6s.nsg13_lv_nmos[ids]
-let i_m6r = @n.xdut.xcore.xbias.xm6r.nsg13_lv_nmos[ids]
+let i_m6r = @n.xdut.xbuf.xm6r.nsg13_lv_nmos[ids]
 
 * Stack, follower and sink
 let vds_m1 = v(xdut.xcore.xpair.a1) - v(xdut.s)

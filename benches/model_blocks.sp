@@ -12,8 +12,8 @@ Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
 * BLOCKS
-Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vddc 0 lna_core
-Xbuf in out vbf en cga vdd 0 lna_buffer
+Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 ibf iref mode step en vddc 0 lna_core
+Xbuf in out ibf vbf en cga vdd 0 lna_buffer
 
 * CASCODE GATES
 * Each gate group has the LNA's own MIM, since in the gain step the twin's gate impedance sets

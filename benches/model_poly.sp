@@ -11,8 +11,8 @@ Ven en 0 {vdd}
 Xiref iref 0 board_iref
 
 * BLOCKS
-Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 vbf iref mode step en vdd 0 lna_core
-Xbuf in out vbf en cga vdd 0 lna_buffer
+Xcore d g1 g2 s cg1 cgf cga cgb cg2 shb vb1 vb2 ibf iref mode step en vdd 0 lna_core
+Xbuf in out ibf vbf en cga vdd 0 lna_buffer
 Rcg1 vdd cgf 1k
 
 * HELD NODES

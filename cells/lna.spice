@@ -5,8 +5,8 @@
 .subckt lna RFIN RFOUT MODE STEP EN IREF VDD VSS GNDRF
 
 * CORE AND BUFFER
-Xcore D G1 G2 S CG1 CGF CGA CGB CG2 SHB VB1 VB2 VBF IREF MODE STEP EN VDD VSS lna_core
-Xbuf D OUTB VBF EN CGA VDD VSS lna_buffer
+Xcore D G1 G2 S CG1 CGF CGA CGB CG2 SHB VB1 VB2 IBF IREF MODE STEP EN VDD VSS lna_core
+Xbuf D OUTB IBF VBF EN CGA VDD VSS lna_buffer
 
 * INPUT NETWORK
 * Cin is 5 pF so that the RFIN pad stays a shunt ahead of the series resonance.

@@ -1,4 +1,4 @@
-.subckt lna_bias IREF EN ENB EN2 VB1 VB2 VBF T1 Q VDD VSS
+.subckt lna_bias IREF EN ENB EN2 VB1 VB2 IBF T1 Q VDD VSS
 
 * REFERENCE AND TURN-AROUND
 * Long, narrow units keep VGS near the turn-around's VDS, so the 1:2 ratio holds without a cascode.
@@ -48,26 +48,27 @@ XPB12 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XPB13 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XPB14 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XPB15 SW2 PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF1 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; 20 units, 100 uA into M6r
-XPF2 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF3 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF4 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF5 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF6 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF7 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF8 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF9 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF10 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF11 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF12 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF13 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF14 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF15 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF16 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF17 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF18 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF19 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XPF20 VBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF1 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; 21 units, 100 uA into the sink's replica in lna_buffer and 5 uA into its level shift
+XPF2 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF3 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF4 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF5 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF6 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF7 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF8 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF9 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF10 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF11 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF12 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF13 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF14 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF15 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF16 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF17 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF18 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF19 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF20 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XPF21 IBF PG VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 
 * M2 LEG SWITCH
 * The switch sits on the drain side, so its drop costs headroom but never moves the mirrored current.
@@ -82,10 +83,6 @@ XMIP EN2B EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XRQ1 Q VSS VSS rsil w=1u l=6.6u  ; 55 ohm, with XRQ2 28 ohm at 175 uA, 20 times Ls and its wire
 XRQ2 Q VSS VSS rsil w=1u l=6.6u
 
-* FOLLOWER SINK REPLICA
-XM6R VBF VBF F6R VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
-XMF6R F6R EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; one finger of the buffer's footer, 1/30, so the mirror copies its drop
-
 * LEVEL SHIFT FOR M1R
 XRS1 T1 S1 VSS rsil w=0.5u l=403.75u  ; four pieces, 22 kOhm in all
 XRS2 S1 S2 VSS rsil w=0.5u l=403.75u
@@ -94,10 +91,10 @@ XRS4 S3 VB1 VSS rsil w=0.5u l=403.75u
 XMS VB1 IREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1  ; one reference unit, 10 uA through the shift
 
 * POWER-DOWN CLAMPS
-* EN low holds the distribution's gate at VDD and VB1 and VBF at VSS. VB2 is held by the
+* EN low holds the distribution's gate at VDD and VB1 and IBF at VSS. VB2 is held by the
 * pull-down in lna_mode, whose gate is high in power-down.
 XMCP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; holds PG against the distribution's leakage only, so least size
 XMCB1 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; holds VB1 against the shift's leakage only
-XMCBF VBF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; holds VBF, with Rf and Cf behind it, against leakage only
+XMCBF IBF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; holds IBF, and through the buffer's divider VBF, against leakage only
 
 .ends lna_bias

@@ -3,228 +3,12 @@
 # Coordinates are in um. Fingers are vertical everywhere, and wiring keeps to Metal1 and Metal2
 # inside a block, Metal3 along the channels and Metal4 across them.
 
+source layout/common.tcl
 file mkdir build/layout
 cd build/layout
 load lna_core -force
 units microns
 box values 0 0 0 0
-
-# DRAWING HELPERS
-proc snap {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-# A 0.2 um square cut between metal n and n+1, centred on x y, with 0.05 um of metal around it.
-proc via {n x y} {
-    set m [expr {$n + 1}]
-    rect metal$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal$m [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
-}
-
-proc subtie {x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    sg13g2::subconn_draw
-}
-
-# n-well tap: the n-type counterpart of the kit's substrate tie
-proc welltie {x1 y1 x2 y2} {
-    rect nsc $x1 $y1 $x2 $y2
-    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect nsc $x1 $y1 $x2 $y2
-}
-
-proc pin {name layer x y} {
-    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
-    if {$name eq "VDD"} {port use power} elseif {$name eq "VSS"} {port use ground}
-}
-
-# DEVICES
-# A device is placed by its centre. Its columns, fingers and gate rows follow from the
-# generator's finger pitch (l + 0.38 um) and its pads 0.14 um beyond the channel.
-proc dev {name type cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [snap [expr {$cx - ($x2 - $x1) / 2.0}]] [snap [expr {$cy - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-proc nmos {name cx cy w l nf {options {}}} {
-    dev $name sg13_lv_nmos $cx $cy [list w $w l $l nf $nf viasrc 100 viadrn 100 viagate 0 {*}$options]
-    set ::dev($name) [list $cx $cy $w $l $nf]
-}
-
-# RF devices get no Metal2 along their columns: each column takes one via at the end that
-# faces its bus, so source and drain Metal2 never run side by side over the channel.
-proc rfnmos {name cx cy w nf} {
-    dev $name sg13_lv_nmos $cx $cy [list w $w l 0.13 nf $nf viasrc 0 viadrn 0 viagate 0]
-    set ::dev($name) [list $cx $cy $w 0.13 $nf]
-}
-
-proc pmos {name cx cy w l nf} {
-    dev $name sg13_lv_pmos $cx $cy [list w $w l $l nf $nf topc 1 botc 1 viasrc 100 viadrn 100 viagate 0]
-    set ::dev($name) [list $cx $cy $w $l $nf]
-}
-
-proc rsil {name cx cy w l} {
-    dev $name rsil $cx $cy [list w $w l $l guard 0 bar 0 vias 0]
-}
-
-proc col {name i} {
-    lassign $::dev($name) cx cy w l nf
-    return [expr {$cx + ($i - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc finger {name j} {
-    lassign $::dev($name) cx cy w l nf
-    return [expr {$cx + ($j - ($nf - 1) / 2.0) * ($l + 0.38)}]
-}
-
-proc top {name} {lassign $::dev($name) cx cy w; return [expr {$cy + $w / 2.0}]}
-proc bottom {name} {lassign $::dev($name) cx cy w; return [expr {$cy - $w / 2.0}]}
-proc mid {name} {lassign $::dev($name) cx cy; return $cy}
-
-# Metal2 from the middle of column i to y
-proc drain {name i y {width 0.2}} {
-    vwire metal2 [col $name $i] [mid $name] $y $width
-}
-
-proc rfdrain {name i y} {
-    set x [col $name $i]
-    if {$y > [mid $name]} {set yv [expr {[top $name] - 0.22}]} else {set yv [expr {[bottom $name] + 0.22}]}
-    via 1 $x $yv
-    vwire metal2 $x $yv $y 0.2
-}
-
-# Metal1 along the gate contacts of fingers j1..j2, at the top or the bottom, from x1 to x2
-proc gatebar {name side x1 x2} {
-    if {$side eq "top"} {
-        set y [expr {[top $name] + 0.14}]
-    } else {
-        set y [expr {[bottom $name] - 0.30}]
-    }
-    rect metal1 $x1 $y $x2 [expr {$y + 0.16}]
-}
-
-# Gate row joined to Metal2 through a Metal1 tab at x, away from the channel
-proc gatetab {name side x} {
-    if {$side eq "top"} {
-        set y0 [expr {[top $name] + 0.14}]
-        rect metal1 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] [expr {$y0 + 0.66}]
-        via 1 $x [expr {$y0 + 0.46}]
-        return [expr {$y0 + 0.46}]
-    } else {
-        set y0 [expr {[bottom $name] - 0.14}]
-        rect metal1 [expr {$x - 0.16}] [expr {$y0 - 0.66}] [expr {$x + 0.16}] $y0
-        via 1 $x [expr {$y0 - 0.46}]
-        return [expr {$y0 - 0.46}]
-    }
-}
-
-# Metal2 riser from y1 to a Metal3 track at yt
-proc rise {x y1 yt} {
-    vwire metal2 $x $y1 [expr {$yt + ($yt > $y1 ? 0.15 : -0.15)}]
-    via 2 $x $yt
-}
-
-# Metal1 strap lifted onto a Metal3 track at yt, through Metal2
-proc lift {x y1 yt} {
-    vwire metal1 $x $y1 [expr {$yt - 0.5}]
-    via 1 $x [expr {$yt - 0.65}]
-    vwire metal2 $x [expr {$yt - 0.65}] $yt
-    via 2 $x $yt
-}
-
-# Cut from metal n1 up to metal n2 at x y. The metals in between get pads of the least area
-# (M2.d, M3.d), which a bare 0.3 um via pad is not.
-proc stack {x y n1 n2} {
-    for {set n $n1} {$n < $n2} {incr n} {
-        via $n $x $y
-        if {$n > $n1} {
-            rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-}
-
-# Metal4 spine at x joining the Metal3 tracks at the given heights
-proc spine {x ys} {
-    set ys [lsort -real $ys]
-    vwire metal4 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.5
-    foreach y $ys {via 3 $x $y}
-}
-
-# ARRAY ROWS
-# Each array is one row of RF fingers in one diffusion, column i at x0 + 0.51 i. Its replica sits
-# at one end, parted from the array by a tie-off finger (gate on VSS), and both row ends are
-# dummies with gate, source and drain on one net.
-proc row {name x0 cy w nf} {
-    rfnmos $name [expr {$x0 + $nf * 0.255}] $cy $w $nf
-}
-
-# Gate contacts of fingers j1..j2 joined, reaching from the contact row out to the outer row
-proc gatepads {name side j1 j2} {
-    set x1 [expr {[finger $name $j1] - 0.13}]
-    set x2 [expr {[finger $name $j2] + 0.13}]
-    if {$side eq "top"} {
-        rect metal1 $x1 [expr {[top $name] + 0.14}] $x2 [expr {[top $name] + 0.70}]
-    } else {
-        rect metal1 $x1 [expr {[bottom $name] - 0.70}] $x2 [expr {[bottom $name] - 0.14}]
-    }
-}
-
-# Outer row: clears the contacts of other fingers by 0.2 um
-proc outerrow {name side x1 x2} {
-    if {$side eq "top"} {
-        rect metal1 $x1 [expr {[top $name] + 0.50}] $x2 [expr {[top $name] + 0.70}]
-    } else {
-        rect metal1 $x1 [expr {[bottom $name] - 0.70}] $x2 [expr {[bottom $name] - 0.50}]
-    }
-}
-
-# Dummy finger j: a gate contact tied to its outer column, which is wired with the net of its
-# inner column
-proc dummytie {name j side} {
-    lassign $::dev($name) cx cy w l nf
-    set c [expr {$j == 0 ? 0 : $nf}]
-    set xc [col $name $c]
-    set xf [finger $name $j]
-    if {$side eq "top"} {
-        set y [top $name]
-        rect metal1 [expr {$xc - 0.13}] [expr {$y - 0.10}] [expr {$xc + 0.13}] [expr {$y + 0.30}]
-        rect metal1 [expr {min($xc, $xf) - 0.13}] [expr {$y + 0.14}] [expr {max($xc, $xf) + 0.13}] [expr {$y + 0.30}]
-    } else {
-        set y [bottom $name]
-        rect metal1 [expr {$xc - 0.13}] [expr {$y - 0.30}] [expr {$xc + 0.13}] [expr {$y + 0.10}]
-        rect metal1 [expr {min($xc, $xf) - 0.13}] [expr {$y - 0.30}] [expr {max($xc, $xf) + 0.13}] [expr {$y - 0.14}]
-    }
-}
-
-# A gate contact left unwired grows outward to the least Metal1 area (M1.d).
-proc padfill {name side j} {
-    set x [finger $name $j]
-    if {$side eq "top"} {
-        rect metal1 [expr {$x - 0.13}] [expr {[top $name] + 0.14}] [expr {$x + 0.13}] [expr {[top $name] + 0.50}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {[bottom $name] - 0.50}] [expr {$x + 0.13}] [expr {[bottom $name] - 0.14}]
-    }
-}
 
 # INPUT PAIR, CASCODES AND REPLICAS
 # M1 and M2 share the source bus below them. Drains rise to the A1 and A2 buses, where the
@@ -414,20 +198,17 @@ foreach x {2.5 4.0 5.5 7.0 8.5} {via 2 $x $rf(VDD)} ;# twin's drains
 
 # REFERENCE ROW
 # The reference, turn-around and shift sinks share one gate row (IREF), with the two diodes'
-# drains tabbed onto it. M6R sits at the end of the row with its footer twin beside it, and the
-# turn-around's series switch MTS stands on MT's drain column.
+# drains tabbed onto it. The turn-around's series switch MTS stands on MT's drain column.
 nmos xmr1 4.34 28.0 2 8 1
 nmos xmr2 14.02 28.0 2 8 1
 nmos xmt 23.70 28.0 2 8 1
 nmos xms 33.38 28.0 2 8 1
-nmos xm6r 40.0 30.0 6 0.5 1
 nmos xmts [expr {[col xmt 1] + 0.255}] 31.2 2 0.13 1
-nmos xmf6r 42.6 29.2 4 0.13 1
 set xen [expr {[col xmts 0] - 0.55}]
 
 set chb(VB1) 31.0
 set chb(PG) 31.9
-set chb(VBF) 32.8
+set chb(IBF) 32.8
 set chb(T1) 33.7
 
 gatebar xmr1 top 0.38 37.34
@@ -436,10 +217,9 @@ foreach d {xmr1 xmr2} {
     drain $d 1 29.6
     gatetab $d top $x
 }
-foreach d {xmr1 xmr2 xmt xms xmf6r} {
-    set i [expr {$d eq "xmf6r" ? 1 : 0}]
-    drain $d $i 26.05
-    via 1 [col $d $i] 26.05
+foreach d {xmr1 xmr2 xmt xms} {
+    drain $d 0 26.05
+    via 1 [col $d 0] 26.05
 }
 subtie -0.5 25.9 43.3 26.2
 rect metal1 -5.5 25.9 -0.5 26.2
@@ -449,26 +229,11 @@ via 2 [col xmts 1] $chb(PG)
 drain xms 1 $chb(VB1) 0.3
 via 2 [col xms 1] $chb(VB1)
 
-# M6R is a diode: its gate row turns right and drops onto the drain riser. Its source reaches
-# the footer twin MF6R under the row.
-gatebar xm6r top 39.77 41.16
-gatebar xm6r bottom 39.5 40.5
-set yv [gatetab xm6r top 41.0]
-drain xm6r 1 [expr {$yv + 0.15}] 0.3
-rect metal2 [col xm6r 1] [expr {$yv - 0.15}] 41.15 [expr {$yv + 0.15}]
-via 2 [col xm6r 1] $chb(VBF)
-drain xm6r 0 26.57
-drain xmf6r 0 26.57
-hwire metal2 26.57 [expr {[col xm6r 0] - 0.1}] [expr {[col xmf6r 0] + 0.1}] 0.25 ;# F6R
-
-# MTS and MF6R take EN from the spine on a Metal3 track above the row.
+# MTS takes EN from the spine on a Metal3 track above the row.
 set chb(EN) 34.4
-foreach d {xmts xmf6r} {
-    set xv [expr {[col $d 0] - 0.55}]
-    foreach side {top bottom} {gatebar $d $side [expr {$xv - 0.16}] [expr {[finger $d 0] + 0.13}]}
-    rise $xv [gatetab $d top $xv] $chb(EN)
-}
-hwire metal3 $chb(EN) [expr {$xen - 0.15}] [expr {[col xmf6r 0] - 0.4}]
+foreach side {top bottom} {gatebar xmts $side [expr {$xen - 0.16}] [expr {[finger xmts 0] + 0.13}]}
+rise $xen [gatetab xmts top $xen] $chb(EN)
+hwire metal3 $chb(EN) [expr {$xen - 0.3}] [expr {$xen + 0.3}] ;# M3.d
 
 # LEVEL SHIFT
 # 34 straight rsil pieces of 47.5 um in series (1615 um in all), joined alternately at the
@@ -492,25 +257,25 @@ rise $x_end 33.08 $chb(VB1)
 
 hwire metal3 $chb(VB1) 37.4 [expr {$x_end + 0.25}]
 hwire metal3 $chb(PG) 27.7 59.75
-hwire metal3 $chb(VBF) 40.25 61.75
+hwire metal3 $chb(IBF) 59.25 61.75
 hwire metal3 $chb(T1) 44.75 46.25
 
 # PMOS DISTRIBUTION
 # Three rows in one n-well, each unit two 4 um fingers on its own drain column, the four
 # groups spread along the rows by largest deficit. Each row ends in a dummy finger with
 # every terminal on VDD.
-set groups {PD 2 PA 22 PB 15 PF 20}
+set groups {PD 2 PA 22 PB 15 PF 21}
 set net(PD) PG
 set net(PA) T1
 set net(PB) SW2
-set net(PF) VBF
+set net(PF) IBF
 set order {}
 array set placed {PD 0 PA 0 PB 0 PF 0}
-for {set u 1} {$u <= 59} {incr u} {
+for {set u 1} {$u <= 60} {incr u} {
     set best ""
     set deficit -1e9
     foreach {g n} $groups {
-        set d [expr {$n * $u / 59.0 - $placed($g)}]
+        set d [expr {$n * $u / 60.0 - $placed($g)}]
         if {$d > $deficit} {set deficit $d; set best $g}
     }
     incr placed($best)
@@ -520,15 +285,15 @@ for {set u 1} {$u <= 59} {incr u} {
 set track(PG) 1.0
 set track(T1) 1.9
 set track(SW2) 2.8
-set track(VBF) 3.7
-set spines {PG 59.5 T1 45.0 SW2 60.5 VBF 61.5}
+set track(IBF) 3.7
+set spines {PG 59.5 T1 45.0 SW2 60.5 IBF 61.5}
 foreach {n x} $spines {set ys($n) {}}
 lappend ys(PG) $chb(PG)
-lappend ys(VBF) $chb(VBF)
+lappend ys(IBF) $chb(IBF)
 lappend ys(T1) $rf(T1) $chb(T1)
 
 set first 0
-foreach {row units} {0 20 1 20 2 19} {
+foreach {row units} {0 20 1 20 2 20} {
     set ybot [expr {37.5 + 10.5 * $row}]
     set ytop [expr {$ybot + 4.0}]
     set nf [expr {2 * $units + 2}]
@@ -622,7 +387,7 @@ set cells {
     n xmin 28.2 0.5 1 {all EN2 left} {0 VSS 1 EN2B}
     n xmcb1 43.5 1 1 {all ENB left} {0 VSS 1 VB1}
     n xmpd 46.0 1 1 {all M2OFF left} {0 VSS 1 VB2}
-    n xmcbf 48.5 1 1 {all ENB left} {0 VSS 1 VBF}
+    n xmcbf 48.5 1 1 {all ENB left} {0 VSS 1 IBF}
     p xmsw 52.0 5 4 {all EN2B left} {0 SW2 1 VB2 2 SW2 3 VB2 4 SW2}
     p xmcp 55.5 1 1 {all EN left} {0 VDD 1 PG}
     p xmp3 58.0 4 1 {all M2OFF left} {0 VDD 1 CG2}
@@ -632,7 +397,7 @@ set cells {
 # Band exits: spines, pull-down drops and pins
 set xstep 12.0
 set exits [list SHUNT -4.2 CGB [col xm3 11] CGA [col xm3 27] CG1 $xcg1 EN $xen STEP $xstep \
-    VB1 44.0 PG 59.5 SW2 60.5 VBF 61.5 VB2 62.5 CG2 63.5 MODE -0.8 CGF -0.8]
+    VB1 44.0 PG 59.5 SW2 60.5 IBF 61.5 VB2 62.5 CG2 63.5 MODE -0.8 CGF -0.8]
 
 # Risers of two nets closer than one Metal2 pitch would short, so the script stops without a GDS.
 set risers {}
@@ -748,7 +513,7 @@ via 1 -2.3 $ypdg
 # SPINES
 lappend ys(PG) $band(PG)
 lappend ys(SW2) $band(SW2)
-lappend ys(VBF) $band(VBF)
+lappend ys(IBF) $band(IBF)
 foreach {n x} $spines {spine $x $ys($n)}
 spine 44.0 [list $rf(VB1) $chb(VB1) $band(VB1)]
 spine 62.5 [list $rf(VB2) $band(VB2)]
@@ -780,7 +545,7 @@ pin CGF metal3 -0.6 $band(CGF)
 pin SHB metal2 4.0 -5.75
 pin VB1 metal3 70.0 $chb(VB1)
 pin VB2 metal3 50.0 $rf(VB2)
-pin VBF metal3 50.0 $chb(VBF)
+pin IBF metal3 61.0 $chb(IBF)
 pin CG2 metal3 50.0 $rf(CG2)
 pin IREF metal1 4.34 29.22
 pin MODE metal3 -0.6 $band(MODE)
