@@ -17,7 +17,8 @@ from its own replica, and a mode switch. In high-gain mode both branches conduct
 the mode switch grounds VB2 and the cascode gate CG2 and stops the M2 replica, and the input match
 holds with the smaller gate capacitance. The drain load Rd is a PMOS in triode in series with rsil
 and rppd, so that it follows the transistors' corners and cancels their loss of gain with
-temperature. A source follower with a mirrored sink of 3.0 mA drives 50 ohm through a 6 pF MIM
+temperature. A source follower with a sink of 2.85 mA (tt), mirrored from a replica beside it whose
+drain a replica of the follower holds at the output's level, drives 50 ohm through a 6 pF MIM
 capacitor.
 
 In the gain step M2 is off as in low power. A switch closes a shunt of 2 pF and 175 ohm across M1's
@@ -38,7 +39,7 @@ the noise in low-power mode, the model, its sweeps over supply and temperature, 
                       │                  + rsil 88 + rppd 82 ohm   │
                       └──────── D ───────┴───────────────── gate ──┤
               ┌───────────┬───┴──────────┐                         ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-   CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.0 mA (25 + 5 fingers on footers),
+   CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 2.85 mA (25 + 5 fingers on footers),
               │           │              │           │             gate on VBF through Rf, Cf
               └─────┬─────┘              │    CGB ── M3T twin (16)
                     A1 ──────────────────┼───────────┘
@@ -53,7 +54,8 @@ the noise in low-power mode, the model, its sweeps over supply and temperature, 
  VB1 ── Rb1 7 kOhm ── G1           VB2 ── Rb2 10 kOhm ── G2
  VDD ── 1 kOhm ── CGF ── switch ── CG1 (3.9 pF), CG1 ── switches ── CGA, CGB (2 pF each), all to GNDRF
  VDD ── 6 ohm ── 23 pF to VSS (damped decoupling, the follower's return)
- IREF ──> lna_bias ──> VB1, VB2, VBF     MODE, STEP, EN ──> lna_mode ──> EN2, VB2 pull-down, CG2, CG1, CGA, CGB, shunt
+ IREF ──> lna_bias ──> VB1, VB2, IBF     MODE, STEP, EN ──> lna_mode ──> EN2, VB2 pull-down, CG2, CG1, CGA, CGB, shunt
+ IBF ──> M5R ──> M6R in lna_buffer, IBF ── RU ── VBF ── RL ── VSS (VBF 1/1.56 of IBF)
 ```
 
 ## Ports
@@ -297,7 +299,16 @@ Corners and crossings (run of the circuit of commit e3fb0b1):
   16 mV and M6 drew more through its output conductance: the step drew 12 to 16 uA more than low
   power. Five of M6's 30 fingers now stand on a footer of their own whose gate is CGA, so the
   step sheds a sixth of the sink.
-- Power-down clamps PG to VDD and VB1 and VBF to VSS (VB2 through its pull-down), opens a switch
+- The sink's replica M6R is a finger of M6's row in lna_buffer, fed 100 uA by the distribution
+  through IBF. A finger of M5's row, M5R, stands on M6R's drain with its gate on VDD, so that
+  drain sits where OUTB does, and IBF sits 1.56 times VBF above it through an rppd divider that
+  takes 5 uA of a 21st PMOS unit. The loop through M6R's gate sets IBF. The divider keeps the
+  PMOS saturated at every corner, and M5R falls into triode at ff_cold and ff_hot, which costs
+  under 2 % of the ratio (the failure note on the window of the sink replica's drain). The dc
+  bench reads ratio_m6 from 0.991 to 1.018 over the corners, and the row sink_ratio holds it
+  within 5 %. M3R keeps its triode at the fast corners for the same reason (the failure note on
+  M3R in triode).
+- Power-down clamps PG to VDD and VB1 and IBF to VSS (VB2 through its pull-down), opens a switch
   on the drain side of the turn-around leg MT so that IREF is not drawn from the clamped PG, and
   grounds every cascode gate. M5's gate sits on D, which stays at VDD through Ld and Rd, so M5
   would conduct whatever M6 leaks: M6 stands on an EN-driven footer, one 4 um finger per sink
@@ -311,10 +322,12 @@ Corners and crossings (run of the circuit of commit e3fb0b1):
 
 ## Layout
 
-The core is drawn by layout/lna_core.tcl, a Magic script that places the kit's device generators
-and wires them by hand-set rectangles. `make gds` builds build/layout/lna_core.gds from an empty
-folder, and `make layout` then makes the signed-off view from `signoff extract`. CI builds both
-before signoff runs. No GDS or extraction is committed.
+The core and the buffer are drawn by layout/lna_core.tcl and layout/lna_buffer.tcl, Magic scripts
+that place the kit's device generators and wire them by hand-set rectangles, with the helpers that
+both use in layout/common.tcl. `make gds` builds both GDS files in build/layout from an empty
+folder and adds the EXTBlock layer over the buffer's rppd (layout/extblock.py), which Magic does not
+write. `make layout` then makes each signed-off view from `signoff extract`. CI builds both before
+signoff runs. No GDS or extraction is committed.
 
 ![lna_core](doc/lna_core_layout.png)
 
@@ -324,8 +337,7 @@ before signoff runs. No GDS or extraction is committed.
 - Each replica is a finger of its own array's row, in the same diffusion and with the same finger
   width: the M1 row holds M1's 40 fingers, M1R's two and a tie-off finger (gate on VSS) that parts
   them, and the M2 and M4 rows hold 20 fingers, the replica's and a tie-off. Every row ends in a
-  dummy finger at each end, with gate, source and drain on one net. M6R and its footer twin MF6R
-  sit with the reference row, because M6 is in lna_buffer, which is not drawn.
+  dummy finger at each end, with gate, source and drain on one net.
 - M3's row is one diffusion of 40 fingers: a dummy, M3R, the tie-off, the twin (16), the steered
   slices (16), the kept slice (4) and a dummy. Every A1 column is shared by two fingers, so the
   twin adds 8 A1 columns for its 16 fingers, the least possible. The twin's drains rise to a Metal2
@@ -352,6 +364,23 @@ before signoff runs. No GDS or extraction is committed.
   reach, where the bypass MIMs and the shunt join them. Not every pin is on the cell's edge.
 - Not drawn: common-centroid placement of the pair, a guard ring round it, or a shield under G1.
   The kit's antenna rules are not run (signoff runs none).
+
+The buffer is about 98 x 40 um, and Cf takes 40 um of that width.
+
+- Three rows of 34 fingers: the footers (4 um, l 0.13 um), the sink (6 um, l 0.5 um) and the
+  follower (5.33 um, l 0.13 um). Each row holds, from the left, a dummy, its array (MF and MFS,
+  M6 and M6S, or M5), a tie-off finger with its gate on VSS, the replica (MF6R, M6R or M5R) and a
+  dummy. M6R therefore has the neighbours of M6's fingers, and the three replicas stand in one
+  column.
+- Every column carries Metal2 along its length. Each net of a row runs on its own Metal3 track
+  over the row, and Metal4 joins the tracks of neighbouring rows (FOOT, FOOTS, F6R, OUT and R6).
+- The gates of every array are contacted at both ends. The replicas' gates take a stack at their
+  free end, and the tie-offs drop on Metal1 to the substrate ties that run between the rows.
+- RU, RL and Rf are fifteen straight rppd pieces of 20 um, joined alternately at the bottom and
+  the top. Cf is four cap_cmim units of 18.25 um with both plates joined between the columns.
+- IN, OUT, VDD, EN and SINKON leave on Metal3 at the left edge and VSS on Metal1 there, IBF at the
+  top edge and VBF at the bottom. Our rule script measured 3.96 um as the largest distance from N+
+  to a tie.
 
 ## Tools
 
@@ -380,8 +409,8 @@ make test        # tests, the open items, the layout, then signoff run on each c
 Outside CI:
 
 ```
-make gds         # draws lna_core with Magic into build/layout/lna_core.gds
-make layout      # the GDS, then the signed-off view build/signedoff/lna_core.spice
+make gds         # draws lna_core and lna_buffer with Magic into build/layout
+make layout      # the GDS, then the signed-off views in build/signedoff
 make views       # five benches at five corners on the schematic, Magic's netlist and the signed-off view
 make -j4 crossings  # the short benches at the crossings of process, passives, supply and IREF
 make sweeps      # the model over mode, supply and temperature at each process, about 20 minutes
@@ -412,7 +441,7 @@ synthetic signals in tests/.
 | sp_ground_hg, sp_ground_lp, sp_ground_step | as sp_hg, sp_lp and the step, VDD's wire at 2 nH, both ground wires at 0.1, 0.25 and 0.5 nH | the same, at each inductance | 13.3 s, 16.7 s, 14.8 s for the three |
 | noise_hg, noise_lp, noise_step | .noise at 2.4 GHz, noiseless 50 ohm source and load, IEEE figure at 290 K | nf_db | 5.5 s, 6.2 s, 5.9 s |
 | noise_split | .noise at 2.4 GHz with a summary, as noise_hg | nf_db, each group's share of the added noise (the switches of the gain step among them), nf_without_bias_db | 5.5 s |
-| dc | command: operating point in both modes on the schematic of lna_core, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), i_sink_ma, headroom_mv (M6 counted from OUTB to its footer), i_m1_hg_ma, i_m1_lp_ma, m1_mode_shift_pct, all from the schematic; op_shift_mv and idd_shift_ua between the two | 10.6 s |
+| dc | command: operating point in both modes on the schematics of lna_core and lna_buffer, then on the bench's netlist of lna_core | ratio_m1, ratio_m2, ratio_m6 (RF current over its replica times the mirror ratio), i_sink_ma, headroom_mv (M6 counted from OUTB to its footer), i_m1_hg_ma, i_m1_lp_ma, m1_mode_shift_pct, all from the schematic; op_shift_mv and idd_shift_ua between the two | 10.6 s |
 | mode | .tran of 12.95 us without RF through all twelve changes of MODE, STEP and EN, one pin at a time, Gear integration | each state's supply current, idd_drop_ma, step_over_lp_ma, vb2_lp_mv, cg2_lp_mv, gate_off_peak_mv, visit_spread_pct, and the settling of the supply current after each change | 93.7 s |
 | powerdown | .tran of 20 us: EN falls at 100 ns from high gain and IREF steps to the row's value, the current read from 18 to 20 us after | idd_pd_ua | 58.9 s for both IREF values |
 | wakeup | .tran from the power-down operating point, EN rises at 100 ns | time for VB1, VB2, VBF, G1 and G2 to stay within 1 % of their operating point, cgb_peak_mv | 22.5 s |
