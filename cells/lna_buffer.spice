@@ -1,13 +1,13 @@
 .subckt lna_buffer IN OUT IBF VBF EN SINKON VDD VSS
 
-* Both devices take the plain model. The RF model puts a fixed 40 ohm of gate resistance on each
+* Every MOS takes the plain model. The RF model puts a fixed 40 ohm of gate resistance on each
 * instance whatever its ng, which would hide the follower's negative input resistance at 2.4 GHz.
 
 * FOLLOWER
 XM5 VDD IN OUT VSS sg13_lv_nmos w=159.9u l=0.13u ng=30  ; knee of gain against input capacitance at 3.5 mA, kept when the sink went to 3.0 mA, in 30 fingers so that one is 1/30
 
 * SINK
-* 30 fingers of the M6 replica, 3.0 mA: 1 mA over budget, for IIP3 at the highest gain. Five of
+* 30 fingers of the M6 replica, 2.85 mA at tt: 0.85 mA over budget, for IIP3 at the highest gain. Five of
 * them stand on a footer of their own that opens in the gain step, where the output is 18 dB lower.
 * Without it the step drew 12 to 16 uA more than low power, because the twin of M3 takes M1's
 * current off Ld's DC drop and D and OUTB rise by 16 mV.
@@ -23,8 +23,8 @@ XMFS FOOTS SINKON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5  ; one 4 um finger per
 
 * REPLICAS
 * M6R is a finger of M6's row and takes the distribution's current through a finger of M5's row.
-* M5R has its gate on VDD, which D follows within a few millivolts, so its source puts M6R's drain
-* where OUT sits. M5R's drain IBF stands above VBF by the divider's shift, and the loop through
+* M5R has its gate on VDD, 30 to 55 mV above D, so where it is saturated its source puts M6R's
+* drain within 20 mV of OUT. M5R's drain IBF stands above VBF by the divider's shift, and the loop through
 * M6R's gate sets IBF so that M6R sinks what the divider leaves of the distribution's current.
 XM5R IBF VDD R6 VSS sg13_lv_nmos w=5.33u l=0.13u ng=1  ; one finger of M5, 1/30
 XM6R R6 VBF F6R VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
@@ -42,8 +42,8 @@ XMIF FOOTS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; footer row, FOOTS again
 * IBF sits at VBF times (RU + RL) / RL, 1.56, in 20 um pieces of one rppd line so that the ratio
 * holds over process and temperature. IBF must stay 0.13 to 0.17 V below VDD for the
 * distribution's PMOS, and that bound sets the ratio at ss_hot. At ff_cold and ff_hot IBF stays
-* below M5R's saturation (its drain would have to follow VDD, not VBF), which moves M6R's drain
-* 30 mV off OUT and costs 2 % of the sink ratio.
+* below M5R's saturation (its drain would have to follow VDD, not VBF), which puts M6R's drain
+* 40 to 74 mV under OUT and costs under 2 % of the sink ratio.
 XRU1 IBF U1 VSS rppd w=0.5u l=20u  ; 10.4 kOhm a piece, 52 kOhm in all
 XRU2 U1 U2 VSS rppd w=0.5u l=20u
 XRU3 U2 U3 VSS rppd w=0.5u l=20u
