@@ -8,8 +8,9 @@ bench or run that now covers it. A second reading of the plan added case 13. Cas
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
 The review of the drawn core gave cases 27 to 42, and the review of the signed-off view with the
-real ground cases 43 to 46. The last two sections hold them, except cases 31, 32, 35, 40, 44 and
-45, which belong to IIP3 in every mode, the buffer's layout and the antennas, still to come.
+real ground cases 43 to 46. The last three sections hold them, except cases 31, 32, 35 and 45,
+which belong to IIP3 in every mode, the two-tone benches on the drawn buffer and the antennas,
+still to come.
 
 .. list-table::
    :header-rows: 1
@@ -383,10 +384,10 @@ run.
        off NMOS under M6 gave 0.27 uA, but its 15 mV drop alone cut the sink to 2.29 mA at ss_cold.
      - serious
      - An EN-driven footer under M6, one 4 um finger per sink finger, with a one-finger twin under
-       M6R, so the mirror copies its drop. The sink reads 2.65 to 3.25 mA over the corners (dc),
+       M6R, so the mirror copies its drop. The sink reads 2.60 to 3.05 mA over the corners (dc),
        and the headroom row counts M6 from OUTB to the footer. Five of the 30 sink fingers stand
        on a second footer that opens in the gain step (the failure note on the step's current).
-     - powerdown_current; headroom (136.6 mV at ss_hot); dc's i_sink_ma and ratio_m6.
+     - powerdown_current; headroom (137.3 mV at ss_cold); dc's i_sink_ma and ratio_m6.
    * - 46
      - With CG1's bypass moved from GNDRF to VSS, K fell from 3.0 to 1.74 at ff_cold with 0.5 nH
        on both grounds. The plan had put the slices' gate MIMs on VSS.
@@ -394,3 +395,40 @@ run.
      - The MIMs of CGA and CGB return on GNDRF, as CG1's and CG2's do.
      - ground_k_step, ground_k_hg and ground_k_lp at 0.1 to 0.5 nH on both grounds: K 16.8 at
        worst in the step and 2.87 in high gain (ff_cold, 0.5 nH).
+
+Drawn buffer
+------------
+
+Cases 40 and 44 come from the review of the signed-off view and were closed when the buffer was
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - Once the buffer is drawn, a follower_slip that patches only its schematic leaves the
+       signed-off netlist, which comes from the GDS, unchanged: S21 stays near 16 dB and only LVS
+       fails.
+     - serious
+     - follower_slip patches cells/lna_buffer.spice and layout/lna_buffer.tcl alike (27 of M5's 30
+       fingers with their gates on OUT), and its build, make layout, remakes the GDS and the
+       signed-off netlist, which match. sp_hg read 5.83 to 10.34 dB at the five corners.
+     - the fault follower_slip on s21_hg.
+   * - 44
+     - ratio_m6 ran from 0.937 (ss_cold) to 1.082 (ff_hot), because M6R's drain sat on VBF and
+       M6's on OUTB, and M6R was drawn in lna_core's reference row, away from M6 and on another
+       block's VSS.
+     - serious
+     - M6R moved into lna_buffer as a finger of M6's row, fed 100 uA from the distribution through
+       IBF. A finger of M5's row, M5R, with its gate on VDD, holds M6R's drain at OUTB's level, and
+       an rppd divider puts IBF 1.56 times above VBF. The PMOS stays saturated at every corner,
+       and M5R runs in triode at ff_cold and ff_hot (the failure note on the window of the sink
+       replica's drain). ratio_m6 reads 0.991 to 1.018. M3R keeps its triode at the fast corners
+       for the same reason (the failure note on M3R in triode).
+     - sink_ratio (0.95 to 1.05) at every corner; LVS of lna_core and lna_buffer.

@@ -454,9 +454,9 @@ synthetic signals in tests/.
 | noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | not timed in this run |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
-(benches/run_deck.py) that simulates the schematic of lna_core on purpose, with the corner's models
-from signoff. Its replica ratios, currents and headroom are the schematic's, also once the core is
-drawn, and its output says so. The extraction adds only capacitance, and the same operating point
+(benches/run_deck.py) that simulates the schematics of lna_core and lna_buffer on purpose, with the
+corner's models from signoff. Its replica ratios, currents and headroom are the schematics', also
+now that both blocks are drawn, and its output says so. The extraction adds only capacitance, and the same operating point
 run on the bench's netlist of lna_core must agree within 5 mV at the core's ports (row
 dc_netlist_shift). signoff refuses a command bench that never reads the netlist it is given, which
 is why dc runs both.
