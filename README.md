@@ -365,7 +365,9 @@ signoff runs. No GDS or extraction is committed.
 - Not drawn: common-centroid placement of the pair, a guard ring round it, or a shield under G1.
   The kit's antenna rules are not run (signoff runs none).
 
-The buffer is about 98 x 40 um, and Cf takes 40 um of that width.
+The buffer is about 98 x 40 um (3969 um2 in signoff's figure), and Cf takes 40 um of that width.
+
+![lna_buffer](doc/lna_buffer_layout.png)
 
 - Three rows of 34 fingers: the footers (4 um, l 0.13 um), the sink (6 um, l 0.5 um) and the
   follower (5.33 um, l 0.13 um). Each row holds, from the left, a dummy, its array (MF and MFS,
