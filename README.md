@@ -416,7 +416,7 @@ make layout      # the GDS, then the signed-off views in build/signedoff
 make views       # five benches at five corners on the schematic, Magic's netlist and the signed-off view
 make -j4 crossings  # the short benches at the crossings of process, passives, supply and IREF
 make sweeps      # the model over mode, supply and temperature at each process, about 20 minutes
-make plots       # the sweeps, then the datasheet's plots into doc/ and the layout picture
+make plots       # the sweeps, then the datasheet's plots into doc/ and the layout pictures
 ```
 
 `python3 doc/tables.py views` and `python3 doc/tables.py crossings` print the tables of the README
