@@ -63,7 +63,7 @@ XRL9 L8 VSS VSS rppd w=0.5u l=20u
 * Without this filter the replicas' and the distribution's noise would reach OUT 30 times over.
 * Cf shunts Rf's own noise to 33 ohm at 2.4 GHz against its 10 kOhm, so the denser rppd costs
 * nothing in NF, and its 170 ppm/K holds the pole where rsil's spread moved it by a factor of 1.8.
-XRF VBF SINK_GATE VSS rppd w=0.5u l=20u  ; 10.4 kOhm
+XRF VBF SINK_GATE VSS rppd w=0.5u l=20u  ; 10.4 kOhm, noise_hg read the same NF to 0.001 dB as with 742 um of rsil
 XCF1 SINK_GATE VSS cap_cmim w=18.25u l=18.25u  ; 2 pF in four units, pole near 8 MHz
 XCF2 SINK_GATE VSS cap_cmim w=18.25u l=18.25u
 XCF3 SINK_GATE VSS cap_cmim w=18.25u l=18.25u
