@@ -18,10 +18,10 @@ least 2.17 at the fast ones. A fixed shift of 10 uA in rsil, whose 3100 ppm/K fo
 take about 45 kOhm, some 3 mm of line, and a reference unit.
 
 Fix: the ratio is 1.56 (RU five and RL nine 20 um pieces of rppd), chosen for the PMOS, which now
-stays 61 mV (ss_hot) or more above its saturation voltage. M5R runs in triode at ff_cold and
-ff_hot, where M6R's drain sits 40 and 74 mV under OUT, and that costs under 2 % of the ratio,
-because M6 is 0.5 um long. A 21st PMOS unit feeds the divider's 5 uA. `signoff sim signoff/lna.toml
-dc` at the five corners gave ratio_m6 0.991 (ss_hot) to 1.018 (ff_hot), against 0.939 to 1.067 with
-the replica as a diode in lna_core. The crossings with
-high and low rppd (lna_crossings at ss_wcs_cold, ss_wcs_hot, ff_bcs_cold and ff_bcs_hot) and the
-supply at 1.08 and 1.32 V at tt and ff_hot gave 0.991 to 1.018 as well.
+stays 61 mV (ss_hot) or more above its saturation voltage. M5R runs in triode at ff_cold and ff_hot,
+where M6R's drain sits 40 and 74 mV under OUT, and that costs under 2 % of the ratio, because M6 is
+0.5 um long. A 21st PMOS unit feeds the divider's 5 uA. `signoff sim signoff/lna.toml dc` at the
+five corners gave ratio_m6 0.991 (ss_hot) to 1.018 (ff_hot), against 0.939 to 1.067 with the replica
+as a diode in lna_core. The crossings with high and low rppd (lna_crossings at ss_wcs_cold,
+ss_wcs_hot, ff_bcs_cold and ff_bcs_hot) and the supply at 1.08 and 1.32 V at tt and ff_hot gave
+0.991 to 1.018 as well.
