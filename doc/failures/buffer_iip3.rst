@@ -9,13 +9,11 @@ misses the specification's -12 dBm by 0.05 dB.
 
 Runs at ss_cold, each iip3_hg on a copy of the signed-off view with one change:
 
-| Buffer netlist | IIP3 |
-|---|---|
-| schematic (new circuit, no wire loads) | -9.82 dBm |
-| signed-off view | -10.58 dBm |
-| signed-off view less the capacitors on OUT (90 fF, 55 fF of it to VDD) | -10.27 dBm |
-| signed-off view less the capacitors on IN | -10.55 dBm |
-| signed-off view without the extracted junction areas | -10.58 dBm |
+- schematic of the new buffer, no wire loads: -9.82 dBm
+- signed-off view: -10.58 dBm
+- signed-off view less the capacitors on OUT (90 fF, 55 fF of it to VDD): -10.27 dBm
+- signed-off view less the capacitors on IN: -10.55 dBm
+- signed-off view without the extracted junction areas: -10.58 dBm
 
 The schematic of the new buffer reads within 0.02 dB of the old one with its replica in lna_core
 (-9.99 and -9.98 dBm with both blocks as schematics), so the moved replica and its loop cost
