@@ -14,15 +14,26 @@ box values 0 0 0 0
 # The footers, the sink and the follower are three rows of 34 fingers, each with its replica at
 # the right end beside a tie-off finger and a dummy at both ends. Columns from the left: a dummy,
 # the array, the tie-off, the replica, a dummy.
+# The sink and the follower take no Metal2 along their columns. Each column is lifted by one
+# via at the end that faces its track, so OUT's Metal2 never runs beside VDD's or FOOT's over
+# the channel.
+proc orow {name x0 cy w l nf} {
+    set cx [expr {$x0 + $nf * ($l + 0.38) / 2.0}]
+    dev $name sg13_lv_nmos $cx $cy [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0]
+    set ::dev($name) [list $cx $cy $w $l $nf]
+    set ::stub($name) 1
+}
+
 nrow xmf 10.0 2.0 4 0.13 34
-nrow xm6 0.0 9.4 6 0.5 34
-nrow xm5 6.0 17.365 5.33 0.13 34
+orow xm6 0.0 9.4 6 0.5 34
+orow xm5 6.0 17.365 5.33 0.13 34
 
 # Tracks over each row, one a net
 proc track {name y cols {width 0.4} {x1 {}} {x2 {}}} {
     set xs {}
     foreach i $cols {
         set x [col $name $i]
+        if {[info exists ::stub($name)]} {rfdrain $name $i $y}
         via 2 $x $y
         lappend xs $x
     }
