@@ -7,18 +7,18 @@
 XM5 VDD IN OUT VSS sg13_lv_nmos w=159.9u l=0.13u ng=30  ; knee of gain against input capacitance at 3.5 mA, kept when the sink went to 3.0 mA, in 30 fingers so that one is 1/30
 
 * SINK
-* 30 fingers of the M6 replica, 2.85 mA at tt: 0.85 mA over budget, for IIP3 at the highest gain. Five of
+* 34 fingers of the M6 replica, 3.2 mA at tt: 1.2 mA over budget, for IIP3 at the highest gain. Five of
 * them stand on a footer of their own that opens in the gain step, where the output is 18 dB lower.
 * Without it the step drew 12 to 16 uA more than low power, because the twin of M3 takes M1's
 * current off Ld's DC drop and D and OUTB rise by 16 mV.
-XM6 OUT SINK_GATE FOOT VSS sg13_lv_nmos w=150u l=0.5u ng=25  ; 25 fingers, on with EN
+XM6 OUT SINK_GATE FOOT VSS sg13_lv_nmos w=174u l=0.5u ng=29  ; 29 fingers, on with EN
 XM6S OUT SINK_GATE FOOTS VSS sg13_lv_nmos w=30u l=0.5u ng=5  ; 5 fingers, off in the gain step
 
 * FOOTERS
 * EN low opens the sink's source. M5's gate sits on D, which stays at VDD through Ld and Rd in
 * power-down, so M5 would otherwise conduct whatever M6 leaks. SINKON is the steered slices' gate
 * group CGA, which sits at the cascode rail exactly in high gain and low power.
-XMF FOOT EN VSS VSS sg13_lv_nmos w=100u l=0.13u ng=25  ; one 4 um finger per sink finger, as its twin under M6R: 15 mV at 3.0 mA
+XMF FOOT EN VSS VSS sg13_lv_nmos w=116u l=0.13u ng=29  ; one 4 um finger per sink finger, as its twin under M6R: 15 mV at 0.1 mA a finger
 XMFS FOOTS SINKON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5  ; one 4 um finger per sink finger, as XMF
 
 * REPLICAS
@@ -27,8 +27,8 @@ XMFS FOOTS SINKON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5  ; one 4 um finger per
 * drain within 20 mV of OUT. M5R's drain IBF stands above VBF by the divider's shift, and the loop through
 * M6R's gate sets IBF so that M6R sinks what the divider leaves of the distribution's current.
 XM5R IBF VDD R6 VSS sg13_lv_nmos w=5.33u l=0.13u ng=1  ; one finger of M5, 1/30
-XM6R R6 VBF F6R VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/30
-XMF6R F6R EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; one finger of the footer, 1/30, so the mirror copies its drop
+XM6R R6 VBF F6R VSS sg13_lv_nmos w=6u l=0.5u ng=1  ; one finger of M6, 1/34
+XMF6R F6R EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1  ; one finger of the footer, 1/34, so the mirror copies its drop
 
 * TIE-OFF FINGERS
 * One finger with its gate on VSS parts each replica from its array in the shared diffusion, between
@@ -60,7 +60,7 @@ XRL8 L7 L8 VSS rppd w=0.5u l=20u
 XRL9 L8 VSS VSS rppd w=0.5u l=20u
 
 * BIAS FILTER
-* Without this filter the replicas' and the distribution's noise would reach OUT 30 times over.
+* Without this filter the replicas' and the distribution's noise would reach OUT 34 times over.
 * Cf shunts Rf's own noise to 33 ohm at 2.4 GHz against its 10 kOhm, so the denser rppd costs
 * nothing in NF, and its 170 ppm/K holds the pole where rsil's spread moved it by a factor of 1.8.
 XRF VBF SINK_GATE VSS rppd w=0.5u l=20u  ; 10.4 kOhm, noise_hg read the same NF to 0.001 dB as with 742 um of rsil

@@ -476,7 +476,7 @@ against its budget of 2.0 mA (dc bench). Below 3.0 mA the cascade's IIP3 fell un
 1.963 mA at tt and moves by 0.59 % at most between the modes (ss_hot). Both modes stay well inside
 the power limits of 14 and 10 mW. The mode change removes 1.52 mA at tt (M2 and its replica
 branch), and the row on it asks for 1.2 mA at every corner (1.42 mA at ss_cold). The gain step
-sheds five of the sink's 30 fingers, since its output is 18 dB below high gain's, and draws 0.42
+sheds five of the sink's 34 fingers, since its output is 18 dB below high gain's, and draws 0.42
 to 0.52 mA less than low power. The power-down current is largest at ff_hot, and it agrees within
 0.6 % with IREF at 20 uA and at zero.
 

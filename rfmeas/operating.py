@@ -2,8 +2,8 @@ from .reader import DataError, read_table
 
 STACK = ("m1", "m2", "m3", "m4", "m5", "m6")
 # Fingers of each RF device per finger of its replica, as cells/lna_pair.spice and
-# cells/lna_buffer.spice draw them (M6: 30 fingers of its replica, 25 and 5 on their own footers)
-REPLICA_RATIOS = {"m1": 20, "m2": 20, "m6": 30}
+# cells/lna_buffer.spice draw them (M6: 34 fingers of its replica, 29 and 5 on their own footers)
+REPLICA_RATIOS = {"m1": 20, "m2": 20, "m6": 34}
 
 
 def measure(folder, ratios=REPLICA_RATIOS):

@@ -33,7 +33,7 @@ class OperatingPointTest(FigureCase):
         figures = self.measure("dc")
         self.assertAlmostEqual(figures["ratio_m1"], 2.1e-3 / (20 * 1.0e-4), places=5)
         self.assertAlmostEqual(figures["ratio_m2"], 1.44e-3 / (20 * 8.0e-5), places=5)
-        self.assertAlmostEqual(figures["ratio_m6"], 3.0e-3 / (30 * 1.25e-4), places=5)
+        self.assertAlmostEqual(figures["ratio_m6"], 3.0e-3 / (34 * 1.25e-4), places=5)
 
     def test_least_headroom_in_both_orders(self):
         for low, high in (("m2", "m6"), ("m6", "m2")):

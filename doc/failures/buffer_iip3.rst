@@ -27,3 +27,26 @@ sensitive to small phase shifts at D and OUT.
 Not fixed in this stage. The follower's current (about 0.17 dB per 0.1 mA at the slow crossing)
 and OUT's wiring, which runs beside VDD for most of the row, are the two ways back, and both redraw
 a block. The open item crossing:iip3_slow holds it.
+
+Fix, in two steps. Each was measured with `signoff sim` on the signed-off views of both blocks:
+iip3_hg at ss_cold (signoff/lna.toml) and at the crossing ss_wcs_cold with IREF at 20 and 18 uA
+(signoff/crossings/lna_crossings.toml).
+
+- OUT's wiring. The follower's and the sink's rows no longer carry Metal2 along every column. Each
+  column rises through one via at the end that faces its track, as the RF rows of lna_core do.
+  Magic's capacitance on OUT fell from 97 to 51 fF (OUT to VDD from 55 to 25 fF, OUT to FOOT from
+  20 to 9 fF). Most of it had been Metal2 beside Metal2 over the channel, and what is left is the
+  Metal1 of the devices' own contact columns. The Metal3 tracks only cross the other net's columns
+  and run 3.2 um apart out to the pins, so they stay where they were. IIP3 read -10.41 dBm at
+  ss_cold, -11.45 dBm at the crossing and -11.89 dBm with IREF at 18 uA, 0.16 to 0.17 dB better.
+- Sink current. M6 has 34 fingers of its replica (29 on FOOT, with a footer of 29 fingers, and 5
+  on FOOTS), so the sink is 3.22 mA at tt and 2.94 mA at ss_cold (dc). The footer and sink rows
+  grew by four fingers to the left, and the cell from 3969 to 4111 um2. IIP3 read -9.66 dBm at
+  ss_cold, -10.69 dBm at the crossing and -11.15 dBm with IREF at 18 uA. That is 0.74 to 0.76 dB
+  for 0.34 mA, more than the 0.17 dB per 0.1 mA of the earlier runs.
+
+With both steps, dc, mode, sp_hg and sp_ground_hg at tt, ss_hot and ff_cold met every row. The
+headroom was 137 mV at ss_hot, ratio_m6 0.988 (ss_hot) to 1.008 (ff_cold), the step drew 0.41 to
+0.49 mA less than low power, S21 in high gain 14.02 to 15.18 dB and ground_s21_hg 13.55 dB at
+worst (ss_hot, 0.5 nH). `signoff run signoff/lna_buffer.toml` passed with no DRC violation and
+LVS matched.

@@ -187,7 +187,7 @@ M1 runs at its budget (1.963 mA at tt from the dc bench). The excess of high gai
 over their budgets is the follower's sink, 2.97 mA at tt against 2.0 mA, which holds IIP3 at the
 highest gain of the range (the failure note on the gain spread). Both stay in signoff/pending as
 budget:follower_current and budget:supply_power; tran reads 8.01 and 6.18 mW at tt, well inside the
-specification's 14 and 10 mW. The step sheds five of the sink's 30 fingers, since its output is
+specification's 14 and 10 mW. The step sheds five of the sink's 34 fingers, since its output is
 18 dB lower, and draws 0.42 to 0.52 mA less than low power. The power-down figures are from the
 power-down bench, 18 to 20 us after EN falls, and agree within 0.6 % with IREF at 20 uA and at
 zero.
