@@ -3,9 +3,9 @@ Corners and crossings
 
 The specification's five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) run in CI on every row.
 They pair slow transistors with low rsil and MIM and fast ones with high, which spans the gain. The
-ranges also allow the crossings below, which were run once outside CI on the signed-off view of
-lna_core (Magic's extraction of its layout with pre_layout=1 on every MOS), with lna_buffer and the
-top level from their schematics. Every bench carries the nominal bond wires of the package (0.5 nH
+ranges also allow the crossings below, which were run once outside CI on the signed-off views of
+lna_core and lna_buffer (Magic's extraction of each layout with pre_layout=1 on every MOS), with the
+top level from its schematic. Every bench carries the nominal bond wires of the package (0.5 nH
 on VDD, 0.25 nH on VSS and on GNDRF, each with 0.1 ohm). The dc figures (headroom and M1's shift
 between the modes) are the schematic's, as in CI.
 
@@ -30,9 +30,8 @@ The first calls ``signoff sim CONFIG BENCHES --corner C [--at NAME=VALUE] --samp
 each case and writes each case's lines of figures, and every row that it misses, to
 build/crossings/CASE.txt. The second prints the two tables below from those files, and lists every
 line that is not a line of figures. The powerdown bench runs with IREF at its default of 20 uA.
-The tables are the run of the circuit of commit e3fb0b1 on 2026-12-24, of eleven cases, before
-IREF was moved at ss_wcs_cold and before iip3_lp was written. The two-tone runs at the reference
-crossings, below, are a later run of those benches alone.
+The tables are the run of the circuit of commit 3d52018 on 2026-12-25, of all thirteen cases, with
+seven cases at a time (``make -j7 crossings``).
 
 A first run, of the circuit of commit 59ea565, missed one row: VB1 took 523.5 ns to settle after
 the IREF step at ss_wcs_hot with IREF at 22 uA, against 500 ns. The rhigh that holds the input
@@ -55,7 +54,7 @@ project's rows on the ground (13 and 9 dB), which keep 1 dB above the specificat
      - S11 hg / lp (dB)
      - K hg / lp
      - NF hg (dB)
-     - IIP3 (dBm)
+     - IIP3 hg / lp (dBm)
      - Headroom (mV)
      - M1 shift (%)
      - Mode: drop (mA), settling fall / rise (ns)
@@ -72,128 +71,150 @@ project's rows on the ground (13 and 9 dB), which keep 1 dB above the specificat
      - 1.2 min, 300 max
      - 500 max, 1000 max
    * - ss_wcs_cold
-     - 15.45 / 14.27
-     - 14.86 / 13.75
-     - -16.9 / -14.6
-     - 7.9 / 9.6
+     - 15.63 / 14.44
+     - 15.13 / 13.99
+     - -17.3 / -14.9
+     - 7.8 / 9.2
      - 1.86
-     - -10.94
+     - -10.69 / -9.82
      - 136
      - -0.16
-     - 1.44, 160 / 137
-     - 249 / 128 / 143, 491
+     - 1.44, 168 / 145
+     - 196 / 204 / 172, 490
    * - ss_wcs_hot
-     - 15.12 / 13.90
-     - 14.48 / 13.32
-     - -17.2 / -14.8
-     - 9.4 / 11.4
+     - 15.26 / 14.04
+     - 14.73 / 13.55
+     - -17.8 / -15.2
+     - 9.3 / 10.7
      - 2.50
-     - -10.58
-     - 136
+     - -10.40 / -9.46
+     - 135
      - 0.02
-     - 1.45, 208 / 176
-     - 367 / 161 / 181, 616
+     - 1.44, 209 / 180
+     - 345 / 246 / 208, 619
    * - ff_bcs_cold
-     - 13.70 / 12.60
-     - 13.12 / 12.11
-     - -18.9 / -15.8
-     - 7.8 / 9.6
-     - 1.99
-     - -7.56
+     - 13.73 / 12.63
+     - 13.19 / 12.18
+     - -19.3 / -16.1
+     - 8.1 / 9.9
+     - 2.00
+     - -7.73 / -6.96
      - 417
      - 0.42
-     - 1.60, 134 / 116
-     - 186 / 125 / 134, 276
+     - 1.60, 146 / 128
+     - 161 / 115 / 136, 293
    * - ff_bcs_hot
-     - 13.67 / 12.55
-     - 13.05 / 12.02
-     - -19.6 / -16.2
-     - 9.0 / 11.0
-     - 2.60
-     - -7.58
+     - 13.69 / 12.58
+     - 13.14 / 12.10
+     - -20.3 / -16.6
+     - 9.3 / 11.1
+     - 2.61
+     - -7.69 / -6.80
      - 331
      - 0.80
-     - 1.62, 167 / 145
-     - 243 / 151 / 164, 310
+     - 1.62, 173 / 152
+     - 218 / 140 / 165, 314
    * - ff_hot at 1.08 V
-     - 14.74 / 13.52
-     - 14.10 / 12.94
-     - -16.5 / -14.1
-     - 9.1 / 11.3
+     - 14.82 / 13.61
+     - 14.27 / 13.10
+     - -17.0 / -14.5
+     - 9.2 / 10.8
      - 2.47
-     - -9.40
-     - 221
+     - -9.25 / -8.24
+     - 222
      - 0.03
-     - 1.53, 197 / 168
-     - 287 / 156 / 177, 427
+     - 1.53, 199 / 173
+     - 235 / 242 / 175, 426
    * - tt at 1.08 V
-     - 14.48 / 13.29
-     - 13.90 / 12.78
-     - -17.3 / -14.8
-     - 8.7 / 10.7
+     - 14.61 / 13.42
+     - 14.11 / 12.98
+     - -17.8 / -15.2
+     - 8.6 / 10.3
      - 2.22
-     - -9.60
+     - -9.45 / -8.55
      - 182
      - 0.19
-     - 1.48, 158 / 136
-     - 225 / 139 / 153, 392
+     - 1.47, 165 / 144
+     - 187 / 196 / 158, 409
    * - tt at 1.32 V
-     - 14.61 / 13.43
-     - 13.99 / 12.89
-     - -18.8 / -15.6
-     - 8.1 / 10.0
-     - 2.18
-     - -8.81
+     - 14.67 / 13.49
+     - 14.12 / 13.01
+     - -19.3 / -16.0
+     - 8.3 / 9.9
+     - 2.19
+     - -8.89 / -7.99
      - 400
      - 0.21
-     - 1.56, 163 / 141
-     - 213 / 136 / 150, 325
+     - 1.56, 170 / 149
+     - 176 / 191 / 146, 342
    * - ff_hot, IREF 18 uA
-     - 14.59 / 13.34
-     - 13.92 / 12.74
-     - -17.3 / -14.5
-     - 9.4 / 11.5
-     - 2.48
-     - -9.13
+     - 14.61 / 13.37
+     - 14.03 / 12.85
+     - -17.9 / -14.9
+     - 9.5 / 11.1
+     - 2.49
+     - -9.15 / -8.10
      - 331
      - 0.22
-     - 1.50, 216 / 185
-     - 333 / 161 / 183, 413
+     - 1.50, 219 / 190
+     - 304 / 149 / 188, 396
    * - ff_hot, IREF 22 uA
-     - 15.45 / 14.30
-     - 14.74 / 13.66
-     - -18.4 / -15.3
-     - 7.7 / 9.5
-     - 2.34
-     - -8.57
+     - 15.50 / 14.35
+     - 14.87 / 13.78
+     - -19.1 / -15.7
+     - 7.9 / 9.5
+     - 2.35
+     - -8.57 / -7.61
      - 329
      - 0.17
-     - 1.79, 199 / 170
-     - 286 / 147 / 168, 374
-   * - ss_wcs_hot, IREF 18 uA
-     - 14.65 / 13.36
-     - 14.03 / 12.80
+     - 1.79, 201 / 175
+     - 239 / 223 / 172, 350
+   * - ss_wcs_cold, IREF 18 uA
+     - 15.14 / 13.89
+     - 14.66 / 13.47
      - -16.7 / -14.4
-     - 10.4 / 12.4
-     - 2.58
-     - -10.85
-     - 158
-     - -0.00
-     - 1.31, 211 / 180
-     - 323 / 164 / 186, 560
+     - 8.6 / 10.1
+     - 1.93
+     - -11.15 / -10.21
+     - 153
+     - -0.16
+     - 1.30, 173 / 150
+     - 192 / 209 / 168, 468
+   * - ss_wcs_cold, IREF 22 uA
+     - 16.02 / 14.90
+     - 15.51 / 14.43
+     - -17.9 / -15.4
+     - 7.1 / 8.5
+     - 1.81
+     - -10.29 / -9.47
+     - 120
+     - -0.16
+     - 1.57, 166 / 142
+     - 211 / 202 / 182, 522
+   * - ss_wcs_hot, IREF 18 uA
+     - 14.78 / 13.49
+     - 14.26 / 13.03
+     - -17.3 / -14.8
+     - 10.1 / 11.6
+     - 2.59
+     - -10.67 / -9.67
+     - 157
+     - 0.00
+     - 1.31, 212 / 184
+     - 281 / 248 / 198, 562
    * - ss_wcs_hot, IREF 22 uA
-     - 15.50 / 14.33
-     - 14.84 / 13.73
-     - -17.6 / -15.1
-     - 8.6 / 10.5
+     - 15.63 / 14.47
+     - 15.09 / 13.97
+     - -18.2 / -15.5
+     - 8.6 / 10.0
      - 2.44
-     - -10.35
-     - 116
-     - 0.09
-     - 1.57, 212 / 176
-     - 472 / 164 / 182, 694
+     - -10.17 / -9.25
+     - 114
+     - 0.10
+     - 1.57, 213 / 179
+     - 466 / 153 / 232, 697
 
-Delta stayed at 0.42 or below and K at 7.7 or more in every case of sp_hg and sp_lp.
+Delta stayed at 0.44 or below and K at 7.07 or more in every case of sp_hg and sp_lp.
 
 The gain step and power-down in the same cases, with the powerdown bench at IREF 20 uA. The
 slowest change between active states is the worst of the six changes among high gain, low power
@@ -223,149 +244,173 @@ and the step in the mode bench:
      - 300 max
      - 1000 max
    * - ss_wcs_cold
-     - 17.82
+     - 17.83
      - -10.2
      - 0.40
-     - 0.44
+     - 0.43
      - -0.42
      - 0.009
-     - 573 / 392
-     - 177
-     - 176 / 615
+     - 578 / 391
+     - 180
+     - 198 / 608
    * - ss_wcs_hot
      - 17.88
      - -10.6
-     - 1.50
+     - 1.43
      - 0.35
-     - -0.43
-     - 0.022
-     - 708 / 520
-     - 223
-     - 236 / 723
+     - -0.42
+     - 0.023
+     - 714 / 524
+     - 222
+     - 258 / 716
    * - ff_bcs_cold
-     - 18.23
-     - -9.2
-     - 3.81
-     - 0.19
-     - -0.52
-     - 0.029
-     - 328 / 222
-     - 138
-     - 163 / 332
+     - 18.24
+     - -9.1
+     - 3.65
+     - 0.20
+     - -0.48
+     - 0.030
+     - 328 / 211
+     - 147
+     - 184 / 321
    * - ff_bcs_hot
      - 18.27
      - -9.5
-     - 4.93
-     - 0.15
-     - -0.52
-     - 0.352
-     - 381 / 259
-     - 170
-     - 283 / 371
+     - 4.75
+     - 0.16
+     - -0.48
+     - 0.404
+     - 380 / 247
+     - 175
+     - 311 / 360
    * - ff_hot at 1.08 V
      - 17.73
-     - -10.7
-     - 3.08
+     - -10.6
+     - 2.97
      - 0.24
-     - -0.47
-     - 0.311
-     - 585 / 343
-     - 209
-     - 336 / 570
+     - -0.45
+     - 0.358
+     - 588 / 331
+     - 210
+     - 365 / 562
    * - tt at 1.08 V
      - 18.08
      - -9.9
-     - 2.42
+     - 2.31
      - 0.27
-     - -0.45
+     - -0.43
      - 0.016
-     - 468 / 301
-     - 166
-     - 199 / 477
+     - 471 / 295
+     - 171
+     - 221 / 466
    * - tt at 1.32 V
-     - 18.19
+     - 18.20
      - -9.7
-     - 3.58
-     - 0.20
-     - -0.50
-     - 0.021
-     - 433 / 257
-     - 170
-     - 199 / 439
-   * - ff_hot, IREF 18 uA
-     - 17.95
-     - -10.4
-     - 4.04
-     - 0.19
+     - 3.37
+     - 0.21
      - -0.47
-     - 0.353
-     - 573 / 355
-     - 228
-     - 351 / 557
+     - 0.022
+     - 435 / 242
+     - 175
+     - 220 / 430
+   * - ff_hot, IREF 18 uA
+     - 17.94
+     - -10.4
+     - 3.84
+     - 0.20
+     - -0.44
+     - 0.404
+     - 575 / 340
+     - 229
+     - 380 / 551
    * - ff_hot, IREF 22 uA
      - 17.65
      - -10.5
-     - 3.82
+     - 3.69
      - 0.20
-     - -0.56
-     - 0.353
-     - 550 / 304
-     - 211
-     - 351 / 531
+     - -0.53
+     - 0.404
+     - 551 / 277
+     - 212
+     - 382 / 524
+   * - ss_wcs_cold, IREF 18 uA
+     - 18.01
+     - -10.1
+     - 0.42
+     - 0.41
+     - -0.38
+     - 0.009
+     - 574 / 373
+     - 184
+     - 197 / 606
+   * - ss_wcs_cold, IREF 22 uA
+     - 17.67
+     - -10.3
+     - 0.45
+     - 0.43
+     - -0.45
+     - 0.009
+     - 589 / 419
+     - 178
+     - 198 / 616
    * - ss_wcs_hot, IREF 18 uA
      - 18.06
      - -10.6
-     - 1.77
+     - 1.66
      - 0.33
-     - -0.39
-     - 0.022
-     - 679 / 469
+     - -0.38
+     - 0.023
+     - 685 / 471
      - 224
-     - 235 / 696
+     - 257 / 690
    * - ss_wcs_hot, IREF 22 uA
-     - 17.73
+     - 17.74
      - -10.7
-     - 1.37
+     - 1.33
      - 0.36
-     - -0.46
-     - 0.022
-     - 757 / 594
+     - -0.45
+     - 0.023
+     - 762 / 598
      - 228
-     - 236 / 768
+     - 259 / 762
 
 What the crossings found
 ------------------------
 
-- The first run, of the circuit of commit 59ea565, missed bias_settle_vb1 at ss_wcs_hot with IREF
-  at 22 uA (523.5 ns against 500 ns), which the shunt's rhigh at 20 kOhm mended (472 ns in this
-  run). An earlier run, at commit 079e587 with the level shift at 26 kOhm, missed
-  bias_overshoot_vb1 in the same case (the failure note on the level shift's headroom). That case
-  is also the slowest to start up (694 ns against 1000 ns) and to wake G1 (757 ns against
-  1000 ns), and has the least headroom (116 mV against 100 mV).
-- IIP3 in high gain is least at the slow crossing with high rsil: -10.94 dBm at ss_wcs_cold,
-  1.06 dB above the specification's limit and only 0.06 dB above the project's -11 dBm. High rsil
-  gives the slow transistors their highest Rd there. The corners that CI runs keep 2.22 dB or more
-  (-9.78 dBm at ss_cold). This case had -10.77 dBm on the previous drawing.
-- S21 in high gain spans 13.67 dB (ff_bcs_hot) to 15.50 dB (ss_wcs_hot, IREF 22 uA) over the
-  crossings, and 13.89 to 15.13 dB over the five corners. The least S21 with the ground wires is
-  13.05 dB in high gain and 12.02 dB in low power, both at ff_bcs_hot, where low rsil takes Rd
-  down. Both keep the project's 13 and 9 dB, the first by 0.05 dB.
+This run missed two project rows, both with IREF 10 % off at ss_wcs_cold, and no row of the
+specification:
+
+- IIP3 in high gain at ss_wcs_cold with IREF at 18 uA reads -11.15 dBm against the project's
+  -11 dBm, 0.85 dB above the specification's -12 dBm. At 20 uA it reads -10.69 dBm. The drawn
+  buffer had cost 0.8 dB here, and the sink at 34 fingers and OUT's rewiring gave back 0.9 dB (the
+  failure note on IIP3 lost to the drawn buffer). It is listed in signoff/pending.
+- S21 in high gain at ss_wcs_cold with IREF at 22 uA reads 16.02 dB against the project's window of
+  13 to 16 dB, which the larger sink's gain pushed over. It is listed in signoff/pending. The
+  specification's rows have no upper bound on gain.
+
+The rest:
+
+- S21 in high gain spans 13.69 dB (ff_bcs_hot) to 16.02 dB over the crossings, and 14.02 to 15.18 dB
+  over the five corners. The least S21 with the ground wires is 13.14 dB in high gain and 12.10 dB in
+  low power, both at ff_bcs_hot with 0.5 nH, where low rsil takes Rd down. Both keep the project's
+  13 and 9 dB, the first by 0.14 dB.
+- IIP3 in low power is -10.21 dBm at worst (ss_wcs_cold, IREF 18 uA), 1.8 dB above -12 dBm.
+- NF in high gain is 2.61 dB at worst (ff_bcs_hot).
 - The gain step holds 17.65 to 18.27 dB, its S11 -9.15 dB at worst (ff_bcs_cold), its IIP3
-  +0.40 dBm at worst (ss_wcs_cold) and its gain at -12 dBm within 0.44 dB of small signal. It
-  draws 0.39 mA or more below low power, and power-down 0.35 uA at most (ff_hot).
-- M1's current moves between the modes by 0.80 % at most (ff_bcs_hot), against the project's 2 %.
+  +0.40 dBm at worst (ss_wcs_cold) and its gain at -12 dBm within 0.43 dB of small signal. It draws
+  0.38 mA or more below low power, and power-down 0.40 uA at most (ff_bcs_hot).
+- ss_wcs_hot with IREF at 22 uA is the slowest case to start up (697 ns against 1000 ns), to wake G1
+  (762 ns against 1000 ns) and to settle VB1 after the IREF step (466 ns against 500 ns), and has the
+  least headroom (114 mV against 100 mV).
+- The sink ratio stays within 0.986 to 1.023, and M1's current moves between the modes by 0.80 % at
+  most (ff_bcs_hot), against the project's 2 %.
 
-Two-tone runs at the reference crossings
-----------------------------------------
+IIP3 with the reference current
+-------------------------------
 
-The M1 to M2 current ratio sets the IM3 cancellation, and the follower's sink follows IREF, so
-iip3_hg and iip3_lp were run with IREF 10 % low and high at ff_hot and at both slow crossings with
-high rsil: ``signoff sim CONFIG iip3_hg iip3_lp --corner C --at iref=18u,22u --samples 0 -j 2`` at
-commit b0bf0ad (circuit of commit e3fb0b1), with the two-tone benches at 16 ps. The nominal column
-of ff_hot is from a run of the same benches at the five corners, and those of the slow crossings are
-runs of the same benches alone, but for iip3_hg at ss_wcs_hot with IREF at 20 uA, which is from the
-table above (8 ps). At ss_wcs_cold the new iip3_hg reads -10.93 dBm against -10.94 dBm in that
-table.
+The M1 to M2 current ratio sets the IM3 cancellation, and the follower's sink follows IREF, so the
+crossings run iip3_hg and iip3_lp with IREF 10 % low and high at ff_hot and at both slow crossings
+with high rsil (same run as the tables above):
 
 .. list-table::
    :header-rows: 1
@@ -373,34 +418,21 @@ table.
    * - Case
      - IIP3 hg, IREF 18 / 20 / 22 uA (dBm)
      - IIP3 lp, IREF 18 / 20 / 22 uA (dBm)
-     - Least IM3 slope
-     - Least sink margin
    * - Limit
      - -12 min (-11 project)
      - -12 min (project)
-     - 2.7 to 3.3
-     - 1.5 min
    * - ff_hot
-     - -9.11 / -8.82 / -8.55
-     - -8.05 / -7.81 / -7.56
-     - 2.978
-     - 4.38
+     - -9.15 / -8.86 / -8.57
+     - -8.10 / -7.86 / -7.61
    * - ss_wcs_cold
-     - -11.37 / -10.93 / -10.52
-     - -10.39 / -10.01 / -9.65
-     - 2.989
-     - 3.41
+     - -11.15 / -10.69 / -10.29
+     - -10.21 / -9.82 / -9.47
    * - ss_wcs_hot
-     - -10.83 / -10.58 / -10.33
-     - -9.79 / -9.59 / -9.38
-     - 2.981
-     - 3.61
+     - -10.67 / -10.40 / -10.17
+     - -9.67 / -9.46 / -9.25
 
 IIP3 rises with IREF by 0.4 to 0.9 dB over the 20 % at each crossing, since both branches and the
-follower's sink follow it. High gain at ss_wcs_cold with IREF at 18 uA reads -11.37 dBm: it keeps
-0.63 dB above the specification's -12 dBm but falls 0.37 dB below the project's -11 dBm, so the
-1 dB of margin of the specification's row is not kept in that case. It is listed in
-signoff/pending. Low power keeps 1.6 dB or more over the same cases.
+follower's sink follow it. The ff_hot column at 20 uA is CI's.
 
 Noise of the gate bias
 ----------------------

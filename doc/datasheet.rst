@@ -10,7 +10,7 @@ inversion). The two branches share the AC-coupled gate node and are biased separ
 chains from their own replicas, and M2's third-order term opposes that of M1. In low-power mode
 the mode switch grounds M2's gate bias and cascode gate, and the input match holds with the smaller
 gate capacitance. The drain load is a PMOS in triode in series with rsil and rppd, which holds the
-gain within 1.2 dB over the corners. A source follower with a mirrored sink of 3.0 mA drives the
+gain within 1.2 dB over the corners. A source follower with a mirrored sink of 3.2 mA drives the
 50 ohm load through 6 pF. The source coil returns on its own ground pin, GNDRF.
 
 For strong blockers the gain step (STEP high) drops the gain by about 18 dB and keeps the input
@@ -19,10 +19,11 @@ a fifth of M1's signal current reaches the drain tank while the rest is steered 
 of the cascode. EN low powers the LNA down to below 1 uA.
 
 Every figure below says whether it comes from the signed-off view, the schematic or the model, and
-which run made it. The signed-off view is lna_core (the pair, the bias and the mode switch)
-extracted by Magic from its drawn layout, with pre_layout=1 put back on every MOS, so that the
-kit's model keeps the gate fringe and overlap that Magic does not extract. lna_buffer, the coils,
-the top level's rsil and MIM and the bench parts stay schematic, as the plan has it. Every bench
+which run made it. The signed-off view is the two drawn blocks, lna_core (the pair, the bias and
+the mode switch) and lna_buffer (the follower, its sink and their replicas), each extracted by
+Magic from its layout with pre_layout=1 put back on every MOS, so that the kit's model keeps the
+gate fringe and overlap that Magic does not extract. The coils, the top level's rsil, rppd, rhigh,
+MIM and drain-load PMOS, and the bench parts stay schematic, as the plan has it. Every bench
 carries the package's nominal bond wires (0.5 nH on VDD, 0.25 nH on VSS and on GNDRF).
 
 Block diagram
@@ -35,7 +36,7 @@ Block diagram
                          │                  + rsil 88 + rppd 82 ohm   │
                          └──────── D ───────┴───────────────── gate ──┤
                  ┌───────────┬───┴──────────┐                         ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-      CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.0 mA (25 + 5 fingers on footers),
+      CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.2 mA (29 + 5 fingers on footers),
                  │           │              │           │             gate on VBF through Rf, Cf
                  └─────┬─────┘              │    CGB ── M3T twin (16)
                        A1 ──────────────────┼───────────┘
@@ -197,9 +198,13 @@ Operating conditions
 Runs
 ----
 
-Each figure names one of these runs. The circuit (cells/, layout/ and the bench decks' circuits)
-is the same in all of them, that of commit e3fb0b1. The commits after it changed documents,
-comments in cells/ and signoff/pending.
+Each figure names one of these runs. The runs CI and crossings are of the present circuit, with
+both blocks drawn. The runs views, sweeps and plots are of the circuit of commit e3fb0b1, with the
+buffer as a schematic, the sink's replica in lna_core and the sink at 30 fingers, and were not
+repeated on the drawn buffer. Against that circuit, CI now reads S21 in high gain 0.03 to 0.15 dB
+higher and IIP3 in high gain and low power within 0.11 dB at each of the five corners: drawing the
+buffer cost up to 0.8 dB of IIP3, which the larger sink and OUT's rewiring gave back (the failure
+note on IIP3 lost to the drawn buffer).
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +212,14 @@ comments in cells/ and signoff/pending.
    * - Run
      - What was run
    * - CI
-     - ``signoff run`` of both configurations by .ci/run on a clean clone of commit e3fb0b1,
-       2026-12-24, every bench that a row uses at the five corners
+     - ``signoff run`` of the three configurations by .ci/run on a clean clone of commit 3d52018,
+       2026-12-25, every bench that a row uses at the five corners and iip3_hg with 10 mismatch
+       samples at tt
+   * - crossings
+     - ``make crossings`` on the circuit of commit 3d52018 (the note Corners and crossings)
    * - views
      - ``make views`` on the circuit of commit e3fb0b1: sp_hg, sp_lp, noise_hg, noise_lp and
        iip3_hg at the five corners on the schematic, Magic's netlist and the signed-off view
-   * - crossings
-     - ``make -j4 crossings`` on the circuit of commit e3fb0b1 (the note Corners and crossings)
-   * - two-tone
-     - ``signoff sim signoff/lna.toml iip3_hg iip3_lp iip3_step model --samples 0`` at the five
-       corners and iip3_hg with ``--samples 10`` at tt, at commit b0bf0ad, whose circuit is that of
-       commit e3fb0b1, with the two-tone benches at 16 ps and 5 ns of settling
    * - sweeps
      - ``make sweeps`` at commit 857b5a4, whose circuit is that of commit e3fb0b1
    * - plots
@@ -226,7 +228,7 @@ comments in cells/ and signoff/pending.
 Electrical characteristics
 --------------------------
 
-At 2.4 GHz unless stated, on the signed-off view, run CI. Worst is the worst of the five corners.
+At 2.4 GHz unless stated, on the signed-off views of both blocks, run CI. Worst is the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -237,139 +239,139 @@ At 2.4 GHz unless stated, on the signed-off view, run CI. Worst is the worst of 
      - Worst
    * - S21, high gain
      - 12 dB min
-     - 14.53 dB
-     - 13.89 dB (ss_hot)
+     - 14.63 dB
+     - 14.02 dB (ss_hot)
    * - S21, low power
      - 8 dB min
-     - 13.34 dB
-     - 12.74 dB (ss_hot)
+     - 13.44 dB
+     - 12.87 dB (ss_hot)
    * - S21, gain step
      - none
-     - -3.77 dB
-     - -4.60 to -2.79 dB (ss_hot, ff_cold)
+     - -3.66 dB
+     - -4.45 to -2.73 dB (ss_hot, ff_cold)
    * - Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz
      - 15 dB min (project)
-     - 18.15 dB
+     - 18.16 dB
      - 17.76 dB (ff_cold)
    * - S21, high gain, 10 mismatch samples
      - 12 dB min
-     - 14.39 to 14.67 dB
+     - 14.36 to 14.82 dB
      - (tt only)
    * - S11 worst from 2.4 to 2.5 GHz, high gain
      - -7 dB max
-     - -18.1 dB
-     - -17.4 dB (ff_cold)
+     - -18.6 dB
+     - -17.7 dB (ff_cold)
    * - S11 worst from 2.4 to 2.5 GHz, low power
      - -6 dB max
-     - -15.2 dB
-     - -14.5 dB (ff_cold)
+     - -15.6 dB
+     - -14.8 dB (ff_cold)
    * - S11 worst from 2.4 to 2.5 GHz, gain step
      - -6 dB max (project)
      - -9.8 dB
      - -9.3 dB (ss_cold)
    * - S22 worst from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -10.8 / -11.1 / -12.8 dB
-     - -9.9 / -10.1 dB (ss_cold) / -11.7 dB (ff_cold)
+     - -10.3 / -10.5 / -12.2 dB
+     - -9.2 / -9.5 / -11.1 dB (ss_cold)
    * - S12 greatest from 2.4 to 2.5 GHz, high gain / low power / step
      - none
-     - -40.6 / -40.7 / -43.1 dB
-     - -40.1 / -40.3 / -42.3 dB (ff_cold)
+     - -40.1 / -40.2 / -42.5 dB
+     - -39.6 / -39.9 / -41.9 dB (ff_cold)
    * - NF, high gain
      - 4 dB max (3 dB stretch at tt)
      - 2.20 dB
      - 2.70 dB (ss_hot)
    * - NF, low power (model bench's own run)
      - none
-     - 2.40 dB
-     - 2.92 dB (ss_hot)
+     - 2.41 dB
+     - 2.93 dB (ss_hot)
    * - NF, gain step (model bench's own run)
      - none
-     - 13.3 dB
-     - 14.6 dB (ss_hot)
-   * - IIP3, high gain, tones at 2.440 and 2.460 GHz (run two-tone)
+     - 13.4 dB
+     - 14.7 dB (ss_hot)
+   * - IIP3, high gain, tones at 2.440 and 2.460 GHz
      - -12 dBm min
-     - -9.14 dBm
-     - -9.77 dBm (ss_cold)
-   * - IIP3, high gain, 10 mismatch samples (run two-tone)
+     - -9.12 dBm
+     - -9.66 dBm (ss_cold)
+   * - IIP3, high gain, 10 mismatch samples
      - -11 dBm min (project)
-     - -9.35 to -8.76 dBm
+     - -9.34 to -8.93 dBm
      - (tt only)
-   * - IIP3, low power, same tones (run two-tone)
+   * - IIP3, low power, same tones
      - -12 dBm min (project)
-     - -8.19 dBm
-     - -8.99 dBm (ss_cold)
-   * - IIP3, gain step, same tones (run two-tone)
+     - -8.22 dBm
+     - -8.92 dBm (ss_cold)
+   * - IIP3, gain step, same tones
      - -2 dBm min (project)
-     - +3.05 dBm
-     - +1.30 dBm (ss_cold)
+     - +2.93 dBm
+     - +1.26 dBm (ss_cold)
    * - Gain at -12 dBm against small signal, gain step
      - within 1 dB (project)
-     - 0.22 dB lower
-     - 0.36 dB lower (ss_cold)
+     - 0.23 dB lower
+     - 0.35 dB lower (ss_cold)
    * - Rollett K from 1 to 6 GHz, high gain / low power / step
      - above 1
-     - 8.4 / 10.3 / 68
-     - 7.2 / 8.9 / 58 (ff_cold)
+     - 8.5 / 10.1 / 73
+     - 7.4 / 8.9 / 62 (ff_cold)
    * - Rollett delta from 1 to 6 GHz, high gain / low power / step
      - below 1
-     - 0.37 / 0.38 / 0.24
-     - 0.39 / 0.39 (ss_cold) / 0.25 (ss_hot)
+     - 0.40 / 0.41 / 0.32
+     - 0.42 / 0.42 (ss_cold) / 0.35 (ss_hot)
    * - Supply power, high gain
      - 14 mW max at tt
-     - 8.01 mW
-     - 9.52 mW (ff_hot, no limit there)
+     - 8.31 mW
+     - 9.83 mW (ff_hot, no limit there)
    * - Supply power, low power
      - 10 mW max at tt
-     - 6.18 mW
-     - 7.35 mW (ff_cold, no limit there)
+     - 6.48 mW
+     - 7.61 mW (ff_cold, no limit there)
    * - Supply current, gain step (mode bench)
      - low power's or less (project)
-     - 4.68 mA (0.47 mA below low power)
-     - 0.42 mA below low power (ss_cold)
+     - 4.96 mA (0.45 mA below low power)
+     - 0.41 mA below low power (ss_cold)
    * - Supply current, power-down, IREF at 20 uA or zero
      - 1 uA max (project)
      - 0.018 uA
-     - 0.35 uA (ff_hot)
+     - 0.40 uA (ff_hot)
    * - Transient gain of a 2.44 GHz tone, high gain / low power
      - 12 / 8 dB min
-     - 14.36 / 13.16 dB
-     - 13.74 / 12.58 dB (ss_hot)
+     - 14.40 / 13.19 dB
+     - 13.80 / 12.64 dB (ss_hot)
    * - S21 with VDD through 0.25 to 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 14.45 / 13.23 dB at 2 nH
-     - 13.82 / 12.63 dB (ss_hot, 2 nH)
+     - 14.60 / 13.38 dB at 2 nH
+     - 13.98 / 12.81 dB (ss_hot, 1 nH)
    * - S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power
      - 13 / 9 dB min (project)
-     - 13.93 / 12.82 dB at 0.5 nH
-     - 13.34 / 12.25 dB (ss_hot, 0.5 nH)
+     - 14.10 / 12.98 dB at 0.5 nH
+     - 13.55 / 12.45 dB (ss_hot, 0.5 nH)
    * - K with any wire in range, high gain / low power / step
      - above 1
-     - 3.4 / 4.2 (grounds at 0.5 nH) / 19 or more
-     - 2.9 / 3.6 (ff_cold, grounds at 0.5 nH) / 16.8
+     - 3.5 / 4.4 (grounds at 0.5 nH) / 19 or more
+     - 3.0 / 3.8 (ff_cold, grounds at 0.5 nH) / 18.0
    * - Supply current settling to 2 % after a change between active states
      - 300 ns max
-     - 167 ns (high gain to step)
-     - 219 ns (high gain to step, ff_hot)
+     - 172 ns (high gain to step)
+     - 220 ns (high gain to step, ff_hot)
    * - Wake-up after EN rises: G1 within 1 % of its operating point
      - 1000 ns max
-     - 442 ns
-     - 560 ns (ff_hot)
+     - 445 ns
+     - 561 ns (ff_hot)
    * - Start-up from a VDD ramp until the bias is within 1 %
      - 1000 ns max
-     - 347 ns
-     - 403 ns (ss_hot)
+     - 367 ns
+     - 424 ns (ss_hot)
    * - Least VDS - VDSAT of the stack, follower and sink (schematic)
      - 100 mV min
      - 291 mV
-     - 137 mV (ss_hot)
+     - 137 mV (ss_cold)
    * - Model S21 against the transistors, greater error of high gain and low power
      - 1 dB max
-     - 0.06 dB
-     - 0.12 dB (ss_hot)
+     - 0.14 dB
+     - 0.18 dB (ss_cold)
 
 S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_step print. S22 is set by the
-follower's output resistance (about 1/gm at 3.0 mA) behind Cout, and is worst at ss_cold.
+follower's output resistance (about 1/gm at 3.2 mA) behind Cout, and is worst at ss_cold.
 
 The specification asks for IIP3 on schematic transistors. Our iip3_hg bench simulates the signed-off
 view like every other bench. The schematic, with 0.32 to 0.46 dB more gain, gives 0.22 to 0.35 dB
@@ -380,19 +382,14 @@ Crossings
 ---------
 
 The note Corners and crossings holds the crossings of process with passives, supply and IREF that
-the corners leave out (run crossings). Over those eleven cases S21 in high gain spans 13.67 to
-15.50 dB, IIP3 in high gain is -10.94 dBm at worst (ss_wcs_cold, 0.06 dB above the project's
--11 dBm), NF 2.60 dB at worst, and S21 with the ground wires 13.05 dB at worst in high gain and
-12.02 dB in low power (ff_bcs_hot). The gain step holds 17.65 dB or more with IIP3 of +0.40 dBm
-or more, and power-down draws 0.35 uA at most. No row of the specification or of the project is
-missed. A first run, with the shunt's rhigh at 50 kOhm, missed the settling of VB1 at ss_wcs_hot
-with IREF at 22 uA, which 20 kOhm mended.
-
-The two-tone benches were run again with IREF 10 % low and high at ff_hot and at both slow
-crossings with high rsil (run two-tone, the note Corners and crossings). IIP3 follows the
-reference current by 0.4 to 0.9 dB for 20 %, and is least at ss_wcs_cold with IREF at 18 uA:
--11.37 dBm in high gain, 0.63 dB above the specification's limit but 0.37 dB below the project's
--11 dBm, and -10.39 dBm in low power. That case is in signoff/pending.
+the corners leave out (run crossings, thirteen cases). S21 in high gain spans 13.69 to 16.02 dB,
+NF is 2.61 dB at worst, and S21 with the ground wires 13.14 dB at worst in high gain and 12.10 dB in
+low power (ff_bcs_hot). IIP3 follows the reference current by 0.4 to 0.9 dB for 20 %, and is least
+at ss_wcs_cold with IREF at 18 uA: -11.15 dBm in high gain, 0.85 dB above the specification's
+limit but 0.15 dB below the project's -11 dBm, and -10.21 dBm in low power. With IREF at 22 uA
+in the same case S21 in high gain reads 16.02 dB, just over the project's window of 13 to 16 dB.
+Both cases are in signoff/pending. No row of the specification is missed. The gain step holds
+17.65 dB or more with IIP3 of +0.40 dBm or more, and power-down draws 0.40 uA at most.
 
 Schematic, Magic's netlist and the signed-off view
 --------------------------------------------------
@@ -470,10 +467,11 @@ From the mode bench (run CI), against the budget of the plan at 1.2 V:
      - 0.008 to 0.35 uA
      - 1 uA
 
-The excess of high gain and low power over their budgets is the follower's sink, 2.97 mA at tt
-against its budget of 2.0 mA (dc bench). Below 3.0 mA the cascade's IIP3 fell under the project's
--11 dBm at the slow crossing with high rsil (the failure note on the gain spread). M1 carries
-1.963 mA at tt and moves by 0.59 % at most between the modes (ss_hot). Both modes stay well inside
+The excess of high gain and low power over their budgets is the follower's sink, 3.22 mA at tt
+against its budget of 2.0 mA (dc bench). With the buffer drawn, the sink went from 30 to 34
+fingers to hold the project's -11 dBm of IIP3 at the slow crossing with high rsil (the failure
+note on IIP3 lost to the drawn buffer). M1 carries 1.963 mA at tt and moves by 0.59 % at most
+between the modes (ss_hot). Both modes stay well inside
 the power limits of 14 and 10 mW. The mode change removes 1.52 mA at tt (M2 and its replica
 branch), and the row on it asks for 1.2 mA at every corner (1.42 mA at ss_cold). The gain step
 sheds five of the sink's 34 fingers, since its output is 18 dB below high gain's, and draws 0.42
@@ -600,7 +598,7 @@ sp_hg, sp_lp, sp_step, noise decks and the first level of the two-tone decks (-4
 -25 dBm in the step) on the same netlist, and prints both. Its S21 is held to 1 dB of the
 transistors in high gain and low power by the row model_s21, and its IIP3 to 1 dB either way in
 each mode by the project's rows model_iip3_hg, model_iip3_lp and model_iip3_step, at every
-corner. Against the transistors (run two-tone):
+corner. Against the transistors (run CI):
 
 .. list-table::
    :header-rows: 1
@@ -614,52 +612,52 @@ corner. Against the transistors (run two-tone):
      - IIP3 lp, model / transistors (dBm)
      - IIP3 step, model / transistors (dBm)
    * - tt
-     - 14.54 / 14.53
-     - 13.29 / 13.34
-     - -3.63 / -3.77
+     - 14.55 / 14.63
+     - 13.31 / 13.44
+     - -3.50 / -3.65
      - 2.21 / 2.20
-     - -9.38 / -9.14
-     - -8.10 / -8.19
-     - +5.55 / +3.05
+     - -9.30 / -9.12
+     - -8.07 / -8.22
+     - +5.20 / +2.93
    * - ss_cold
-     - 14.15 / 14.20
-     - 12.99 / 13.09
-     - -4.06 / -4.21
+     - 14.22 / 14.35
+     - 13.06 / 13.24
+     - -3.89 / -4.05
      - 1.98 / 2.02
-     - -9.97 / -9.77
-     - -8.90 / -8.99
-     - +4.20 / +1.30
+     - -9.76 / -9.66
+     - -8.74 / -8.92
+     - +4.02 / +1.26
    * - ss_hot
-     - 13.90 / 13.89
-     - 12.70 / 12.74
-     - -4.40 / -4.60
-     - 2.67 / 2.70
-     - -9.71 / -9.42
-     - -8.56 / -8.59
-     - +5.54 / +2.41
+     - 13.94 / 14.02
+     - 12.74 / 12.87
+     - -4.25 / -4.45
+     - 2.68 / 2.70
+     - -9.58 / -9.37
+     - -8.48 / -8.55
+     - +5.19 / +2.34
    * - ff_cold
-     - 15.12 / 15.13
-     - 13.87 / 13.94
-     - -2.69 / -2.79
-     - 1.84 / 1.82
-     - -9.08 / -8.84
-     - -7.80 / -7.89
-     - +5.03 / +2.80
+     - 15.09 / 15.18
+     - 13.85 / 13.99
+     - -2.62 / -2.73
+     - 1.85 / 1.83
+     - -9.11 / -8.94
+     - -7.87 / -7.99
+     - +4.76 / +2.68
    * - ff_hot
-     - 15.07 / 15.05
-     - 13.80 / 13.84
-     - -2.85 / -2.94
-     - 2.47 / 2.41
-     - -9.02 / -8.82
-     - -7.71 / -7.81
-     - +5.93 / +3.92
+     - 15.02 / 15.08
+     - 13.77 / 13.89
+     - -2.77 / -2.87
+     - 2.48 / 2.41
+     - -9.00 / -8.86
+     - -7.74 / -7.86
+     - +5.63 / +3.78
 
-The model's S21 is within 0.10 dB of the transistors' in high gain and low power and within
-0.20 dB in the step, and its NF in high gain 0.04 dB below to 0.06 dB above theirs. Its IIP3 reads
-0.20 to 0.28 dB below the transistors in high gain and 0.03 to 0.11 dB above them in low power. In
-the step it reads 2.01 to 3.12 dB above them, and the row model_iip3_step is in signoff/pending
+The model's S21 is within 0.18 dB of the transistors' in high gain and low power and within
+0.20 dB in the step, and its NF in high gain 0.05 dB below to 0.06 dB above theirs. Its IIP3 reads
+0.10 to 0.21 dB below the transistors in high gain and 0.07 to 0.18 dB above them in low power. In
+the step it reads 1.85 to 2.85 dB above them, and the row model_iip3_step is in signoff/pending
 with three recorded attempts (the failure note on the model's IIP3). The model's IIP3 in the step
-is therefore not used for any claim. In the step the model's NF reads 0.5 to 1 dB below the
+is therefore not used for any claim. In the step the model's NF reads 0.6 to 1.05 dB below the
 transistors' (printed by the model bench, no row).
 
 Sweeps
@@ -710,11 +708,12 @@ the step, of the project's rows. The run (run sweeps) took 31 minutes on two cor
 IIP3 is least with slow transistors, high passives and the lowest supply, in high gain and in low
 power alike. High rsil gives the slow transistors their highest Rd there, and so the highest gain
 ahead of the follower. Over temperature it moves by 0.3 dB at most at 1.08 V, and is least near
-10 C. The model reads 0.2 to 0.3 dB below the transistors in high gain, which give -10.94 dBm at
-ss_wcs_cold (run crossings). The step's figures carry the model's error of 2 to 3 dB in that mode
+10 C. The model reads 0.1 to 0.2 dB below the transistors in high gain, which give -10.69 dBm at
+ss_wcs_cold on the present circuit (run crossings). The step's figures carry the model's error of 2 to 3 dB in that mode
 and are not a claim.
 
-The plot below is of the earlier sweeps, which paired ss only with low passives and ff only with
+The sweeps are of the circuit of commit e3fb0b1 and were not run again on the drawn buffer (see
+Runs). The plot below is of the earlier sweeps, which paired ss only with low passives and ff only with
 high, and of the model before its IIP3 was corrected. ``make plots`` was not run again.
 
 .. image:: plot_model.png
@@ -769,13 +768,12 @@ with 0.1 ohm, and the gate coil of 7.7 nH with Q 30 at 2.4 GHz.
 Not covered
 -----------
 
-- The model's IIP3 in the gain step reads 2.01 to 3.12 dB above the transistors, against its
-  row's 1 dB.
-- IIP3 in high gain at the slow crossing with high rsil and IREF 10 % low is -11.37 dBm, inside the
-  project's -11 dBm.
-- The sink mirror's ratio runs from 0.94 to 1.07 over the corners (dc) and has no row yet.
+- The model's IIP3 in the gain step reads +1.85 to +2.85 dB above the transistors, against its row's 1 dB
+  (open in signoff/pending).
+- IIP3 in high gain at the slow crossing with high rsil and IREF 10 % low is -11.15 dBm, inside the
+  specification's -12 dBm but not the project's -11 dBm (open in signoff/pending).
 - Noise in low-power mode, noise_split and the noise sweeps are not run by CI, since no row holds
   them.
-- lna_buffer is not drawn; it is simulated from its schematic. The two-tone benches take the
-  sink current from an operating point of the schematics and run the tones on the bench's netlist,
-  so they are ready for its extraction.
+- The top level is not drawn. Its rsil, rppd, rhigh, MIM and drain-load PMOS, and the coils, are
+  simulated from their schematics with estimated wire loads, and no antenna check covers G1 with
+  Cin's bottom plate.

@@ -8,9 +8,7 @@ bench or run that now covers it. A second reading of the plan added case 13. Cas
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
 The review of the drawn core gave cases 27 to 42, and the review of the signed-off view with the
-real ground cases 43 to 46. The last three sections hold them, except cases 31, 32, 35 and 45,
-which belong to IIP3 in every mode, the two-tone benches on the drawn buffer and the antennas,
-still to come.
+real ground cases 43 to 46. The last four sections hold them.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +165,9 @@ still to come.
      - minor
      - mode bench of 1.65 us without RF, MODE falling and then rising, with rows at the tran rows'
        limits. The tran rows stay.
-     - mode at every corner, rows modebench_*. Fault A (VB2 pull-down's gate on MODE) aims at
-       modebench_current_drop.
+     - mode at every corner, rows modebench_*. Fault A (VB2 pull-down's gate on MODE) aimed at
+       modebench_current_drop until the sink went to 34 fingers, when the slipped mode bench stopped
+       at ss_hot. It now aims at the dc bench's headroom row, shorter still.
    * - 20
      - Mode-change recovery. At ss_cold the output fell from 11.8 to 5.0 mV rms after MODE fell,
        because VB2's step coupled through Cc2 into G1, whose bias recovers through 10 kOhm.
@@ -432,3 +431,62 @@ drawn.
        replica's drain). ratio_m6 reads 0.991 to 1.018. M3R keeps its triode at the fast corners
        for the same reason (the failure note on M3R in triode).
      - sink_ratio (0.95 to 1.05) at every corner; LVS of lna_core and lna_buffer.
+
+IIP3 in every mode, the model's IIP3 and the antennas
+-----------------------------------------------------
+
+Cases 31, 32 and 35 come from the review of the drawn core, and case 45 from the review of the
+signed-off view. The figures are from the CI run of commit 3d52018 on the signed-off views of both
+drawn blocks, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The only mismatch row was S21 at tt, while the M1 to M2 current ratio sets the IM3
+       cancellation, and IIP3 had no mismatch or reference-current run.
+     - serious
+     - iip3_hg runs 10 fixed-seed mismatch samples at tt: -9.34 to -8.93 dBm against a nominal -9.12 dBm. The crossings run iip3_hg
+       and iip3_lp with IREF at 18 and 22 uA at ff_hot and at both slow crossings with high
+       passives. With IREF 10 % low at ss_wcs_cold high gain reads -11.15 dBm, inside the
+       specification's -12 dBm but not the project's -11 dBm, which stays an open item.
+     - iip3_mismatch (-11 dBm, 10 samples); make crossings; open item crossing:iip3_slow.
+   * - 32
+     - The model's IIP3 met transistors in high gain alone, low power had no transistor figure,
+       and the sweeps paired ss only with low passives, missing the crossing where the transistors
+       read -11.74 dBm.
+     - serious
+     - iip3_lp at every corner (-8.92 dBm at ss_cold at worst). The model bench runs one level of each
+       two-tone bench itself and prints the error in every mode. The follower's fit was narrowed
+       to 60 mV about its operating point, the spirals take their own DC resistance at the tone
+       spacing, and the branches' nonlinear currents reach D and VDD through the core's transfer at
+       each frequency: the error is -0.21 to -0.10 dB in high gain and +0.07 to +0.18 dB in low power. In the step the model
+       reads +1.85 to +2.85 dB high after three recorded attempts, which stays open (the failure note on the
+       model's IIP3). make sweeps covers ss and ff with both passive extremes in every mode.
+     - model_iip3_hg, model_iip3_lp and model_iip3_step (1 dB either way); iip3_lp with its slope and
+       sink margin; make sweeps.
+   * - 35
+     - signoff checks no antennas, and G1 with Cin's bottom plate reaches a ratio of 162 against
+       200 once the top level is drawn.
+     - minor
+     - A command bench runs the kit's KLayout antenna deck on each drawn block's GDS, and a second
+       run with every limit at zero lists each gate's ratios. lna_core reads zero violations
+       (largest metal ratio 52 on a gate without a diode) and lna_buffer zero (largest 14). The
+       top level is not drawn, so G1 with Cin is not checked yet.
+     - antenna_violations (0) on lna_core and lna_buffer, with the bench's tests on a drawn gate
+       with long and short wires.
+   * - 45
+     - iip3_hg read the sink's current as @n.xdut.xbuf.xm6, which stops ngspice once the buffer is
+       extracted and its devices renamed, so every two-tone row would fail.
+     - serious
+     - The two-tone benches are command benches. An operating point of the schematics gives the
+       sink current, and the tones run on signoff's netlist, with every drawn cell swapped in. A
+       test fails if a deck that runs on the netlist reads a device of a drawn block by name.
+     - iip3_hg, iip3_lp and iip3_step at every corner on the drawn buffer; the bench-name test.
+

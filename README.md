@@ -92,111 +92,124 @@ to 0.5 nH with VDD on 2 nH, in every mode.
 
 ## Results
 
-Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit e3fb0b1
-on 2026-12-24 (signoff 1.6c), unless a row names another run. The commits after e3fb0b1 change
-documents, plots, comments in cells/ and signoff/pending, and no row reads any of them; a second
-CI run at commit 5a5e49c printed every figure within 0.01 %. Every row
-simulates the signed-off view of lna_core (Magic's extraction of its layout with pre_layout=1 put
-back on every MOS, which `make layout` writes), with lna_buffer, the coils, the top level's rsil and
-MIM and the bench parts from their schematics. signoff's own table says "met on the schematic" for
-every row, as it does whenever a listed block (here lna_buffer) has no layout. Both configurations
-ended SIGNOFF PASS, with 89 of 89 rows of signoff/lna.toml met and the planted faults caught.
+Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 3d52018
+on 2026-12-25 (signoff 1.6c), unless a row names another run. Every row simulates the signed-off
+views of both drawn blocks, lna_core and lna_buffer (Magic's extraction of each layout with
+pre_layout=1 put back on every MOS, which `make layout` writes). The coils, the top level's rsil,
+rppd, rhigh, MIM and drain-load PMOS, and the bench parts stay schematic, except the kit inverters
+that drive MODE, STEP and EN, which signoff extracts from the kit's own layout. signoff/lna_core.toml and
+signoff/lna_buffer.toml ended SIGNOFF PASS. signoff/lna.toml ended SIGNOFF OPEN: 96 of 97 rows were
+met and the planted faults caught, and the one row missed, the model's IIP3 in the gain step, is
+open in signoff/pending.
 
 | Figure | Limit | tt | Worst of five corners | Margin |
 |---|---|---|---|---|
-| S21, high gain | 12 dB min | 14.53 dB | 13.89 dB (ss_hot) | 1.89 dB |
-| S21, low power | 8 dB min | 13.34 dB | 12.74 dB (ss_hot) | 4.74 dB |
-| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.39 to 14.67 dB | | 2.39 dB |
+| S21, high gain | 12 dB min | 14.63 dB | 14.02 dB (ss_hot) | 2.02 dB |
+| S21, low power | 8 dB min | 13.44 dB | 12.87 dB (ss_hot) | 4.87 dB |
+| S21, high gain, 10 mismatch samples at tt | 12 dB min | 14.36 to 14.82 dB | | 2.36 dB |
 | NF, high gain | 4 dB max, 3 dB stretch at tt | 2.20 dB | 2.70 dB (ss_hot) | 1.30 dB |
-| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -18.1 dB | -17.4 dB (ff_cold) | 10.4 dB |
-| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.2 dB | -14.5 dB (ff_cold) | 8.5 dB |
-| IIP3, high gain | -12 dBm min | -9.15 dBm | -9.78 dBm (ss_cold) | 2.22 dB |
-| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.4 / 10.3 | 7.2 / 8.9 (ff_cold) | |
-| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.37 / 0.38 | 0.39 / 0.39 (ss_cold) | |
-| Supply power, high gain | 14 mW max | 8.01 mW | (set at tt only) | |
-| Supply power, low power | 10 mW max | 6.18 mW | (set at tt only) | |
-| Transient gain, high gain | 12 dB min | 14.36 dB | 13.74 dB (ss_hot) | 1.74 dB |
-| Transient gain, low power | 8 dB min | 13.16 dB | 12.58 dB (ss_hot) | 4.58 dB |
-| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.06 dB | 0.12 dB (ss_hot) | |
+| S11 worst from 2.4 to 2.5 GHz, high gain | -7 dB max | -18.6 dB | -17.7 dB (ff_cold) | 10.7 dB |
+| S11 worst from 2.4 to 2.5 GHz, low power | -6 dB max | -15.6 dB | -14.8 dB (ff_cold) | 8.8 dB |
+| IIP3, high gain | -12 dBm min | -9.12 dBm | -9.66 dBm (ss_cold) | 2.34 dB |
+| Rollett K from 1 to 6 GHz, high gain / low power | above 1 | 8.5 / 10.1 | 7.4 / 8.9 (ff_cold) | |
+| Rollett delta from 1 to 6 GHz, high gain / low power | below 1 | 0.40 / 0.41 | 0.42 / 0.42 (ss_cold) | |
+| Supply power, high gain | 14 mW max | 8.31 mW | (set at tt only) | |
+| Supply power, low power | 10 mW max | 6.48 mW | (set at tt only) | |
+| Transient gain, high gain | 12 dB min | 14.40 dB | 13.80 dB (ss_hot) | 1.80 dB |
+| Transient gain, low power | 8 dB min | 13.19 dB | 12.64 dB (ss_hot) | 4.64 dB |
+| Model S21 against the transistors, greater error of the two modes | 1 dB max | 0.14 dB | 0.18 dB (ss_cold) | |
 
 The project's own rows, at every corner:
 
 | Figure | Limit | Worst of five corners |
 |---|---|---|
-| S21, high gain (gain window) | 13 to 16 dB | 13.89 to 15.13 dB |
-| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.78 dBm (ss_cold) |
-| IM3 slope / sink margin | 2.7 to 3.3 / 1.5 min | 2.999 to 3.011 / 4.10 (ss_cold) |
-| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.82 / 12.63 dB (ss_hot, 2 nH) |
-| S11 with VDD through 0.25 to 2 nH, high gain / low power / step | -8 / -7 / -7 dB max | -17.1 / -14.3 / -9.3 dB |
-| K / delta with VDD through 0.25 to 2 nH, every mode | above 1 / below 1 | 5.7 (ff_cold, 2 nH) / 0.42 |
-| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.34 / 12.25 dB (ss_hot, 0.5 nH) |
-| S11 with the ground wires, high gain / low power / step | -8 / -7 / -7 dB max | -15.8 / -13.5 / -9.3 dB |
-| K / delta with the ground wires, every mode | above 1 / below 1 | 2.87 (ff_cold, 0.5 nH, high gain) / 0.40 |
+| S21, high gain (gain window) | 13 to 16 dB | 14.02 to 15.18 dB |
+| IIP3, high gain (1 dB of margin) | -11 dBm min | -9.66 dBm (ss_cold) |
+| IM3 slope / sink margin, high gain | 2.7 to 3.3 / 1.5 min | 2.996 to 3.010 / 4.49 (ss_cold) |
+| IIP3 in high gain, 10 mismatch samples at tt | -11 dBm min | -9.34 to -8.93 dBm |
+| IIP3 in low power / IM3 slope / sink margin | -12 dBm min / 2.7 to 3.3 / 1.5 min | -8.92 dBm (ss_cold) / 2.975 to 3.003 / 5.16 |
+| IIP3 in the step / IM3 slope / sink margin | -2 dBm min / 2.7 to 3.3 / 1.5 min | +1.26 dBm (ss_cold) / 2.946 to 2.991 / 5.82 |
+| Model IIP3 less the transistors', high gain / low power / step | within 1 dB either way | -0.21 / +0.18 / +2.85 dB, the step missed at every corner |
+| S21 with VDD through 0.25 to 2 nH, high gain / low power | 13 / 9 dB min | 13.98 / 12.81 dB (ss_hot, 1 nH) |
+| S11 with VDD through 0.25 to 2 nH, high gain / low power / step | -8 / -7 / -7 dB max | -17.3 / -14.5 / -9.3 dB |
+| K / delta with VDD through 0.25 to 2 nH, every mode | above 1 / below 1 | 5.9 (ff_cold, 2 nH) / 0.45 |
+| S21 with VSS and GNDRF through 0.1 to 0.5 nH, VDD on 2 nH, high gain / low power | 13 / 9 dB min | 13.55 / 12.45 dB (ss_hot, 0.5 nH) |
+| S11 with the ground wires, high gain / low power / step | -8 / -7 / -7 dB max | -16.2 / -13.7 / -9.3 dB |
+| K / delta with the ground wires, every mode | above 1 / below 1 | 3.03 (ff_cold, 0.5 nH, high gain) / 0.42 |
 | Gain step, least drop of S21 from high gain over 2.4 to 2.5 GHz | 15 dB min | 17.76 dB (ff_cold) |
-| S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 57.6 / 0.25 |
-| Gain at -12 dBm in the step against small signal | within 1 dB | 0.36 dB lower (ss_cold) |
-| IIP3 in the step / IM3 slope / sink margin | -2 dBm min / 2.7 to 3.3 / 1.5 min | +1.35 dBm (ss_cold) / 2.966 to 2.991 / 5.17 |
-| IIP3 in low power / IM3 slope / sink margin (run of b0bf0ad) | -12 dBm min / 2.7 to 3.3 / 1.5 min | -8.99 dBm (ss_cold) / 2.984 to 3.002 / 4.72 |
-| IIP3 in high gain, 10 mismatch samples at tt (run of b0bf0ad) | -11 dBm min | -9.35 to -8.76 dBm |
-| Model IIP3 less the transistors', high gain / low power / step (run of b0bf0ad) | within 1 dB either way | -0.28 / +0.11 / +3.12 dB, the step missed at every corner |
-| Supply current in the step less that in low power (mode bench) | 0 max | -0.42 mA (ss_cold) |
-| Supply current with EN low, IREF at 20 uA and at zero | 1 uA max | 0.35 uA (ff_hot) |
-| VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 560 ns (G1, ff_hot) |
-| Twin's gate on the way out of power-down / any gate group held off through a change | 100 mV max | 2.7 / 4.9 mV (ff_cold) |
+| S11 / K / delta in the step | -6 dB max / above 1 / below 1 | -9.3 dB (ss_cold) / 62.1 / 0.35 |
+| Gain at -12 dBm in the step against small signal | within 1 dB | 0.35 dB lower (ss_cold) |
+| Sink current over its replica's times 34 (dc, schematic) | 0.95 to 1.05 | 0.988 (ss_hot) to 1.015 (ff_hot) |
+| Supply current in the step less that in low power (mode bench) | 0 max | -0.41 mA (ss_cold) |
+| Supply current with EN low, IREF at 20 uA and at zero | 1 uA max | 0.40 uA (ff_hot) |
+| VB1, VB2, VBF, G1 and G2 within 1 % after EN rises | 1000 ns max | 561 ns (G1, ff_hot) |
+| Twin's gate on the way out of power-down / any gate group held off through a change | 100 mV max | 2.2 / 5.0 mV (ff_cold) |
 | Supply current drop at the mode change (tran / mode bench) | 1.2 mA min | 1.42 / 1.42 mA (ss_cold) |
-| VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.40 / 0.35 mV (ff_hot) |
-| Settling of the supply current to 2 % after a change between active states | 300 ns max | 219 ns (high gain to step, ff_hot) |
-| Settling after a change into / out of power-down | 1000 ns max | 351 / 542 ns (ff_hot) |
-| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 308 / 154 / 175 ns |
-| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 0.30 % (VB2, ff_hot) |
-| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 403 ns (ss_hot) |
-| Least VDS - VDSAT of the stack, follower and sink (schematic) | 100 mV min | 137 mV (ss_hot) |
+| VB2 / CG2 in low-power mode (tran and mode bench) | within 50 mV of ground | 0.43 / 0.38 mV (ff_hot) |
+| Settling of the supply current to 2 % after a change between active states | 300 ns max | 220 ns (high gain to step, ff_hot) |
+| Settling after a change into / out of power-down | 1000 ns max | 380 / 536 ns (ff_hot) |
+| Settling of VB1 / VB2 / VBF to 1 % after a 10 % step of IREF | 500 ns max | 270 / 221 / 180 ns |
+| Overshoot of VB1, VB2 and VBF after the step | 10 % max | 1.15 % (VB2, ff_cold) |
+| Start-up from a VDD ramp until the bias is within 1 % | 1000 ns max | 424 ns (ss_hot) |
+| Least VDS - VDSAT of the stack, follower and sink (schematic) | 100 mV min | 137 mV (ss_cold) |
 | M1's current in low power against high gain (schematic) | within 2 % | +0.59 % (ss_hot) |
 | Core port voltages, signed-off netlist against schematic | 5 mV max | 0.23 mV (ff_hot) |
-| Largest distance from N+ to a substrate tie (own rule script) | 20 um max | 12.03 um |
-| Wide-line spacing violations (own rule script) | 0 | 0 |
 
-The rows marked "run of b0bf0ad" are newer than the CI run. Their figures are from `signoff sim
-signoff/lna.toml iip3_hg iip3_lp iip3_step model` at the five corners and iip3_hg with 10 samples
-at tt, at commit b0bf0ad, whose circuit is that of e3fb0b1. The same runs read iip3_hg and
-iip3_step within 0.05 dB of the CI run with the two-tone benches' shorter step and settling. The
-model's row in the step is open (the failure note on the model's IIP3).
+The dc bench's ratios, headroom and currents come from the schematics of both blocks on purpose,
+because it reads devices by name. The two-tone benches take the sink current from an operating
+point of the schematics, and run the tones on the signed-off views.
 
-signoff/lna_core.toml gave zero DRC errors, an LVS match (184 devices and 19 ports), 833 fF and
-36 resistors of extracted wiring, a cell of 10024 um2, and S21 of 13.89 to 15.13 dB around the
-signed-off core. The four planted faults were caught: follower_slip by s21_hg (4.79 dB at ss_hot
-against 12 dB, below it at all five corners), mode_slip by modebench_current_drop (0.069 mA at
-ff_hot against 1.2 mA), twin_slip by step_gain (the twin's drain on D, 5.08 dB at ff_cold against
-15 dB), and layout_slip by LVS (an rsil split in two at a missing via, 42 nets in the layout against
-41).
+signoff's table calls every row met, not "met on the schematic": both listed blocks have their
+layout, and the kit inverters on the board are extracted from the kit's own layout.
 
-S22 and S12 are in the datasheet: S22 is -9.9 dB at worst (ss_cold, high gain) and S12 -40.1 dB.
+signoff/lna_core.toml gave zero DRC errors, an LVS match (183 devices and 19 ports), 828 fF and
+36 resistors of extracted wiring, a cell of 10024 um2, zero antenna violations (largest metal ratio
+52 on a gate without a diode), and S21 of 14.10 to 15.24 dB around the signed-off core with the
+buffer as schematic. signoff/lna_buffer.toml gave zero DRC errors, an LVS match (30 devices and 8
+ports), 241 fF and 15 resistors of wiring, a cell of 4111 um2, zero antenna violations (largest
+metal ratio 14), and S21 of 14.54 to 15.66 dB around the signed-off buffer with the core as
+schematic. Our rule script gave 12.03 um (core) and 3.96 um (buffer) as the largest distance from
+N+ to a tie, and no wide-line spacing violation. The four planted faults were caught:
+follower_slip by s21_hg (5.49 dB at ss_hot against 12 dB, below it at all five corners),
+mode_slip by headroom (15.2 mV at ff_hot against 100 mV, below it at all five corners), twin_slip
+by step_gain (the twin's drain on D, 5.05 dB at ff_cold against 15 dB), and layout_slip by LVS
+(an rsil split in two at a missing via, 41 nets in the layout against 40).
+
+The buffer's extraction against its schematic: `signoff sim` of sp_hg, noise_hg and iip3_hg at
+commit 3d52018 with the buffer as schematic (and the core signed off) gave, at tt and ss_cold, S21
+14.70 and 14.37 dB, NF 2.19 and 2.01 dB and IIP3 -8.57 and -9.00 dBm, against 14.63 and 14.35 dB,
+2.20 and 2.02 dB and -9.12 and -9.66 dBm on both signed-off views in CI. The buffer's wiring costs
+0.55 to 0.66 dB of IIP3 and next to nothing in gain and noise (the failure note on IIP3 lost to the
+drawn buffer).
+
+S22 and S12 are in the datasheet: S22 is -9.2 dB at worst (ss_cold, high gain) and S12 -39.6 dB.
 
 ### Supply current in each state
 
-From the mode bench at every corner (run as above), against the budget of the plan at 1.2 V:
+From the mode bench at every corner (CI run of commit 3d52018), against the budget of the plan at 1.2 V:
 
 | State | tt | Range over the corners | Budget at tt |
 |---|---|---|---|
-| High gain | 6.67 mA | 6.12 to 7.21 mA | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) |
-| Low power | 5.15 mA | 4.70 to 5.58 mA | 4.3 mA, 5.2 mW |
-| Gain step | 4.68 mA | 4.28 to 5.06 mA | no more than low power |
-| Power-down | 0.018 uA | 0.008 to 0.35 uA | 1 uA |
+| High gain | 6.93 mA | 6.41 to 7.45 mA | 5.8 mA, 7 mW (2.0 in M1, 1.5 in M2, 2.0 in the follower, 0.3 of bias) |
+| Low power | 5.41 mA | 4.99 to 5.80 mA | 4.3 mA, 5.2 mW |
+| Gain step | 4.96 mA | 4.58 to 5.32 mA | no more than low power |
+| Power-down | 0.018 uA | 0.008 to 0.40 uA | 1 uA |
 
 M1 runs at its budget (1.963 mA at tt from the dc bench). The excess of high gain and low power
-over their budgets is the follower's sink, 2.97 mA at tt against 2.0 mA, which holds IIP3 at the
-highest gain of the range (the failure note on the gain spread). Both stay in signoff/pending as
-budget:follower_current and budget:supply_power; tran reads 8.01 and 6.18 mW at tt, well inside the
-specification's 14 and 10 mW. The step sheds five of the sink's 34 fingers, since its output is
-18 dB lower, and draws 0.42 to 0.52 mA less than low power. The power-down figures are from the
-power-down bench, 18 to 20 us after EN falls, and agree within 0.6 % with IREF at 20 uA and at
-zero.
+over their budgets is the follower's sink, 3.22 mA at tt against 2.0 mA, which holds IIP3 at the
+highest gain of the range (the failure notes on the gain spread and on IIP3 lost to the drawn
+buffer). Both stay in signoff/pending as budget:follower_current and budget:supply_power; tran
+reads 8.31 and 6.48 mW at tt, well inside the specification's 14 and 10 mW. The step sheds five of
+the sink's 34 fingers, since its output is 18 dB lower, and draws 0.41 to 0.49 mA less than low
+power. The power-down figures are from the power-down bench, 18 to 20 us after EN falls, and agree
+within 0.6 % with IREF at 20 uA and at zero.
 
 ### Schematic, Magic's netlist and the signed-off view
 
 `make views` runs sp_hg, sp_lp, noise_hg, noise_lp and iip3_hg at the five corners on each of the
 core's three netlists, and `python3 doc/tables.py views` prints the table. The run was of the
-circuit of commit e3fb0b1 on 2026-12-24.
+circuit of commit e3fb0b1 on 2026-12-24, with the buffer as a schematic and the sink at 30 fingers,
+and was not repeated after the buffer was drawn.
 
 | View | Corner | S21 hg (dB) | S11 hg (dB) | S21 lp (dB) | S11 lp (dB) | NF hg (dB) | NF lp (dB) | IIP3 hg (dBm) |
 |---|---|---|---|---|---|---|---|---|
@@ -232,24 +245,24 @@ match after extraction tells how the first drawn core was tuned on Magic's netli
 ### Margins
 
 Every row of the specification keeps 1 dB of margin or more at every corner on the signed-off
-view, with the supply and ground wires of the project's rows, and at every crossing of the note
-Corners and crossings but one, IIP3 at ss_wcs_cold with IREF 10 % low (run of the circuit of
-commit e3fb0b1, and the later two-tone runs at the reference crossings):
+views, with the supply and ground wires of the project's rows, and at every crossing of the note
+Corners and crossings but one, IIP3 at ss_wcs_cold with IREF 10 % low (`make crossings` on the
+circuit of commit 3d52018):
 
-- S21 in high gain is least with both grounds on 0.5 nH and VDD on 2 nH: 13.34 dB at ss_hot
-  (1.34 dB above 12 dB) and 13.05 dB at the crossing ff_bcs_hot, 0.05 dB above the project's row.
-- IIP3 in high gain is least at the slow crossing with high rsil: -10.94 dBm at ss_wcs_cold
-  (1.06 dB, and 0.06 dB above the project's -11 dBm). The corners keep 2.22 dB. With IREF 10 %
-  low in the same case (a later run of the two-tone benches alone) it reads -11.37 dBm, 0.63 dB
-  above the specification's limit: that crossing does not keep the 1 dB, and is open in
-  signoff/pending. IIP3 in low power keeps 1.6 dB or more in the same cases.
-- NF at ss_hot is 2.70 dB against the plan's 3 dB, and 2.60 dB at most at the crossings.
-- S11 is -13.5 dB or lower in high gain and low power at every corner and wire, against -7 and
+- S21 in high gain is least with both grounds on 0.5 nH and VDD on 2 nH: 13.55 dB at ss_hot
+  (1.55 dB above 12 dB) and 13.14 dB at the crossing ff_bcs_hot, 0.14 dB above the project's row.
+- IIP3 in high gain is least at the slow crossing with high rsil: -10.69 dBm at ss_wcs_cold, and
+  -11.15 dBm there with IREF 10 % low, 0.85 dB above the specification's limit: that crossing does
+  not keep the 1 dB, and is open in signoff/pending. The corners keep 2.34 dB. IIP3 in low power
+  keeps 1.8 dB or more in the same cases.
+- NF at ss_hot is 2.70 dB against the plan's 3 dB, and 2.61 dB at most at the crossings.
+- S11 is -13.7 dB or lower in high gain and low power at every corner and wire, against -7 and
   -6 dB, and -9.1 dB or lower in the step against -6 dB.
-- S21 in high gain spans 13.89 to 15.13 dB over the corners (1.2 dB) and 13.67 to 15.50 dB with
-  the crossings.
+- S21 in high gain spans 14.02 to 15.18 dB over the corners (1.2 dB) and 13.69 to 16.02 dB with the
+  crossings. The top of that range, at ss_wcs_cold with IREF 10 % high, passes the project's 16 dB
+  window by 0.02 dB and is open in signoff/pending.
 - The gain step keeps 17.65 dB or more, its IIP3 +0.40 dBm or more and its compression at -12 dBm
-  0.44 dB or less over the corners and crossings.
+  0.43 dB or less over the corners and crossings.
 
 ## Design notes
 
@@ -272,9 +285,11 @@ commit e3fb0b1, and the later two-tone runs at the reference crossings):
   apart from the loss that gives Q 10 at 2.4 GHz. The replicas' source resistors RQ1 and RQ2
   (55 ohm each, 28 ohm together) copy 20 times the drop across Ls and its wire, so M1's current
   moves by 0.6 % at most between the modes (the failure note on M1's current following the mode).
-- The follower's sink runs at 3.0 mA, 1 mA over its budget, for IIP3 at the highest gain of the
+- The follower's sink runs at 3.2 mA, 1.2 mA over its budget, for IIP3 at the highest gain of the
   range. At 2.5 mA, with an earlier Rd (a third of it in PMOS), IIP3 read -11.61 dBm at the
-  crossing ss_wcs_cold, below the project's -11 dBm.
+  crossing ss_wcs_cold, below the project's -11 dBm. The drawn buffer's wiring on OUT cost another
+  0.8 dB there, and the sink went from 30 to 34 fingers (the failure note on IIP3 lost to the drawn
+  buffer).
 - The spiral model's loss takes the top metal's 3900 ppm/K, so its Q of 10 at 27 C is 12 at -20 C
   and 8 at 85 C.
 - M3's gates are low-passed from VDD (1 kOhm to CGF, then a switch to CG1 with 3.9 pF to GNDRF)
@@ -310,8 +325,8 @@ commit e3fb0b1, and the later two-tone runs at the reference crossings):
   slow crossing with high rsil and IREF 10 % high, and 20 kOhm costs 0.09 dB of NF at ss_hot.
 - In the step the twin takes four fifths of M1's current off Ld's DC drop, so D and OUTB rise by
   16 mV and M6 drew more through its output conductance: the step drew 12 to 16 uA more than low
-  power. Five of M6's 30 fingers now stand on a footer of their own whose gate is CGA, so the
-  step sheds a sixth of the sink.
+  power. Five of M6's fingers (of 30 then, 34 now) stand on a footer of their own whose gate is
+  CGA, so the step sheds part of the sink.
 - The sink's replica M6R is a finger of M6's row in lna_buffer, fed 100 uA by the distribution
   through IBF. A finger of M5's row, M5R, stands on M6R's drain with its gate on VDD, so that
   drain sits where OUTB does, and IBF sits 1.56 times VBF above it through an rppd divider that
@@ -376,19 +391,21 @@ signoff runs. No GDS or extraction is committed.
   mode strip's left end, and CGA, CGB, CG1 and SHB next to the gates and the switch that they
   reach, where the bypass MIMs and the shunt join them. Not every pin is on the cell's edge.
 - Not drawn: common-centroid placement of the pair, a guard ring round it, or a shield under G1.
-  The kit's antenna rules are not run (signoff runs none).
+  The kit's antenna deck runs on it as a command bench (signoff runs no antenna rules).
 
-The buffer is about 98 x 40 um (3969 um2 in signoff's figure), and Cf takes 40 um of that width.
+The buffer is 4111 um2 in signoff's figure, and Cf takes about 40 um of its width.
 
 ![lna_buffer](doc/lna_buffer_layout.png)
 
-- Three rows of 34 fingers: the footers (4 um, l 0.13 um), the sink (6 um, l 0.5 um) and the
-  follower (5.33 um, l 0.13 um). Each row holds, from the left, a dummy, its array (MF and MFS,
+- Three rows: the footers (38 fingers of 4 um, l 0.13 um), the sink (38 of 6 um, l 0.5 um) and the
+  follower (34 of 5.33 um, l 0.13 um). Each row holds, from the left, a dummy, its array (MF and MFS,
   M6 and M6S, or M5), a tie-off finger with its gate on VSS, the replica (MF6R, M6R or M5R) and a
   dummy. M6R therefore has the neighbours of M6's fingers, and the three replicas stand in one
   column.
-- Every column carries Metal2 along its length. Each net of a row runs on its own Metal3 track
-  over the row, and Metal4 joins the tracks of neighbouring rows (FOOT, FOOTS, F6R, OUT and R6).
+- Each net of a row runs on its own Metal3 track over the row, and Metal4 joins the tracks of
+  neighbouring rows (FOOT, FOOTS, F6R, OUT and R6). In the follower and sink rows each column rises
+  through a single via at the end that faces its track, as in lna_core's RF rows: with Metal2 along
+  every column, OUT's columns ran beside VDD's and FOOT's, and Magic found 55 fF from OUT to VDD.
 - The gates of every array are contacted at both ends. The replicas' gates take a stack at their
   free end, and the tie-offs drop on Metal1 to the substrate ties that run between the rows.
 - RU, RL and Rf are fifteen straight rppd pieces of 20 um, joined alternately at the bottom and
@@ -430,6 +447,7 @@ make views       # five benches at five corners on the schematic, Magic's netlis
 make -j4 crossings  # the short benches at the crossings of process, passives, supply and IREF
 make sweeps      # the model over mode, supply and temperature at each process and passive extreme, about 30 minutes
 make plots       # the sweeps, then the datasheet's plots into doc/ and the layout pictures
+make touchstone  # two-port .s2p files from 0.1 to 10 GHz for each mode at each corner into build/touchstone
 ```
 
 `python3 doc/tables.py views` and `python3 doc/tables.py crossings` print the tables of the README
@@ -464,11 +482,13 @@ with tests on a matched attenuator and synthetic signals in tests/.
 | iip3_hg | command: an operating point of the schematics for the sink current (benches/sink_op.sp), then on the bench's netlist a .tran at 16 ps with tones at 2.440 and 2.460 GHz at -40 dBm and then -45 dBm each, 50 ns window after 5 ns | iip3_dbm, im3_slope, sink_margin | 61 s |
 | iip3_lp | as iip3_hg in low-power mode | iip3_dbm, im3_slope, sink_margin | 59 s |
 | iip3_step | as iip3_hg in the gain step, tones at -25 and -30 dBm each | iip3_dbm, im3_slope, sink_margin | 75 s |
-| compression_step | .tran at 8 ps in the gain step, one tone at 2.44 GHz at -12 dBm and then at -32 dBm | gain_drop_db, m1_bias_ma, m1_peak_over_bias, m1_mean_rise_pct (M1's current from Ls's less the shunt's) | 144 s |
-| tran | .tran of 500 ns at 16 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 100 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 381 s |
+| compression_step | .tran at 16 ps in the gain step, one tone at 2.44 GHz at -12 dBm and then at -32 dBm | gain_drop_db, m1_bias_ma, m1_peak_over_bias, m1_mean_rise_pct (M1's current from Ls's less the shunt's) | 61 s (commit 272b780) |
+| tran | .tran of 430 ns at 20 ps, one tone at 2.44 GHz at -40 dBm, MODE falls at 80 ns | gain_hg_db, gain_lp_db, p_hg_mw, p_lp_mw, idd_drop_ma, vb2_lp_mv, cg2_lp_mv | 230 s (commit 272b780) |
 | model | command: the model's block benches on the signed-off core and the buffer in all three modes, the fit, then sp_hg, sp_lp, sp_step, the three noise decks and the first level of the three two-tone decks on the same netlist | s21_error_db (high gain and low power), the model's and the transistors' S21, NF and IIP3 in each mode, s21_step_error_db, iip3_hg_error_db, iip3_lp_error_db, iip3_step_error_db | 153 s |
 | model_fit | command: the model bench's block benches and fit alone, for `make sweeps` | the model's S21, NF and IIP3 in each mode | 83 s |
 | noise_sweep_hg, noise_sweep_lp | .noise from 1.5 to 3.5 GHz, as noise_hg and noise_lp, for the datasheet's plot | nf_db | not timed in this run |
+| touchstone_hg, touchstone_lp, touchstone_step | .sp from 0.1 to 10 GHz in 10 MHz steps in each mode, for `make touchstone` (no row) | the two-port file lna.s2p, whose header names the corner, the mode, the board's wires and the commit | 54 s for all fifteen runs, with make layout |
+| antenna | command, no corners: the kit's KLayout antenna deck on a drawn block's GDS, then again with every limit at zero | violations, the count of each rule, unprotected_gates, the worst metal and via ratios with and without a diode | about 6 s |
 
 dc reads devices by name ([ids], [vdss]), which the extraction renumbers, so it is a command bench
 (benches/run_deck.py) that simulates the schematics of lna_core and lna_buffer on purpose, with the
@@ -500,31 +520,28 @@ noise_split's figures at ss_hot.
 
 ### CI time
 
-A second clean-clone run of .ci/run, of commit 5a5e49c (whose circuit is that of e3fb0b1) on an
-otherwise idle machine, took 17 minutes 56 s of wall time and 6256 s of user CPU with 42 s of system
-CPU (105 CPU-minutes) on 8 cores, measured with `/usr/bin/time -v`, and printed every figure within
-0.01 % of the first run's. The run of e3fb0b1 that the tables quote took 26 minutes 1 s and 113 CPU-
-minutes beside `make -j4 crossings`. CI took 45 CPU-minutes before the gain step and power-down: the
-new benches, the longer mode bench (twelve changes in place of two), the third mode of the model
-bench, the larger signed-off netlist (311 MOS against 259) and the fourth fault's build and row make
-the difference. By that CPU time a 2-core machine would need about an hour. CI runs every bench that
-a row uses at five corners, sp_hg ten more times for mismatch, the supply benches at four
+A clean-clone run of .ci/run of commit 3d52018 on an otherwise idle machine took 16 minutes 42 s
+of wall time and 7046 s of user CPU with 51 s of system CPU (118 CPU-minutes) on 8 cores, measured
+with `/usr/bin/time -v`: 84 s of tests, 850 s for the rows of signoff/lna.toml, 32 s for its three
+faults, and under a minute for the layouts and the two drawn blocks' configurations. By that CPU
+time a 2-core machine would need about an hour. CI runs every bench that a row uses at five
+corners, sp_hg and iip3_hg ten more times each for mismatch, the supply benches at four
 inductances, the ground benches at three, the power-down bench at two reference currents, and each
-fault's build and row. The CPU times in the table are one run each of `signoff sim signoff/lna.toml
-BENCH --corner tt --samples 0 -j 1` on the circuit of commit 59ea565 (the shunt's rhigh then 50
-kOhm), four at a time beside a crossings run of four more cases, each the user and system CPU that
-`/usr/bin/time` measured, including the netlisting that each run makes. A machine busy with eight
-runs reads higher CPU times than an idle one: iip3_hg took 96 s in a run of four at commit 907380d,
-on the smaller netlist.
+fault's build and row. signoff was seen to start the benches in the order of the rows that use
+them, so the rows of the two-tone and compression benches come first among the project's rows,
+and the long runs no longer end the run. Two earlier clean-clone runs of this stage took longer:
+31 minutes at commit f25484b (1225 s for the rows, beside another job on two cores for part of
+the time, and 482 s for the faults, while mode_slip reran the mode bench at five corners two at a
+time), and 996 s for the rows at commit ee6e3af, whose mode_slip run then stopped at ss_hot.
 
-The CPU times of the two-tone and model benches are newer: one run each of the same command at
-commit b0bf0ad, two at a time on a machine shared with other runs (load 3 to 6 on 8 cores), so
-they vary by up to a third between runs (iip3_hg 61 and 80 s, iip3_step 75 and 106 s). Run beside
-the new iip3_hg under the same load, the deck of commit 272b780 (8 ps, 10 ns of settling, the sink
-read by name) took 157 s against 80 s. The model bench took 70 s before it ran the two-tone decks,
-and the ten mismatch samples of iip3_hg 674 s. The new rows (iip3_lp at five corners, ten samples
-of iip3_hg, three two-tone runs in the model bench at each corner) and the cheaper two-tone benches
-add about 800 s of CPU to CI, which has not been run on a clean clone since.
+A machine busy with eight runs reads higher CPU times than an idle one, up to twice as high for the
+transients: iip3_hg took 61 to 80 s at tt alone and about 110 s a run in CI. The CPU times in the
+table are one run each of `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1`, each
+the user and system CPU that `/usr/bin/time` measured, including the netlisting that each run
+makes: sp_hg to bias on the circuit of commit 59ea565, four at a time beside a crossings run; the
+two-tone benches, model and model_fit at commit b0bf0ad, two at a time on a machine shared with
+other runs (they vary by up to a third between runs); compression_step, tran, the Touchstone
+benches and antenna at commit 272b780. None was repeated on the drawn buffer.
 
 The transients use the longest step whose figures hold, shown by a run at half the step:
 
@@ -532,9 +549,9 @@ The transients use the longest step whose figures hold, shown by a run at half t
 |---|---|---|---|
 | iip3_hg | 16 ps | 8 ps, signed-off view of commit 272b780, tt, first level | 0.006 dB of IIP3 (0.034 dB on the better side) |
 | iip3_lp | 16 ps | 8 ps, signed-off view of commit b0bf0ad, tt, first level | 0.021 dB of IIP3 |
-| tran | 16 ps | 8 ps, Magic's netlist of the core at commit 14e6e29, tt | 0.028 dB of both gains |
+| tran | 20 ps | 10 ps, signed-off view of commit 272b780, tt | 0.046 dB of the gain in high gain, 0.048 dB in low power |
 | iip3_step | 16 ps | 8 ps, signed-off view of commit b0bf0ad, tt, first level | 0.042 dB of IIP3 |
-| compression_step | 8 ps | 4 ps, schematic of commit 2fb7d4a, tt | 0.003 dB of the gain drop |
+| compression_step | 16 ps | 8 ps, signed-off view of commit 272b780, tt | 0.009 dB of the gain drop |
 | mode | 5 ns at most | 1 ns at most, schematic of commit 2fb7d4a, tt | 0.3 ns of the settling times, 1.8 ns of the wake-up times |
 
 The two-tone benches went from 8 to 16 ps and from 10 to 5 ns of settling ahead of their 50 ns
@@ -542,7 +559,9 @@ window, which halved their CPU time (iip3_hg from 157 to 80 s at tt in the paire
 window starting at 5 ns moved IIP3 in high gain by 0.007 dB against 10 ns, and at 3 ns by 0.003 dB.
 A longer step saves nothing, because ngspice's own step control already keeps the step near 16 ps:
 at 24 and 32 ps one level took 32 and 31 s against 33 s at 16 ps, and the IIP3 of one side moved by
-0.21 and 0.63 dB. The run of tran is of an earlier circuit and was not repeated on the present one.
+0.21 and 0.63 dB. tran went from 16 ps over 500 ns to 20 ps over 430 ns, with MODE falling at 80 ns
+and its low-power window starting 300 ns after, the settling rows' limit. At 24 and 32 ps its gains
+moved by 0.06 and 0.10 dB against 16 ps.
 The extracted core once stopped tran at its first step with the trapezoidal rule, after a singular
 matrix in the Rb2 chain during the operating point. Gear integration ran, but read the gain 0.15 dB
 low at 16 ps, so tran and the two-tone benches keep the trapezoidal rule with 1 TOhm from every node
@@ -580,18 +599,31 @@ facing wide lines counts once. Shapes that face each other only corner to corner
 run and are not counted. The tests in tests/test_layoutrules.py draw their own shapes with a
 known answer for each rule, on both sides of each limit.
 
+### Antennas
+
+signoff runs no antenna rules, so the bench antenna in signoff/lna_core.toml and
+signoff/lna_buffer.toml runs the kit's KLayout antenna deck (rules Ant.a to Ant.i, unchanged, one
+thread) on the block's GDS with no_corners, and prints the violation count for a row of zero. A
+second run of the same deck with every limit at zero, through the deck's own switch for its limits,
+lists every gate with its ratios, and the bench prints the worst metal and via ratios with and
+without a diode on the net. `python3 -m antenna GDS --cell CELL` runs it alone. A missing GDS or
+cell, a deck that writes no report, an unreadable report or one without every rule's category, and
+a survey that lists no gate each stop it with an error. tests/test_antenna.py draws a minimum gate on
+Metal1 wires of 200, 25 and 20 um (flagged at 200 and 25 um, clear at 20 um) and two gates in both
+orders.
+
 ## Open items
 
 signoff/pending lists what is not yet met or built, and `make test` prints it. Every row of the
-specification is built and met. Open are the follower's current and the supply power over their
-budgets, the model's IIP3 in the gain step (2.0 to 3.1 dB above the transistors against the
-project's 1 dB), IIP3 in high gain at the slow crossing with IREF 10 % low (-11.37 dBm against the
-project's -11 dBm), the "singular matrix" that some operating points still meet, and the plan's next
-stage: the sink mirror's ratio, the buffer's layout, the antenna deck and Touchstone views. The rows
-added after the CI run (iip3_lp and its slope and sink margin, iip3_mismatch, and the model's IIP3
-in each mode) were run with `signoff sim` only: all are met at every corner but model_iip3_step,
-which is listed, so a full `signoff run` should end SIGNOFF OPEN until the model's IIP3 in the step
-is mended.
+specification is built and met. Open are:
+
+- the model's IIP3 in the gain step, +1.85 to +2.85 dB above the transistors against the project's 1 dB,
+  after three recorded attempts, so signoff/lna.toml ends SIGNOFF OPEN;
+- IIP3 in high gain at the slow crossing with IREF 10 % low, -11.15 dBm against the project's
+  -11 dBm, and S21 in high gain at the same crossing with IREF 10 % high, 16.02 dB against the
+  project's window of 13 to 16 dB;
+- the follower's current and the supply power, over the plan's budgets;
+- the "singular matrix" that some operating points still meet before gmin stepping.
 
 ## Documents
 
