@@ -17,7 +17,7 @@ from its own replica, and a mode switch. In high-gain mode both branches conduct
 the mode switch grounds VB2 and the cascode gate CG2 and stops the M2 replica, and the input match
 holds with the smaller gate capacitance. The drain load Rd is a PMOS in triode in series with rsil
 and rppd, so that it follows the transistors' corners and cancels their loss of gain with
-temperature. A source follower with a sink of 2.85 mA (tt), mirrored from a replica beside it whose
+temperature. A source follower with a sink of 3.22 mA (tt), mirrored from a replica beside it whose
 drain a replica of the follower holds at the output's level, drives 50 ohm through a 6 pF MIM
 capacitor.
 
@@ -39,7 +39,7 @@ the noise in low-power mode, the model, its sweeps over supply and temperature, 
                       │                  + rsil 88 + rppd 82 ohm   │
                       └──────── D ───────┴───────────────── gate ──┤
               ┌───────────┬───┴──────────┐                         ├─ OUTB ── Cout 6 pF ── RFOUT ──> 50 ohm
-   CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 2.85 mA (25 + 5 fingers on footers),
+   CG1 ── M3K (4)   CGA ── M3A (16)   M4 ── CG2     VDD           M6 sink 3.22 mA (29 + 5 fingers on footers),
               │           │              │           │             gate on VBF through Rf, Cf
               └─────┬─────┘              │    CGB ── M3T twin (16)
                     A1 ──────────────────┼───────────┘
