@@ -523,7 +523,9 @@ noise_split's figures at ss_hot.
 A clean-clone run of .ci/run of commit 3d52018 on an otherwise idle machine took 16 minutes 42 s
 of wall time and 7046 s of user CPU with 51 s of system CPU (118 CPU-minutes) on 8 cores, measured
 with `/usr/bin/time -v`: 84 s of tests, 850 s for the rows of signoff/lna.toml, 32 s for its three
-faults, and under a minute for the layouts and the two drawn blocks' configurations. By that CPU
+faults, and under a minute for the layouts and the two drawn blocks' configurations. A second run,
+of commit cb96267 (documents changed since), took 18 minutes 51 s and 8091 s of user CPU (979 s for
+the rows) with the same verdicts, which gives an idea of the spread between runs. By that CPU
 time a 2-core machine would need about an hour. CI runs every bench that a row uses at five
 corners, sp_hg and iip3_hg ten more times each for mismatch, the supply benches at four
 inductances, the ground benches at three, the power-down bench at two reference currents, and each
