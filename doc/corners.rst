@@ -214,7 +214,8 @@ project's rows on the ground (13 and 9 dB), which keep 1 dB above the specificat
      - 1.57, 213 / 179
      - 466 / 153 / 232, 697
 
-Delta stayed at 0.44 or below and K at 7.07 or more in every case of sp_hg and sp_lp.
+Delta stayed at 0.44 or below and K at 7.07 or more in every case of sp_hg and sp_lp, with the pads
+on the board's ground (the datasheet's Electrical characteristics has what that leaves out).
 
 The gain step and power-down in the same cases, with the powerdown bench at IREF 20 uA. The
 slowest change between active states is the worst of the six changes among high gain, low power

@@ -142,6 +142,9 @@ Every combination of the pins gives one of the four states. The on-chip pull-dow
 NMOS) draw 2.3 uA at tt and 3.8 uA at ff_cold from a driver that holds STEP or EN high (an
 operating point on the schematic), and nothing with the pin low.
 
+The RF pins carry no ESD protection. With the kit's 2 kV diodes on RFIN and RFOUT, K falls below 1
+with VSS on 0.5 nH and GNDRF on 0.1 nH.
+
 Bond wires allowed
 ------------------
 
@@ -370,8 +373,11 @@ At 2.4 GHz unless stated, on the signed-off views of both blocks, run CI. Worst 
      - 0.14 dB
      - 0.18 dB (ss_cold)
 
-S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_step print. S22 is set by the
-follower's output resistance (about 1/gm at 3.2 mA) behind Cout, and is worst at ss_cold.
+S22 and S12 are the worst values from 2.4 to 2.5 GHz that sp_hg, sp_lp and sp_step print. S22 is
+set by the follower's output resistance (about 1/gm at 3.2 mA) behind Cout, and is worst at
+ss_cold. K, delta and S12 are read with the 150 fF pad estimates returned to the board's ground. On
+the die a pad returns through VSS and its bond wire, which lowers K and raises S12, so these figures
+overstate the margin of stability.
 
 The specification asks for IIP3 on schematic transistors. Our iip3_hg bench simulates the signed-off
 view like every other bench. The schematic, with 0.32 to 0.46 dB more gain, gives 0.22 to 0.35 dB
@@ -752,9 +758,10 @@ CPU and 31 s of wall time with two runs at a time. At 2.4 GHz the files give the
 sp_lp and sp_step at the same corner (14.53, 13.34 and -3.77 dB at tt).
 
 Port 1 is a 50 ohm source on the board side of the off-chip gate coil and port 2 a 50 ohm load at
-RFOUT, so the data include the gate coil and the pad estimates but no board trace. The data follow
-the option line ``# HZ S RI R 50``, one frequency a line in ascending order with S11, S21, S12 and
-S22. The comment lines above it hold:
+RFOUT, so the data include the gate coil and the pad estimates but no board trace. The pads return
+to the board's ground, as the note beneath the table of Electrical characteristics describes. The
+data follow the option line ``# HZ S RI R 50``, one frequency a line in ascending order with S11,
+S21, S12 and S22. The comment lines above it hold:
 
 - the mode and the levels of EN, STEP and MODE
 - the corner's name, process, supply, temperature and passive corners

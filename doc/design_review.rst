@@ -8,7 +8,8 @@ bench or run that now covers it. A second reading of the plan added case 13. Cas
 found while the first circuit was built. The review of the first cut gave cases 16 to 21, and
 cases 22 to 25 were found while the core was drawn and extracted, and case 26 by the crossings.
 The review of the drawn core gave cases 27 to 42, and the review of the signed-off view with the
-real ground cases 43 to 46. The last four sections hold them.
+real ground cases 43 to 46. The next four sections hold them, and the last one holds case 52, on
+the RF pins.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +491,21 @@ drawn blocks, unless a row names another run.
        test fails if a deck that runs on the netlist reads a device of a drawn block by name.
      - iip3_hg, iip3_lp and iip3_step at every corner on the drawn buffer; the bench-name test.
 
+RF pins
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 52
+     - K, delta and S12 were read with the pads on the board's ground, not on VSS, and no
+       document said the RF pins lack ESD protection.
+     - minor
+     - The datasheet says both.
+     - the datasheet's Electrical characteristics and Pins and states

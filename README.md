@@ -183,6 +183,8 @@ commit 3d52018 with the buffer as schematic (and the core signed off) gave, at t
 drawn buffer).
 
 S22 and S12 are in the datasheet: S22 is -9.2 dB at worst (ss_cold, high gain) and S12 -39.6 dB.
+K, delta and S12 are read with the pads on the board's ground, which overstates the margin of
+stability (the datasheet's Electrical characteristics).
 
 ### Supply current in each state
 
@@ -294,9 +296,9 @@ circuit of commit 3d52018):
   and 8 at 85 C.
 - M3's gates are low-passed from VDD (1 kOhm to CGF, then a switch to CG1 with 3.9 pF to GNDRF)
   and the decoupling is damped (23 pF behind 6 ohm), so K stays at 5.7 or more with 0.25 to 2 nH
-  on VDD. The follower's drain
-  current returns through the decoupling, and 23 pF with 6 ohm halves the loss of gain on a long
-  VDD wire against 11.7 pF with 9 ohm.
+  on VDD (pads on the board's ground, as the datasheet's Electrical characteristics notes). The
+  follower's drain current returns through the decoupling, and 23 pF with 6 ohm halves the loss of
+  gain on a long VDD wire against 11.7 pF with 9 ohm.
 - Cc2 is 0.35 pF, four times the gate capacitance of M2, so the step of VB2 at the mode change
   kicks G1 half as hard as 1 pF did, and the supply current settles within 192 ns.
 - Rb1 is 7 kOhm and Rb2 10 kOhm, each as ten rsil pieces. G1's 6 pF loads VB1 through Rb1, and with
